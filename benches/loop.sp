@@ -1,11 +1,4 @@
-* loop: OCOVA loop stability by Tian's double injection (Middlebrook's combination of the
-* voltage and current loop gains: T = (Tv*Ti - 1)/(Tv + Ti + 2)), at 7 vctrl points.
-* TIA loop: broken at the feedback wire from Rf || Cf into x, on side a alone, side b alone,
-* both in anti-phase (differential) and both in phase (common mode); the probes VPA/VPB
-* (0 V) and IPA/IPB (0 A) sit in spice/tia.spice. CMFB loop: broken at the DDA output wire
-* into vcmfb (VPC, IPC in spice/cmfb.spice). Phase margin = 180 + phase(T) at the last
-* fall of |T| through 1. Figures: pm_tia_deg (worst of all TIA cases), pm_cmfb_deg (worst
-* over vctrl). Design review R4/R5: prints T0 of each TIA case at 10 kHz.
+* loop: OCOVA TIA and CMFB loop stability by Tian's double injection, at 7 vctrl points
 .include ../spice/tia.spice
 .include ../spice/vga.spice
 .include fixture.inc
@@ -13,15 +6,15 @@
 VIN    vin 0 dc 0
 .control
 set num_threads=1
-* running minima start above any margin (a case with no crossover sets none) and counts at 0
+* RUNNING MINIMA, COUNTS
 set pmt_s = 360
 set pmc_s = 360
 set ncase_s = 0
 set ncm_s = 0
 foreach vc 0 0.55 1.10 1.65 2.20 2.75 3.30
   alter vctl dc = $vc
-  * cases: 1 side a alone, 2 side b alone, 3 both in anti-phase (differential), 4 both in
-  * phase (common mode)
+  * TIA LOOP
+  * cases: 1 side a, 2 side b, 3 differential, 4 common mode
   foreach cfg 1 2 3 4
     set ma = 1
     set mb = 1
@@ -35,7 +28,7 @@ foreach vc 0 0.55 1.10 1.65 2.20 2.75 3.30
     if $cfg = 3
       set pb = 180
     end
-    * run 1: voltage injection
+    * voltage injection
     alter @v.xdut.xtia.vpa[acmag] = $ma
     alter @v.xdut.xtia.vpb[acmag] = $mb
     alter @v.xdut.xtia.vpb[acphase] = $pb
@@ -47,7 +40,7 @@ foreach vc 0 0.55 1.10 1.65 2.20 2.75 3.30
     let vrt = $ma*v(xdut.xtia.fa) + ksgn*$mb*v(xdut.xtia.fb)
     let tv = -vrt/vfw
     set pv = $curplot
-    * run 2: current injection into the return side
+    * current injection, return side
     alter @v.xdut.xtia.vpa[acmag] = 0
     alter @v.xdut.xtia.vpb[acmag] = 0
     alter @i.xdut.xtia.ipa[acmag] = $ma
@@ -56,8 +49,7 @@ foreach vc 0 0.55 1.10 1.65 2.20 2.75 3.30
     ac dec 20 10k 10g
     let ksgn = 1 - 2*($pb = 180)
     let ifw = -($ma*i(v.xdut.xtia.vpa) + ksgn*$mb*i(v.xdut.xtia.vpb))
-    * return-side current of each side = its injected current + the probe's current;
-    * side b's injection is ksgn*mb, and the differential or common-mode sum weighs side b by ksgn
+    * return current: injection plus probe; side b weighed by ksgn
     let irt = $ma*(1 + i(v.xdut.xtia.vpa)) + ksgn*$mb*(ksgn + i(v.xdut.xtia.vpb))
     let ti = irt/ifw
     let tv = {$pv}.tv
@@ -66,7 +58,7 @@ foreach vc 0 0.55 1.10 1.65 2.20 2.75 3.30
     let tph = 180/pi*cph(tl)
     let t0 = tmag[0]
     let tpk = vecmax(tmag)
-    * a failed meas keeps its old value: reset both first, and count the case only when set
+    * reset: a failed meas keeps its old value
     let fc = -1
     let phc = -999
     meas ac fc when tmag=1 fall=last
@@ -94,7 +86,8 @@ foreach vc 0 0.55 1.10 1.65 2.20 2.75 3.30
     alter @i.xdut.xtia.ipb[acphase] = 0
     alter @v.xdut.xtia.vpb[acphase] = 0
   end
-  * CMFB loop: forward side vcmfb (bleed gates), return side the DDA output do
+  * CMFB LOOP
+  * forward vcmfb, return the DDA output do
   alter @v.xdut.xcm.vpc[acmag] = 1
   ac dec 20 10k 10g
   let tv = -v(xdut.xcm.do)/v(xdut.vcmfb)
@@ -134,8 +127,7 @@ foreach vc 0 0.55 1.10 1.65 2.20 2.75 3.30
   alter @i.xdut.xcm.ipc[acmag] = 0
   destroy all
 end
-* figures only when every case was measured: 28 TIA cases and 7 CMFB cases (a loop whose
-* |T| never reaches 1 counts as measured and sets no margin); else no figure
+* FIGURES: 28 TIA CASES, 7 CMFB CASES
 if $ncase_s = 28
   let pm_tia_deg = $pmt_s
   echo "pm_tia_deg = $&pm_tia_deg"

@@ -1,6 +1,4 @@
 * power: OCOVA supply power, worst over vctrl 0, 1.65 and 3.3 V, from a settled transient
-* (20 us at each setting, current averaged over the last 5 us). Figure: p_mw.
-* Design review R3: prints V(ibias) and the reference current 10 uA - V(ibias)/1 Mohm.
 .include ../spice/tia.spice
 .include ../spice/vga.spice
 .include fixture.inc
@@ -8,18 +6,21 @@
 VIN    vin 0 dc 0
 .control
 set num_threads=1
+* RUNNING WORST, COUNTS
 set pw_s = 0
 set npw_s = 0
+* SETTLED TRANSIENT, LAST 5 US
 foreach vc 0 1.65 3.3
   alter vctl dc = $vc
   tran 20n 20u 0 50n
   let iavg = 1
   let vddv = -1
+  let vib = -1
   meas tran iavg avg i(vdd) from=15u to=20u
   meas tran vddv avg v(vdd) from=15u to=20u
   meas tran vib avg v(ibias) from=15u to=20u
   if iavg < 0
-    if vddv > 0
+    if vddv > 0 & vib > 0
       let pw = -iavg*vddv*1e3
       let iref_ua = 10 - vib
       echo "vctrl $vc V: $&pw mW, V(ibias) $&vib V, reference current $&iref_ua uA"
@@ -32,6 +33,7 @@ foreach vc 0 1.65 3.3
   end
   destroy all
 end
+* FIGURE: ALL THREE SETTINGS
 if $npw_s = 3
   let p_mw = $pw_s
   echo "p_mw = $&p_mw"

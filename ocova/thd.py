@@ -1,10 +1,7 @@
-"""THD of the thd bench's settled output (signoff post script for benches/thd.sp:
-python3 -m ocova.thd FILE).
+"""THD of the thd bench's settled output (signoff post script: python3 -m ocova.thd FILE).
 
-Reads thd_wave.txt (columns time, vod) from $SIGNOFF_DIR, resamples the last 8 whole
-periods of 2 MHz onto a uniform grid, and takes harmonics 2 to 10 from an FFT over exactly
-those periods (no window: whole periods). Prints thd_dbc; exits non-zero, printing no
-figure, on a missing, short or unparsable file.
+Harmonics 2 to 10 from an FFT over the last 8 whole periods of 2 MHz, no window. A wave
+whose fundamental is not 400 mVppd within 2 % gives no figure: the row is THD at that swing.
 """
 import os
 import sys
@@ -16,6 +13,8 @@ from ocova.linfit import TableError, read_table
 F0 = 2e6
 PERIODS = 8
 SAMPLES_PER_PERIOD = 256
+SWING_VPPD = 0.4
+SWING_TOL = 0.02
 
 
 def main(name="thd_wave.txt"):
@@ -37,8 +36,12 @@ def main(name="thd_wave.txt"):
     harm = spec[[PERIODS * k for k in range(2, 11)]]
     if not np.isfinite(fund) or fund <= 0:
         sys.exit("thd: no fundamental")
+    swing = 2 * fund
+    print(f"output swing seen: {swing * 1e3:.1f} mVppd at 2 MHz")
+    if abs(swing / SWING_VPPD - 1) > SWING_TOL:
+        sys.exit(f"thd: swing {swing * 1e3:.1f} mVppd is not {SWING_VPPD * 1e3:.0f} mVppd "
+                 f"within {SWING_TOL * 100:.0f} %: no figure")
     thd = 20 * np.log10(np.sqrt(np.sum(harm ** 2)) / fund)
-    print(f"output swing seen: {2 * fund * 1e3:.1f} mVppd at 2 MHz")
     print(f"thd_dbc = {thd:.2f}")
 
 

@@ -4,7 +4,10 @@
 * load sources I_L = 60 uA into y, and the NMOS bleed at x (gate vcmfb) takes I_T - I3.
 * Rf from y to x closes the loop: Z_T = (alpha Rf - 1/gm3)/(1 + alpha) * T/(1 + T).
 .subckt tia xa xb ya yb vcmfb vbp vbpc vdd vss
-XMIR   xa ya xb yb vss tiamirror
+XMIR   xma ya xmb yb vss tiamirror
+* probes: I3a, I3b into the M3 diodes (0 V, R16)
+VI3A   xa xma 0
+VI3B   xb xmb 0
 * Rf: 29 kohm of rsil (7 ohm/sq: W = 0.5 um, L = 2071 um, folded); Z_T ~ 24 kohm with alpha = 8.
 * Its distributed capacitance (~0.2 pF) goes to the substrate node vss.
 XRFA   ya fa vss rsil w=0.5u l=2071u
