@@ -1,0 +1,112 @@
+# Benches
+
+One paragraph a bench of the sign-off configuration: what it measures, how, and what it
+prints. Figures quoted here name their run. The control conditioner's own benches (ctrl_dc,
+rectify) are described with that block's work.
+
+## Fixture
+
+Every deck includes the shared fixture (the architecture, Bench fixture) and defines the
+source `vin` (DC 0) and `.param vctrl`. The supply comes from {vdd} as a flat PWL, which the
+start-up bench replaces by its ramp; ibias takes 10 uA through 1 Mohm ‖ 1 pF; vctrl comes
+from its parameter through 10 kohm; ideal baluns put v(vin) differentially on 0.8 V, and each
+input is fed from them through 200 ohm, the LNA's output impedance (design review R15), made
+noiseless in .noise (`noisy=0`) since the noise row is the VGA's own; 1 pF sits between outp
+and outn. Gains are taken from vin, so the source impedance's loading of the input pair and
+of ctrl's replica gates is in every figure. No bench of the sign-off configuration names a
+device inside inpair or tiamirror, whose extracted devices signoff renumbers (design review
+R16): currents come from 0 V probes in the levels above, VI1A and VI1B in vga (M1a's and
+M1b's drain current into x) and VI3A and VI3B in tia (I3 into tiamirror's M3 diodes), besides
+the loop probes VPA, VPB, IPA, IPB (tia) and VPC, IPC (cmfb). Devices of cmfb, ctrl and
+tailmirror stay schematic and may be probed by name.
+
+## gain
+
+Differential gain (outp − outn)/vin at one frequency, `.param freq` (1 MHz unless a row or
+`--at freq=...` sets it), from single-point .ac runs at vctrl 0 to 3.3 V in 50 mV steps,
+written to gain_law.txt (vctrl, gain_db, phase_deg). It prints gain_max_db (3.3 V),
+gain_min_db (0 V) and gain_range_db only when all 67 points ran and the phase of outp − outn
+at maximum gain lies within ±30° of the input's (design review R7); that sign check is always
+made at 1 MHz, whatever freq is, since at 5 MHz the bandwidth alone turns the phase by some
+20°. The post script (ocova.linfit) prints lin_span_db, lin_err_full_db and slope_ratio
+(design review R1) from the table. The stretch rows lin_span_5m and gain_min_5m run it at
+5 MHz at every corner (design review R17).
+
+## ac
+
+Bandwidth at vctrl = 3.3 V: .ac from 10 kHz to 1 GHz, bw_mhz where the gain falls 3 dB below
+its 1 MHz value, no figure if it does not within the sweep. For design review R4 it logs gm1
+and gm3 from two runs at 10 kHz, first the input and then an AC current into xa alone
+(through the TIA's IPA): M1a's drain current (VI1A) against vgs = v(inp) − v(sa) and
+vds = v(xa) − v(sa) in both runs gives gm1 and gds1 apart, and gm3 is the conductance of the
+M3a diode (gm + gds), I3a's AC current over v(xa). At tt this gm1 is 1.3405 mS, equal to the
+schematic device's own gm to five digits, and the diode's conductance 0.1255 mS against a
+device gm of 0.1231 mS (signoff sim ac, tt, 2026-12-23, before and after the probes).
+
+## noise
+
+.noise of v(outp, outn) referred to vin, one point at 1 MHz, vctrl = 3.3 V: vn_nv in
+nV/rtHz. The 200 ohm source resistors are noiseless; the bias and control source impedances
+make their noise. The deck writes every generator's density to noise_contrib.raw, from which
+the post script (ocova.noise_share) logs each device's share (design review R11); it prints
+no figure.
+
+## thd
+
+THD at 400 mVppd differential out and 2 MHz, at `.param vctrl` (3.3 V, maximum gain, unless
+set). The first input amplitude is 0.2 V over the small-signal gain at 2 MHz; each run is a
+6 us transient (12 periods) whose fundamental over the last 8 periods sets the next amplitude,
+by a secant on log swing against log input, until the swing is within 1 % of 400 mVppd (at
+most 6 runs). The small-signal scaling alone is not enough below maximum gain: at vctrl =
+1.5 V it gave 1448 mVppd, the weak-inversion degeneration expanding the gain by 3.6 times
+(design review R10; signoff sim thd, tt, 2026-12-23). The last wave goes to thd_wave.txt; the
+post script (ocova.thd) prints the swing it saw and thd_dbc (harmonics 2 to 10 from an FFT over
+the 8 periods), and no figure if the swing is more than 2 % off 400 mVppd. The stretch row
+thd_vctrl runs it at vctrl 1.5, 2.2 and 2.9 V at tt.
+
+## loop
+
+Tian's double injection, Middlebrook's combination T = (Tv·Ti − 1)/(Tv + Ti + 2), at vctrl 0,
+0.55, 1.10, 1.65, 2.20, 2.75 and 3.30 V. The TIA loop is broken at the feedback wire from
+Rf ‖ Cf into x, its only path, in four cases: side a alone, side b alone, both in anti-phase
+(differential) and both in phase (common mode). The CMFB loop is broken at the DDA output into
+vcmfb. The margin is 180° plus the phase of T where |T| last falls through 1; a case whose |T|
+never reaches 1 counts as measured and sets no margin. It logs T0 at 10 kHz and each crossover
+(design review R4, R5) and prints pm_tia_deg (worst of 28 cases) and pm_cmfb_deg (worst of 7)
+only when every case was measured.
+
+## psrr
+
+At vctrl = 3.3 V. The DC operating point gives vos_out_mv = V(outp) − V(outn), judged by the
+binding row vos_out without mismatch and by the stretch row vos_out_sigma over the 30
+fixed-seed samples (design review R18), and logs I3a and I3b from the probes, V(xa) − V(vcmref)
+and the output common mode against vcmref (design review R6). Two single-point .ac runs at
+1 MHz, the input and then vdd at unit AC, give psrr_db = 20 log10(|A_dm| / |A_supply|),
+input-referred; the row's 50 mVpp on vdd is small-signal here. Without mismatch the circuit is
+symmetric, so offset and PSRR are set by numerical noise (vos_out_mv about 1e-9 mV, psrr_db
+about 180 dB at tt): the bench lists vos_out_mv as printed, and only the samples say anything
+about PSRR.
+
+## startup
+
+At vctrl = 3.3 V the flat supply is replaced by a ramp from 0 to vdd in 1 us (design review
+R14), and a 60 us transient runs. The final values are the outputs at 60 us, which must agree
+with those at 50 us within 1 mV, else no figure. t_settle_us is the time from the ramp's end
+to the last crossing of the 20 mV band around the final values by either output, 0 if both
+are inside the band before the ramp ends. At tt the outputs sink to about 20 mV while vdd
+passes 1.6 to 2.9 V and come up only after the ramp: 0.14 us (signoff sim startup, tt,
+2026-12-23).
+
+## power
+
+A 20 us transient at each of vctrl 0, 1.65 and 3.3 V, supply current and vdd averaged over the
+last 5 us: p_mw is the worst of the three, printed only when all three were measured. It logs
+V(ibias) and the reference current 10 uA − V(ibias)/1 Mohm (design review R3).
+
+## op
+
+Operating point at vctrl 3.3 and 0 V (design review R2): the saturation margin |VDS| − |VDSAT|
+of every DDA device in cmfb (inputs, references, tail cascodes, NMOS mirror), worst as
+dda_sat_mv, and the output common mode against vcmref, worst as ycm_err_mv, both printed only
+when both operating points were read. It logs V(vcmfb), V(sa), M1a's drain current and I3a
+from the probes.
