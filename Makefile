@@ -32,11 +32,11 @@ signoff-tt:
 
 # the docs' plots (need matplotlib) from the last signoff run, and the README's table
 plots:
-	$(PYTHON) docs/plot_gain.py
-	$(PYTHON) docs/plot_ctrl.py
+	$(PYTHON) doc/plot_gain.py
+	$(PYTHON) doc/plot_ctrl.py
 RUN ?= signoff run signoff/ocova.toml
 readme:
-	$(PYTHON) docs/results_table.py --run "$(RUN)"
+	$(PYTHON) doc/results_table.py --run "$(RUN)"
 
 pending:
 	@echo "signoff/pending (every row, cell and fault not met or not built yet):"

@@ -1,11 +1,4 @@
-* ctrl_dc: R1 test, ctrl DC sweep of vn and vp against vctrl 0 to 3.3 V with the replica window edges
-* Fixture: vdd = {vdd}; 10 uA sourced into ibias through 1 Mohm || 1 pF; vctrl through 10 kohm;
-* inputs at 0.8 V common mode; inpair loads vn and vp (gates only) and gives the real vs = v(sa);
-* xa and xb held at 0.85 V, where the TIA holds them. The corner's .lib lines, .temp and
-* .param vdd are put in front of this deck by the runner (signoff, or docs/plot_ctrl.py).
-* Printed vectors: vn, vp; vs_rep (replica vs), vn_on = vs + Vtn(VSB) from the MN replica,
-* vp_on = vs - |Vtp| from the MP threshold replica, vp_start from the MP replica at 0.57 nA/um
-* (where vp's sweep starts), vs_main = v(sa), and the ctrl supply current.
+* ctrl_dc: OCOVA control conditioner DC sweep with the replica window edges (design review R1)
 .include ../spice/tailmirror.spice
 .include ../spice/inpair.spice
 .include ../spice/ctrl.spice
@@ -19,24 +12,28 @@ xt ibias sa sb vbp vbpc vdd 0 tailmirror
 xp inp inn sa sb xa xb vn vp vdd 0 inpair
 vxa xa 0 0.85
 vxb xb 0 0.85
-vip inp 0 0.8
-vin inn 0 0.8
+vcm cm 0 0.8
+rip cm inp 200 noisy=0
+rin cm inn 200 noisy=0
 vx vx 0 0
 rx vx vctrl 10k
 xc vctrl inp inn vn vp vbp vbpc vddc 0 ctrl
 .control
 set num_threads=1
-set width=200
+set width=300
 set height=10000
+* SWEEP AND WINDOW MARKERS
 dc vx 0 3.3 0.05
 let vctrl = v(vx)
 let vs_rep = v(xc.vsm)
 let vn_on = v(xc.nr)
 let vp_on = v(xc.pt)
 let vp_start = v(xc.pr)
+let vs_buf = v(xc.vsb)
+let vp_top = v(xc.prb)
 let vs_main = v(sa)
 let ictrl_ua = -i(vddc)*1e6
-print vctrl v(vn) v(vp) vs_rep vn_on vp_on vp_start vs_main ictrl_ua
+print vctrl v(vn) v(vp) vs_rep vs_buf vn_on vp_on vp_start vp_top vs_main ictrl_ua
 let n = length(vctrl) - 1
 let vn_lo = v(vn)[0]
 let vn_hi = v(vn)[n]

@@ -1,8 +1,4 @@
-* rectify: second review, case 1. The replica that gives ctrl its source level must not
-* rectify the signal: at mid gain (vctrl = 1.8 V, about 0 dB at every corner) and +-100 mV
-* per gate at 2 MHz (400 mVppd out at 0 dB), the average of the replica midpoint vsm over
-* settled periods must stay where a +-1 mV run puts it. Figure: vs_shift_mv, the large-signal
-* average minus the small-signal one (a joined-source replica gave about -35 mV on paper).
+* rectify: OCOVA replica rectification at mid gain, second review case 1
 .include ../spice/tia.spice
 .include ../spice/vga.spice
 .include fixture.inc
@@ -10,6 +6,7 @@
 VIN    vin 0 dc 0 sin(0 2m 2meg)
 .control
 set num_threads=1
+* SMALL AND LARGE SIGNAL, SETTLED AVERAGE OF VSM
 set nrun_s = 0
 foreach amp 2m 200m
   alter @vin[sin] = [ 0 $amp 2meg ]

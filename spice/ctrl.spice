@@ -1,151 +1,100 @@
-* ctrl: gain-control path of OCOVA. Maps vctrl (0 to 3.3 V, gate-only input) onto vp, the gate of
-* the triode PMOS degeneration MP (falls with vctrl), and vn, the gate of the triode NMOS MN (rises
-* with vctrl), so that the VGA gain in dB rises linearly with vctrl. Every level is referenced to
-* replicas of the input pair and of MP and MN, fed from the tail mirror's vbp and vbpc.
-*
-* How the law is built (figures from the ctrl design runs of 2026-12-23, scratch ngspice runs not
-* kept: tailmirror + inpair + ctrl at the five corners, xa = xb = 0.85 V, A = 24 kohm * (i(xa) -
-* i(xb)) / v_id at 1 MHz, vctrl in 50 mV steps):
-*  1. Replica of vs: two 1/20 copies of M1, each with its own cascoded tail, sources averaged
-*     by two equal rsil (vsm). No joined sources, so no rectification (second review, case 1).
-*  2. Start of vp: pr = vs - VSG of an MP copy (4 x 120 um, 0.5 um) at 0.57 nA/um, deep weak
-*     inversion. MP at vp = pr gives -24 to -25 dB at every corner; its level tracks vs, process
-*     and temperature through the replica, not through any resistor value.
-*  3. Law: vp = pr - R_P * (3/7) * I1, I1 = (vctrl - VGS_C1) / R_S1 from a degenerated NMOS. The
-*     slope is a ratio of two rsil values (0.10 V/V); through MP's weak inversion that is 17 to
-*     26 dB/V (the spread is U_T), i.e. dB-linear. XD1I returns the current R_P takes from pr.
-*  4. Sprint: a long NMOS referenced to vsm turns on near vs + Vtn (2.46 V at tt) and adds slope
-*     to vp gradually (square law) where MP leaves weak inversion and 2/gm1 compresses the gain.
-*  5. MN: its drive comes from a small MP copy (gate vp) whose current follows G_P, so MN enters
-*     when the gain is 23 to 26 dB at every corner; vn = vs + VGS of MN replica diodes, so MN's
-*     conductance follows that current. A push stage referenced to vdd (two PMOS diodes) brings
-*     vn to the rail and vp towards vss at the top (full drive for maximum gain).
-*
-* Current from vdd: 13 uA at vctrl = 0, worst 32.9 uA (ff_cold, vctrl = 3.3 V), replicas included.
-* Devices: sg13_hv_nmos / sg13_hv_pmos, rsil (0.5 um wide, 7 ohm/sq: 14 ohm per um of length).
-* Each mirror uses one finger size (PMOS 2 um, NMOS 1 um) so ratios are finger counts.
+* ctrl: OCOVA gain-control conditioner
 .subckt ctrl vctrl inp inn vn vp vbp vbpc vdd vss
 
-* ---- NMOS bias line nbias --------------------------------------------------------------------
-* One eighth of the tail-mirror unit (8u/2u under 8u/1u carries 9.5 uA): 1.3 uA into XNB.
-XPB1  pb1   vbp   vdd  vdd  sg13_hv_pmos w=1u l=2u
+* NMOS BIAS LINE
+XPB1  pb1   vbp   vdd  vdd  sg13_hv_pmos w=1u l=2u      $ 1/8 tail-mirror unit
 XPB2  nbias vbpc  pb1  vdd  sg13_hv_pmos w=1u l=1u
-* NMOS diode at 1.3 uA; L = 2 um like the sinks that copy it (they set currents by their L).
-XNB   nbias nbias vss  vss  sg13_hv_nmos w=1u l=2u
+XNB   nbias nbias vss  vss  sg13_hv_nmos w=1u l=2u      $ 1.3 uA; L like its copies
 
-* ---- replica of the input pair: vs -----------------------------------------------------------
-* Half-unit cascoded tails (4u/2u under 4u/1u): 4.85 uA each, one per replica device.
-XTA1  ta    vbp   vdd  vdd  sg13_hv_pmos w=4u l=2u
-XTA2  sra   vbpc  ta   vdd  sg13_hv_pmos w=4u l=1u
-XTB1  tb    vbp   vdd  vdd  sg13_hv_pmos w=4u l=2u
-XTB2  srb   vbpc  tb   vdd  sg13_hv_pmos w=4u l=1u
-* 1/20 of M1 (320 um): 16 um x 0.5 um at 4.9 uA = 0.30 uA/um (M1: 0.28 uA/um), well tied to its
-* source like M1, gates on inp/inn only. vsm = 1.474 V against the main vs of 1.468 V (tt).
-XM1RA xr    inp   sra  sra  sg13_hv_pmos w=16u l=0.5u
-XM1RB xr    inn   srb  srb  sg13_hv_pmos w=16u l=0.5u
-* NMOS diode 4u/1u at 9.8 uA holds the replica drains at 0.83 V, like xa/xb at 0.85 V, so the
-* replica's VSD (and DIBL) matches M1's; with the drains at vss the replica sat 30 mV low.
-XNXR  xr    xr    vss  vss  sg13_hv_nmos w=4u l=1u
-* Averaging resistors, 98 kohm each (7000 um): 7x the followers' 1/gm (14 kohm), so the signal
-* current between the sources (+-0.9 uA at +-100 mV per gate) moves the average of vsm by only
-* 0.5 to 0.9 mV over the corners (1.5 mV with half these values).
+* INPUT-PAIR REPLICA: VS
+XTA1  ta    vbp   vdd  vdd  sg13_hv_pmos w=1u l=2u      $ 1/8 unit, 1.2 uA
+XTA2  sra   vbpc  ta   vdd  sg13_hv_pmos w=1u l=1u
+XTB1  tb    vbp   vdd  vdd  sg13_hv_pmos w=1u l=2u
+XTB2  srb   vbpc  tb   vdd  sg13_hv_pmos w=1u l=1u
+XM1RA xr    inp   sra  sra  sg13_hv_pmos w=4u l=0.5u    $ 1/80 of M1, M1's density
+XM1RB xr    inn   srb  srb  sg13_hv_pmos w=4u l=0.5u
+XNXR  xr    xr    vss  vss  sg13_hv_nmos w=1u l=1u      $ drains near x: M1's VSD
+* averaging: 7x the replicas' 1/gm, so the pair does not rectify (second review, case 1)
 XRSA  sra   vsm   vss  rsil w=0.5u l=7000u
 XRSB  srb   vsm   vss  rsil w=0.5u l=7000u
 
-* ---- replicas of MN and MP: window edges and the start of vp -----------------------------------
-* Source of the marker chain, 0.5u/2u under 0.5u/1u: 0.71 uA down through XMNR into vsm, which
-* the MP replicas below take out again (0.28 + 0.42 uA), so vsm carries almost no net current.
-XPNR1 pn1   vbp   vdd  vdd  sg13_hv_pmos w=0.5u l=2u
-XPNR2 nr    vbpc  pn1  vdd  sg13_hv_pmos w=0.5u l=1u
-* MN replica: MN's L and body (vss), 4 um at 0.71 uA (0.18 uA/um), near MN's threshold:
-* nr = vs + Vtn(VSB), 0.88 V above vsm at tt; MN alone gives -12 dB about 0.1 V lower.
-* Marker, and gate reference of the vn limiters XNLA/XNLB.
-XMNR  nr    nr    vsm  vss  sg13_hv_nmos w=4u l=0.5u
-* MP replica: four devices of one MP half's geometry (120 um, 0.5 um, 8 fingers, well at source)
-* at 0.275 uA = 0.57 nA/um, deep weak inversion: pr is the start of vp (MP there: about -25 dB).
-XMPR1 pr    pr    vsm  vsm  sg13_hv_pmos w=120u l=0.5u ng=8
-XMPR2 pr    pr    vsm  vsm  sg13_hv_pmos w=120u l=0.5u ng=8
-XMPR3 pr    pr    vsm  vsm  sg13_hv_pmos w=120u l=0.5u ng=8
-XMPR4 pr    pr    vsm  vsm  sg13_hv_pmos w=120u l=0.5u ng=8
-* Sink of the MP replica: 1u/8.5u from nbias gives 0.275 uA; the density sets where vp starts.
-XSPR  pr    nbias vss  vss  sg13_hv_nmos w=1u l=8.5u
-* MP threshold marker: 4u/0.5u at 0.42 uA (0.1 uA/um): pt = vs - |Vtp|, 0.61 V below vsm at tt.
-XMPT  pt    pt    vsm  vsm  sg13_hv_pmos w=4u l=0.5u
+* VS BUFFER: vsb = vsm, sinks the law's return currents (design review R12)
+* vsm sees gates only; every current of the law and of the markers returns into vsb.
+XB1T  b1t   vbp   vdd  vdd  sg13_hv_pmos w=1u l=2u      $ 1.2 uA tail, no cascode: headroom at 3.0 V
+XB1P  b1d   vsbf  b1t  b1t  sg13_hv_pmos w=16u l=2u     $ feedback side; 32 um^2: offset
+XB1M  b1o   vsm   b1t  b1t  sg13_hv_pmos w=16u l=2u
+XB1D  b1d   b1d   vss  vss  sg13_hv_nmos w=4u l=4u
+XB1L  b1o   b1d   vss  vss  sg13_hv_nmos w=4u l=4u
+XB1O  vsb   b1o   vss  vss  sg13_hv_nmos w=8u l=2u      $ sinks up to ~10 uA; small gate: B1 second pole
+XB1K1 b1k   vbp   vdd  vdd  sg13_hv_pmos w=2u l=2u      $ 2.4 uA: XB1O's gm, B1's second pole
+XB1K2 vsb   vbpc  b1k  vdd  sg13_hv_pmos w=2u l=1u
+XB1C  vsb   b1o   cap_cmim w=34u l=34u                  $ 1.7 pF Miller: crossover ~1 MHz
+VB1F  vsbf  vsb   dc 0 ac 0                             $ loop probe: feedback wire to a gate
+
+* MN AND MP REPLICAS: WINDOW EDGES, START OF VP
+XPNR1 nr    vbp   vdd  vdd  sg13_hv_pmos w=0.5u l=2u    $ 0.6 uA; no cascode: nr at 2.56 V, ss_cold
+XMNR  nr    nr    vsb  vss  sg13_hv_nmos w=4u l=0.5u    $ nr = vs + Vtn(VSB); limiter gate
+XMPR1 pr    pr    vsb  vsb  sg13_hv_pmos w=120u l=0.5u ng=8  $ MP half's geometry
+XMPR2 pr    pr    vsb  vsb  sg13_hv_pmos w=120u l=0.5u ng=8
+XMPR3 pr    pr    vsb  vsb  sg13_hv_pmos w=120u l=0.5u ng=8
+XMPR4 pr    pr    vsb  vsb  sg13_hv_pmos w=120u l=0.5u ng=8
+XSPR  pr    nbias vss  vss  sg13_hv_nmos w=1u l=8.5u    $ 0.275 uA: 0.57 nA/um, start of vp
+XMPT  pt    pt    vsb  vsb  sg13_hv_pmos w=4u l=0.5u    $ pt = vs - |Vtp| marker, 0.1 uA/um
 XSPT  pt    nbias vss  vss  sg13_hv_nmos w=1u l=5.6u
 
-* ---- law stage: vp = pr - R_P * (3/7) * I1 ------------------------------------------------------
-* Input NMOS 4u/1u, gate only; conducts 20 nA at vctrl = 0.49 V (0.60 V ss_cold, 0.35 V ff_hot).
-XC1   d1    vctrl s1   vss  sg13_hv_nmos w=4u l=1u
-* Degeneration 350 kohm (25000 um): I1 = 0 to 6.2 uA over vctrl 0.5 to 3.3 V (8.5 uA ff_cold).
-XRS1  s1    vss   vss  rsil w=0.5u l=25000u
-* PMOS diode, 7 fingers: low VSG keeps XC1 saturated up to vctrl ~ 3 V at vdd = 3.0 V.
-XD1   d1    d1    vdd  vdd  sg13_hv_pmos w=14u l=1u ng=7
-* 3 fingers: (3/7) I1 into pr, the current XRP draws from pr, so the MP replica keeps its density.
-XD1I  pr    d1    vdd  vdd  sg13_hv_pmos w=6u l=1u ng=3
-* 1 finger: I1/7 into XND1, tripled by XNS1.
-XD1N  nd1   d1    vdd  vdd  sg13_hv_pmos w=2u l=1u
-XND1  nd1   nd1   vss  vss  sg13_hv_nmos w=1u l=1u
-* 3 fingers: sinks (3/7) I1 from vp through XRP.
-XNS1  vp    nd1   vss  vss  sg13_hv_nmos w=3u l=1u ng=3
-* 98 kohm (7000 um): slope (3/7) * R_P / R_S1 = 0.12 V/V by value, 0.10 V/V measured. R_P with
-* ~0.6 pF at vp keeps the vctrl-to-vp bandwidth above 15 MHz up to vctrl = 2.6 V.
-XRP   pr    vp    vss  rsil w=0.5u l=7000u
+* START BUFFER: prb = pr, sources the law current (design review R12)
+XB2T  b2t   vbp   vdd  vdd  sg13_hv_pmos w=1u l=2u      $ 1.2 uA tail
+XB2P  b2d   prbf  b2t  b2t  sg13_hv_pmos w=16u l=2u     $ feedback side; 32 um^2: offset
+XB2M  b2o   pr    b2t  b2t  sg13_hv_pmos w=16u l=2u
+XB2D  b2d   b2d   vss  vss  sg13_hv_nmos w=4u l=4u
+XB2L  b2o   b2d   vss  vss  sg13_hv_nmos w=4u l=4u
+XB2O  prb   b2o   vss  vss  sg13_hv_nmos w=8u l=2u      $ sinks what the law leaves
+XB2K1 b2k   vbp   vdd  vdd  sg13_hv_pmos w=4u l=2u      $ 4.8 uA: above sprint and push, XB2O never starves
+XB2K2 prb   vbpc  b2k  vdd  sg13_hv_pmos w=4u l=1u
+XB2C  prb   b2o   cap_cmim w=34u l=34u                  $ 1.7 pF Miller
+VB2F  prbf  prb   dc 0 ac 0                             $ loop probe
 
-* ---- sprint: extra vp slope above vctrl = vs + Vtn -----------------------------------------------
-* Long NMOS 0.5u/8u (small K, square-law onset), source to vsm through XRS2: 20 nA at vctrl =
-* 2.46 V (tt), 2.69 V (ss_cold), 2.18 V (ff_hot); up to 2 uA at tt.
-XC2   d2    vctrl s2   vss  sg13_hv_nmos w=0.5u l=8u
-* 70 kohm (5000 um) of degeneration: limits I2 at the ff corners (worst current 32.9 uA).
-XRS2  s2    vsm   vss  rsil w=0.5u l=5000u
-* PMOS diode 2 fingers, copy 1 finger: I2/2 into XND2.
+* LAW: VP = PRB - R_P (2/7) I1
+XC1   d1    vctrl s1   vss  sg13_hv_nmos w=4u l=1u      $ gate-only control input
+XRS1  s1    vss   vss  rsil w=0.5u l=35700u             $ 500 k: I1 0 to 4.5 uA
+XD1   d1    d1    vdd  vdd  sg13_hv_pmos w=56u l=2u ng=7  $ 8u/2u units: low VSG, XC1 saturated at 3.0 V
+XD1N  nd1   d1    vdd  vdd  sg13_hv_pmos w=8u l=2u      $ I1/7; 16 um^2 for matching
+XND1  nd1   nd1   vss  vss  sg13_hv_nmos w=4u l=4u
+XNS1  vp    nd1   vss  vss  sg13_hv_nmos w=8u l=4u ng=2  $ 2 I1/7 through R_P
+XD1F  prb   d1    vdd  vdd  sg13_hv_pmos w=16u l=2u ng=2  $ 2 I1/7 fed into prb: B2 carries only the difference
+XRP   prb   vp    vss  rsil w=0.5u l=15000u             $ 210 k: 0.12 V/V by value
+
+* SPRINT: MORE VP SLOPE ONCE VP PASSES PT, WHERE MP LEAVES WEAK INVERSION
+* loop gain 0.5 R_P / (R_D + 2/gm) about 0.6, mostly a ratio of rsil: never regenerative
+XST1  st1   vbp   vdd  vdd  sg13_hv_pmos w=4u l=4u      $ 2.4 uA each side; matched to XSQ
+XST2  st2   vbp   vdd  vdd  sg13_hv_pmos w=4u l=4u
+XSA   na    vp    st1  st1  sg13_hv_pmos w=16u l=2u     $ weak inversion; 32 um^2: knee offset
+XSB   vss   pt    st2  st2  sg13_hv_pmos w=16u l=2u
+XRD   st1   st2   vss  rsil w=0.5u l=10000u             $ R_D 140 k
+XSQ   na    nbias vss  vss  sg13_hv_nmos w=4u l=4u      $ takes ~2.6 uA: knee at vp = pt
+XNA   na    na    vss  vss  sg13_hv_nmos w=12u l=2u ng=6  $ I_S = I_A - 2.6 uA
+XNSA  vp    na    vss  vss  sg13_hv_nmos w=6u l=2u ng=3  $ I_S/2 through R_P
+XNAU  pa    na    vss  vss  sg13_hv_nmos w=4u l=2u ng=2  $ I_S/3
+XPA   pa    pa    vdd  vdd  sg13_hv_pmos w=2u l=1u
+XPAU  vn    pa    vdd  vdd  sg13_hv_pmos w=2u l=1u      $ I_S/3 into vn: MN enters
+
+* PUSH: FULL DRIVE ABOVE VS + VTN, WHATEVER VDD (design review R13)
+XC2   d2    vctrl s2   vss  sg13_hv_nmos w=0.5u l=8u    $ small K: square-law onset
+XRS2  s2    vsb   vss  rsil w=0.5u l=5000u              $ 70 k: caps I2 at ff
 XD2   d2    d2    vdd  vdd  sg13_hv_pmos w=4u l=1u ng=2
-XD2N  nd2   d2    vdd  vdd  sg13_hv_pmos w=2u l=1u
-XND2  nd2   nd2   vss  vss  sg13_hv_nmos w=1u l=1u
-* 1 finger: I2/2 sunk at vp.
-XNS2  vp    nd2   vss  vss  sg13_hv_nmos w=1u l=1u
-* 2 fingers: takes I2 out of vsm again, so the sprint current does not lift vs (and pr, vp).
-XNS2C vsm   nd2   vss  vss  sg13_hv_nmos w=2u l=1u ng=2
+XD2P  m3    d2    vdd  vdd  sg13_hv_pmos w=4u l=1u ng=2  $ I2
+XS3   m3    nbias vss  vss  sg13_hv_nmos w=1u l=6u      $ 0.45 uA threshold
+XN3   m3    m3    vss  vss  sg13_hv_nmos w=1u l=1u      $ takes I2 - 0.45 uA
+XNS3  n3c   m3    vss  vss  sg13_hv_nmos w=3u l=1u ng=3  $ 3x
+XNS3L vp    nbias n3c  vss  sg13_hv_nmos w=2u l=2u      $ caps the vp push at 2.6 uA: B2 keeps its margin
+XN3U  n3l   m3    vss  vss  sg13_hv_nmos w=1u l=1u
+XN3L  p3    nbias n3l  vss  sg13_hv_nmos w=1u l=2u      $ caps the vn push at 1.3 uA
+XP3   p3    p3    vdd  vdd  sg13_hv_pmos w=2u l=1u
+XP3U  vn    p3    vdd  vdd  sg13_hv_pmos w=4u l=1u ng=2  $ 2x into vn
 
-* ---- push: full drive at the top, referenced to vdd ---------------------------------------------
-* Two PMOS diodes, 8 fingers each, at 1.37 uA: v3 = vdd - 2 VSG (1.97 V at tt).
-XP3A  p3a   p3a   vdd  vdd  sg13_hv_pmos w=16u l=1u ng=8
-XP3B  v3    v3    p3a  p3a  sg13_hv_pmos w=16u l=1u ng=8
-* Sink 1u/2u from nbias: 1.37 uA, the ceiling of the push current.
-XS3   v3    nbias vss  vss  sg13_hv_nmos w=1u l=2u
-* Narrow long NMOS 0.3u/8u, gate vctrl, source v3: a gentle onset near vctrl = 3.26 V (tt), earlier
-* at vdd = 3.0 V where MN is weakest (2.75 V ss_cold, 2.97 V ss_hot), above 3.3 V at vdd = 3.6 V.
-XC3   d3    vctrl v3   vss  sg13_hv_nmos w=0.3u l=8u
-* PMOS diode 1 finger; 2 fingers pull vn up, 1 finger feeds XND3.
-XD3   d3    d3    vdd  vdd  sg13_hv_pmos w=2u l=1u
-XD3U  vn    d3    vdd  vdd  sg13_hv_pmos w=4u l=1u ng=2
-XD3N  nd3   d3    vdd  vdd  sg13_hv_pmos w=2u l=1u
-XND3  nd3   nd3   vss  vss  sg13_hv_nmos w=1u l=1u
-* 3 fingers: pulls vp down (vp 0.12 V at ss_cold, 0.5 V at tt for vctrl = 3.3 V).
-XNS3  vp    nd3   vss  vss  sg13_hv_nmos w=3u l=1u ng=3
-
-* ---- MN drive: follows G_P, so MN enters at 23 to 26 dB of gain at every corner ----------------
-* MP copies 0.5u/0.5u (MP's L, well at source), gate vp, one per replica source: their current is
-* G_P-like (about 1/240 of an MP half), no feedback to vp.
-XMQA  nq    vp    sra  sra  sg13_hv_pmos w=0.5u l=0.5u
-XMQB  nq    vp    srb  srb  sg13_hv_pmos w=0.5u l=0.5u
-* NMOS diode 4 fingers; copy 1 finger (1/4) ...
-XNQ   nq    nq    vss  vss  sg13_hv_nmos w=4u l=1u ng=4
-XNQ2  nql   nq    vss  vss  sg13_hv_nmos w=1u l=1u
-* ... under a 1u/2u device at nbias: caps the copy near 1 uA when vp is low (saves 6 uA at ff).
-XNQL  pq    nbias nql  vss  sg13_hv_nmos w=1u l=2u
-* PMOS diode 1 finger, copy 2 fingers into vn.
-XPQ   pq    pq    vdd  vdd  sg13_hv_pmos w=2u l=1u
-XPQU  vn    pq    vdd  vdd  sg13_hv_pmos w=4u l=1u ng=2
-
-* ---- vn generator -------------------------------------------------------------------------------
-* MN replica diodes 1u/0.5u (MN's L and body, 1/10 of MN's W together): vn = vs + VGS(I), so MN's
-* conductance follows the pull-up current. One per replica source: no path joins sra and srb.
-XMNGA vn    vn    gna  vss  sg13_hv_nmos w=1u l=0.5u
-XMNGB vn    vn    gnb  vss  sg13_hv_nmos w=1u l=0.5u
-* Limiters 16u/0.5u, gates at nr: near zero drop while the drive is small; once the pull-up
-* exceeds what they pass, vn goes to the rail (vn within 0.2 V of vdd at vctrl = 3.3 V).
-XNLA  gna   nr    sra  vss  sg13_hv_nmos w=16u l=0.5u
-XNLB  gnb   nr    srb  vss  sg13_hv_nmos w=16u l=0.5u
-* Sink 1u/4u from nbias, 0.63 uA: holds vn at 0 V (MN off) until the pull-up exceeds it.
-XSNG  vn    nbias vss  vss  sg13_hv_nmos w=1u l=4u
+* VN GENERATOR: VN = VS + VGS(MN REPLICA)
+XMNGA vn    vn    gn   vss  sg13_hv_nmos w=1u l=0.5u    $ MN's L and body
+XMNGB vn    vn    gn   vss  sg13_hv_nmos w=1u l=0.5u
+XNL   gn    nr    vsb  vss  sg13_hv_nmos w=12u l=0.5u   $ limiter: vn to the rail past ~2 uA
+XSNG  vn    nbias vss  vss  sg13_hv_nmos w=1u l=40u     $ ~30 nA: defines vn, no dead band
 .ends ctrl

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Plot the ctrl DC sweep to docs/ctrl_dc.png (generator of that PNG).
+"""Plot the ctrl DC sweep to doc/ctrl_dc.png (generator of that PNG).
 
 Reads the table that benches/ctrl_dc.sp printed in each corner's run log of a signoff run
 (build/signoff/ocova/spec/ctrl_dc/CORNER/run.log, left by `signoff run signoff/ocova.toml`
@@ -7,7 +7,7 @@ or `make check`), and plots vn and vp against vctrl with the replica levels that
 window edges: vn_on = vs + Vtn(VSB) (MN replica), vp_on = vs - |Vtp| (MP threshold
 replica), vp_start (MP replica at 0.57 nA/um, where vp's sweep starts) and vs itself.
 
-Usage: python3 docs/plot_ctrl.py [RUN_FOLDER]. Needs matplotlib. Exits non-zero if a
+Usage: python3 doc/plot_ctrl.py [RUN_FOLDER]. Needs matplotlib. Exits non-zero if a
 corner's log is missing or holds no sweep table.
 """
 import os
@@ -18,7 +18,7 @@ OUT = os.path.join(ROOT, "docs", "ctrl_dc.png")
 
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
 RUN = os.path.join(ROOT, "build", "signoff", "ocova", "spec", "ctrl_dc")
-COLUMNS = ["vctrl", "v(vn)", "v(vp)", "vs_rep", "vn_on", "vp_on", "vp_start", "vs_main", "ictrl_ua"]
+COLUMNS = ["vctrl", "v(vn)", "v(vp)", "vs_rep", "vs_buf", "vn_on", "vp_on", "vp_start", "vp_top", "vs_main", "ictrl_ua"]
 
 
 def read(run, corner):

@@ -1,10 +1,10 @@
 #!/usr/bin/env python3
-"""Plot the gain law at every corner to docs/gain_law.png (generator of that PNG).
+"""Plot the gain law at every corner to doc/gain_law.png (generator of that PNG).
 
 Reads the gain bench's gain_law.txt of each corner from a signoff run
 (build/signoff/ocova/spec/gain/CORNER/gain_law.txt, written by `signoff run
 signoff/ocova.toml` or `make check`), and plots gain in dB against vctrl with the +24 dB and
--12 dB limits. Usage: python3 docs/plot_gain.py [RUN_FOLDER]. Needs matplotlib.
+-12 dB limits. Usage: python3 doc/plot_gain.py [RUN_FOLDER]. Needs matplotlib.
 Exits non-zero if a corner's table is missing.
 """
 import os

@@ -57,7 +57,7 @@ Values from `make check` (`.ci/run`) in a fresh clone of main at bcceedf with an
 | vs_rectify (project's own row) | -2 to 2 mV | -0.71 | -0.95 | -0.49 | -1.11 | -0.56 | met |
 <!-- results:end -->
 
-The table is written by `docs/results_table.py` (`make readme`) from the run's
+The table is written by `doc/results_table.py` (`make readme`) from the run's
 `build/signoff/ocova/spec/values.csv`; "pending" rows are on `signoff/pending` with their
 reason. The project's own rows are the design review's tests (R1, R2) and ctrl's current
 budget. The model row, the drawn core and the planted faults are later work.
@@ -70,11 +70,11 @@ From the same run:
 - Worst THD is at the cold corners; PSRR is a stretch row, worst sample 54 dB at tt.
 - Area is not reported yet: nothing is drawn.
 
-![gain law](docs/gain_law.png)
+![gain law](doc/gain_law.png)
 
-`docs/gain_law.png`: gain at 1 MHz against vctrl at the five corners, from that run's
-gain tables (`docs/plot_gain.py`). `docs/ctrl_dc.png`: ctrl's DC sweep with the replicas'
-window edges at the five corners, from that run's ctrl_dc logs (`docs/plot_ctrl.py`).
+`doc/gain_law.png`: gain at 1 MHz against vctrl at the five corners, from that run's
+gain tables (`doc/plot_gain.py`). `doc/ctrl_dc.png`: ctrl's DC sweep with the replicas'
+window edges at the five corners, from that run's ctrl_dc logs (`doc/plot_ctrl.py`).
 
 ## Sign-off
 
