@@ -7,16 +7,16 @@ XPB2  nbias vbpc  pb1  vdd  sg13_hv_pmos w=1u l=1u
 XNB   nbias nbias vss  vss  sg13_hv_nmos w=1u l=2u      $ 1.3 uA; L like its copies
 
 * INPUT-PAIR REPLICA: VS
-XTA1  ta    vbp   vdd  vdd  sg13_hv_pmos w=1u l=2u      $ 1/8 unit, 1.2 uA
-XTA2  sra   vbpc  ta   vdd  sg13_hv_pmos w=1u l=1u
-XTB1  tb    vbp   vdd  vdd  sg13_hv_pmos w=1u l=2u
-XTB2  srb   vbpc  tb   vdd  sg13_hv_pmos w=1u l=1u
-XM1RA xr    inp   sra  sra  sg13_hv_pmos w=4u l=0.5u    $ 1/80 of M1, M1's density
-XM1RB xr    inn   srb  srb  sg13_hv_pmos w=4u l=0.5u
-XNXR  xr    xr    vss  vss  sg13_hv_nmos w=1u l=1u      $ drains near x: M1's VSD
-* averaging: 7x the replicas' 1/gm, so the pair does not rectify (second review, case 1)
-XRSA  sra   vsm   vss  rsil w=0.5u l=7000u
-XRSB  srb   vsm   vss  rsil w=0.5u l=7000u
+XTA1  ta    vbp   vdd  vdd  sg13_hv_pmos w=2u l=2u      $ quarter unit, 2.4 uA
+XTA2  sra   vbpc  ta   vdd  sg13_hv_pmos w=2u l=1u
+XTB1  tb    vbp   vdd  vdd  sg13_hv_pmos w=2u l=2u
+XTB2  srb   vbpc  tb   vdd  sg13_hv_pmos w=2u l=1u
+XM1RA xr    inp   sra  sra  sg13_hv_pmos w=8u l=0.5u    $ 1/40 of M1, M1's density
+XM1RB xr    inn   srb  srb  sg13_hv_pmos w=8u l=0.5u
+XNXR  xr    xr    vss  vss  sg13_hv_nmos w=2u l=1u      $ drains near x: M1's VSD
+* averaging: 196 k each; the signal current between the replicas stays ~20 % of their bias, so they do not rectify (second review, case 1)
+XRSA  sra   vsm   vss  rsil w=0.5u l=14000u
+XRSB  srb   vsm   vss  rsil w=0.5u l=14000u
 
 * VS BUFFER: vsb = vsm, sinks the law's return currents (design review R12)
 * vsm sees gates only; every current of the law and of the markers returns into vsb.
@@ -49,9 +49,10 @@ XB2M  b2o   pr    b2t  b2t  sg13_hv_pmos w=16u l=2u
 XB2D  b2d   b2d   vss  vss  sg13_hv_nmos w=4u l=4u
 XB2L  b2o   b2d   vss  vss  sg13_hv_nmos w=4u l=4u
 XB2O  prb   b2o   vss  vss  sg13_hv_nmos w=8u l=2u      $ sinks what the law leaves
-XB2K1 b2k   vbp   vdd  vdd  sg13_hv_pmos w=4u l=2u      $ 4.8 uA: above sprint and push, XB2O never starves
-XB2K2 prb   vbpc  b2k  vdd  sg13_hv_pmos w=4u l=1u
-XB2C  prb   b2o   cap_cmim w=34u l=34u                  $ 1.7 pF Miller
+XB2K1 b2k   vbp   vdd  vdd  sg13_hv_pmos w=3.3u l=2u    $ 4 uA: above sprint and push, XB2O never starves
+XB2K2 prb   vbpc  b2k  vdd  sg13_hv_pmos w=3.3u l=1u
+XB2C  prb   z2    cap_cmim w=34u l=34u                  $ 1.7 pF Miller
+XB2Z  z2    b2o   vss  rsil w=0.5u l=5000u              $ 70 k nulling: zero under XB2O's pole
 VB2F  prbf  prb   dc 0 ac 0                             $ loop probe
 
 * LAW: VP = PRB - R_P (2/7) I1
@@ -86,7 +87,7 @@ XD2P  m3    d2    vdd  vdd  sg13_hv_pmos w=4u l=1u ng=2  $ I2
 XS3   m3    nbias vss  vss  sg13_hv_nmos w=1u l=6u      $ 0.45 uA threshold
 XN3   m3    m3    vss  vss  sg13_hv_nmos w=1u l=1u      $ takes I2 - 0.45 uA
 XNS3  n3c   m3    vss  vss  sg13_hv_nmos w=3u l=1u ng=3  $ 3x
-XNS3L vp    nbias n3c  vss  sg13_hv_nmos w=2u l=2u      $ caps the vp push at 2.6 uA: B2 keeps its margin
+XNS3L vp    nbias n3c  vss  sg13_hv_nmos w=1.5u l=2u    $ caps the vp push at 2 uA: B2 keeps its margin
 XN3U  n3l   m3    vss  vss  sg13_hv_nmos w=1u l=1u
 XN3L  p3    nbias n3l  vss  sg13_hv_nmos w=1u l=2u      $ caps the vn push at 1.3 uA
 XP3   p3    p3    vdd  vdd  sg13_hv_pmos w=2u l=1u
