@@ -5,7 +5,7 @@ PYTHON ?= python3
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
-.PHONY: all setup tables test check sim signoff-tt pending plots readme clean
+.PHONY: all setup tables gds layout-png test check sim signoff-tt pending plots readme clean
 all: setup signoff-tt
 
 include mk/gmid.mk
@@ -13,6 +13,14 @@ include mk/gmid.mk
 # set-up: the tables the sizing comments quote, built from ngspice sweeps of the kit
 setup: tables
 tables: gmid
+
+# the drawn core's GDS (inpair, tiamirror) from layout/core.py
+gds:
+	$(PYTHON) layout/core.py build/gds
+
+# the layout pictures in doc/ (needs klayout)
+layout-png: gds
+	klayout -zz -r doc/plot_layout.py
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -44,7 +52,7 @@ pending:
 
 # what CI runs: build from source, pytest, signoff run on each configuration, the pending
 # list; fails on SIGNOFF FAIL or ERROR (signoff's own exit code), passes on PASS or OPEN
-check: setup test
+check: setup gds test
 	@set -e; for cfg in signoff/*.toml; do \
 	  case $$cfg in *.limits.toml) continue;; esac; \
 	  echo "== signoff run $$cfg"; \

@@ -19,10 +19,4 @@ XMN    sa vn sb vss sg13_hv_nmos w=20u l=0.5u ng=4
 * vp = 0.3 V (tt), 2.8 mS at ss_cold, so MP alone nearly holds G_deg at ss_cold.
 XMPA   mp vp sa sa sg13_hv_pmos w=120u l=0.5u ng=8
 XMPB   mp vp sb sb sg13_hv_pmos w=120u l=0.5u ng=8
-* wiring-load estimates until the core is drawn: source nets run across the centroid,
-* drain nets to the TIA mirror
-CWSA   sa vss 20f
-CWSB   sb vss 20f
-CWXA   xa vss 15f
-CWXB   xb vss 15f
 .ends inpair

@@ -26,7 +26,4 @@ XM4B8  yb xb vss vss sg13_hv_nmos w=8u l=0.5u ng=1
 * end dummies of the row, all terminals at vss
 XMD1   vss vss vss vss sg13_hv_nmos w=8u l=0.5u ng=1
 XMD2   vss vss vss vss sg13_hv_nmos w=8u l=0.5u ng=1
-* wiring-load estimates until drawn: y runs to the loads, Rf and the output pins
-CWYA   ya vss 20f
-CWYB   yb vss 20f
 .ends tiamirror
