@@ -1,4 +1,4 @@
-* op: OCOVA operating point (design review R2, R4), at vctrl = 3.3 V and 0 V.
+* op: OCOVA operating point (design review R2), at vctrl = 3.3 V and 0 V.
 * Prints V(vcmfb); the saturation margin |VDS| - |VDSAT| of every DDA device (inputs,
 * references, tails' cascodes and the NMOS mirror), worst as dda_sat_mv; and the output
 * common mode against vcmref, worst as ycm_err_mv. The CMFB drives the bleed gates, so
@@ -29,9 +29,8 @@ foreach vc 3.3 0
   let m_n2 = abs(@n.xdut.xcm.xmn2.nsg13_hv_nmos[vds]) - abs(@n.xdut.xcm.xmn2.nsg13_hv_nmos[vdss])
   let msat = min(min(min(m_a, m_b), min(m_r1, m_r2)), min(min(m_t1, m_t2), min(m_n1, m_n2)))*1e3
   echo "margins (V): inputs $&m_a $&m_b, references $&m_r1 $&m_r2, tail cascodes $&m_t1 $&m_t2, mirror $&m_n1 $&m_n2"
-  let gm1_ms = (@n.xdut.xin.xm1a1.nsg13_hv_pmos[gm] + @n.xdut.xin.xm1a2.nsg13_hv_pmos[gm])*1e3
   let vs = v(xdut.sa)
-  echo "vctrl $vc V: V(vcmfb) $&vcmfb_v V, V(sa) $&vs V, gm1 $&gm1_ms mS, DDA saturation margin $&msat mV, |ycm - vcmref| $&ycm_mv mV"
+  echo "vctrl $vc V: V(vcmfb) $&vcmfb_v V, V(sa) $&vs V, DDA saturation margin $&msat mV, |ycm - vcmref| $&ycm_mv mV"
   * counted only when both figures exist (a failed let leaves nop undefined, so the set fails)
   let nop = $nop_s + 1 + 0*msat + 0*ycm_mv
   set nop_s = $&nop

@@ -12,8 +12,8 @@ VIN    vin 0 dc 0 ac 1
 set num_threads=1
 op
 let vos_out_mv = (v(outp)-v(outn))*1e3
-let i3a_ua = @n.xdut.xtia.xmir.xm3a.nsg13_hv_nmos[ids]*1e6
-let i3b_ua = @n.xdut.xtia.xmir.xm3b.nsg13_hv_nmos[ids]*1e6
+let i3a_ua = i(v.xdut.xtia.vmxa)*1e6
+let i3b_ua = i(v.xdut.xtia.vmxb)*1e6
 let dxref_mv = (v(xdut.xa)-v(xdut.xcm.vcmref))*1e3
 let dycm_mv = ((v(outp)+v(outn))/2-v(xdut.xcm.vcmref))*1e3
 echo "R6: I(M3a) $&i3a_ua uA, I(M3b) $&i3b_ua uA, V(xa) - V(vcmref) $&dxref_mv mV, output common mode - V(vcmref) $&dycm_mv mV"

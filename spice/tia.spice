@@ -4,7 +4,11 @@
 * load sources I_L = 60 uA into y, and the NMOS bleed at x (gate vcmfb) takes I_T - I3.
 * Rf from y to x closes the loop: Z_T = (alpha Rf - 1/gm3)/(1 + alpha) * T/(1 + T).
 .subckt tia xa xb ya yb vcmfb vbp vbpc vdd vss
-XMIR   xa ya xb yb vss tiamirror
+XMIR   mxa ya mxb yb vss tiamirror
+* I3 probes (0 V) into the mirrors' diodes, for the benches: the drawn mirror's devices
+* have no names in its extracted netlist
+VMXA   xa mxa dc 0
+VMXB   xb mxb dc 0
 * Rf: 29 kohm of rsil (7 ohm/sq: W = 0.5 um, L = 2071 um, folded); Z_T ~ 24 kohm with alpha = 8.
 * Its distributed capacitance (~0.2 pF) goes to the substrate node vss.
 XRFA   ya fa vss rsil w=0.5u l=2071u
