@@ -78,3 +78,80 @@ not kept in the repository) unless an entry names a `signoff sim` or `signoff ru
   Newton iteration from the initial guess does not settle.
 - **Fix:** `rshunt = 1e12` in the simulation options (1 Tohm from every node to ground,
   3 pA at 3 V): the ctrl operating point converges directly; vp moves by 20 uV.
+## ctrl rework for mismatch and supply (design review R12, R13)
+Figures from scratch runs of ctrl alone (ctrl_dc's fixture, xa = xb = 0.85 V) and of the
+whole VGA's gain deck at 0.1 V steps, 2026-12-23, unless an entry names a signoff run.
+- **Replica nodes moved with the law even without mismatch:** in the first cut at tt the
+  replica midpoint vsm fell 117 mV and the start of vp, pr, 186 mV between vctrl 0 and
+  3.3 V (signoff sim ctrl_dc --corner tt). Cause: the law, sprint, marker and MN-drive
+  currents all flowed into vsm, sra, srb and pr. Fix: vsm and pr drive gates only; two
+  buffers, B1 (vsb = vsm) and B2 (prb = pr), carry every current of the law. With them vsm
+  and pr move by less than 1 mV over the sweep.
+- **A one-stage OTA is no low-impedance stage:** a five-transistor OTA in unity gain has an
+  output resistance of about 1/gm, 17 kohm at a 4 uA tail, so 2.7 uA of law current would
+  have moved prb by about 45 mV (14 dB of gain). Fix: two-stage buffers (OTA and a common-
+  source output with a Miller capacitor).
+- **No DC operating point with an NMOS-input start buffer:** with B2 as an NMOS-input OTA
+  driving a PMOS output stage, ngspice's Newton, gmin and source stepping all failed at
+  ss_cold and ff_cold, vctrl = 0, and its transient fallback left a false state (prb 0.15 V
+  below pr, B2's output stage off). Either buffer alone converged. Fix: B2 takes B1's form
+  (PMOS-input OTA, NMOS common-source output, a cascoded PMOS source as its ceiling); all
+  five corners then converge directly.
+- **The first vs-referenced push snapped:** a push referenced to vs through a PMOS diode
+  turned on too late at ss_cold (never within 3.3 V) and, with MP copies sensing vp as MN's
+  drive, regenerated at tt (vn from 0.05 to 2.3 V and vsb collapsing from 1.47 to 1.17 V
+  within 0.1 V of vctrl; the MP copies drew unlimited current from vsb). Fix: the MP-copy
+  sensor is removed; the push is a copy of the sprint's vctrl-driven current above a set
+  threshold, referenced to vs + Vtn and not to vdd.
+- **Sprint onset did not follow MP's strong-inversion entry:** with the sprint referenced
+  to vs + Vtn, the law compressed from +8 dB at the cold corners (sprint late, slope 13 dB/V
+  against 22) and steepened at the hot ones (sprint early, 26 dB/V against 17). Fix: the
+  sprint is a degenerated PMOS pair comparing vp itself with the pt marker (vs - |Vtp|),
+  sinking half its excess current at vp: a loop gain of about 0.6 set mostly by the ratio
+  R_P / R_D of two rsil, so it adds slope exactly where MP leaves weak inversion at every
+  corner and never regenerates.
+- **A current-mode sprint from I1 could not fit every corner:** knees as fixed fractions of
+  the law current I1 put the push below MP's strong-inversion entry at ss_cold (entry at
+  I1 = 5.2 uA, push needed by 4.5 uA to act at ss_hot). Not kept.
+- **ctrl's current reached 44.8 uA at ff_cold** (budget 40 uA). Fix: the vs replica at 1/40 of
+  M1 (2.4 uA a side), R_S1 500 kohm and R_P 210 kohm (the same 0.12 V/V slope at 30 % less
+  law current), B2's ceiling 3.6 uA: 36 uA at ff_cold.
+
+## Drawn core
+
+From the drawn core's runs of 2026-12-23 (`signoff run signoff/core.toml --only drc,lvs`
+and `signoff extract signoff/core.toml`, KLayout deck on one thread).
+
+### LVS refused both schematics
+- **Failed:** lvs, "the schematic holds ideal elements": CWSA, CWSB, CWXA, CWXB in inpair,
+  CWYA, CWYB in tiamirror.
+- **Cause:** the wiring-load estimates that stood in for the layout until it was drawn.
+- **Fix:** removed; the extracted capacitance takes their place.
+
+### MN's gate pads under the Metal1 area
+- **Failed:** M1.d (minimum Metal1 area 0.09 um2), 8 places on MN's gate contacts.
+- **Cause:** a pad of 0.29 x 0.31 um (0.0899 um2) that no wire joins, only Via1.
+- **Fix:** pads 0.29 x 0.34 um.
+
+### Latch-up: M1's fingers too long for one n-tap
+- **Failed:** LU.a (P+Activ in NWell at most 20 um from an n-tap), at the channel end of
+  all four quarters of M1.
+- **Cause:** fingers of 20 um with the n-tap only at the source end: the far end of the
+  Activ lay 20.6 um from it.
+- **Fix:** n-tap strips along both sides of each quarter, tied to its source bar. The well
+  grew 0.72 um each side, so the column gap went from 3.2 to 4.6 um to keep the two wells
+  1.8 um apart (NW.b1).
+
+### Metal1 notch at the source bar
+- **Failed:** M1.b, 0.05 um between the end of a quarter's source bar and the Metal1 of its
+  new side n-tap.
+- **Cause:** the bar stopped at the Activ edge; the side tap's Metal1 began 0.05 um beyond.
+- **Fix:** the bar runs over the side tap.
+
+### The channel loaded a and b unequally
+- **Failed:** not a check, a symmetry: the first extraction gave inp-xa 9.37 fF against
+  inn-xb 7.67 fF, and sa-xa 18.7 fF against sb-xb 16.6 fF.
+- **Cause:** the quarters' tracks between the rows were each as long as their vias needed;
+  the b tracks (inn, xb) came out shorter and sb had none.
+- **Fix:** each pair of tracks (sa/sb, xa/xb, inp/inn) runs the same length: 9.35 against
+  9.39 fF and 18.73 against 18.77 fF.
