@@ -1,7 +1,4 @@
-* cmfb: OCOVA's common-mode feedback amplifier, a differential-difference pair.
-* Two PMOS pairs compare ya and yb with vcmref; the ya, yb devices drain into the output side
-* of an NMOS mirror, so when the output common mode rises vcmfb falls (raising vcmfb raises y
-* through the bleeds and the TIA mirror: the DDA must invert). vcmfb drives the bleed gates.
+* cmfb: OCOVA common-mode feedback, differential-difference pair
 .subckt cmfb ya yb vcmfb vbp vbpc vdd vss
 * vcmref: a diode unit of M3 (W = 8u, L = 0.5u) fed at I_L/alpha = 7.5 uA (0.79 bias units,
 * W = 6.3 um), so it sits where x sits and Rf carries no DC (R2, R6).

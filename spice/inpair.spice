@@ -1,10 +1,4 @@
-* inpair: PMOS input pair of OCOVA with its triode degeneration MN || (MPa + MPb).
-* M1a, M1b at 90 uA each: the HV PMOS reaches gm/ID ~ 25 only deep in weak inversion (27 C,
-* gm/ID tables), so at a usable size it sits in moderate inversion: W = 320 um, L = 0.5 um
-* (ng 16 of 20 um) gives gm1 = 1.34 mS (gm/ID = 14.8) at vs = 1.47 V; W*L = 160 um^2 each.
-* gm1 = 1.6 mS would need W = 640 um and 0.7 pF of gate.
-* Each half is two instances of 160 um (the 2x2 common centroid), each with its own
-* mismatch draw; the n-well of each is tied to its own source (no body effect).
+* inpair: OCOVA PMOS input pair with MN || MP triode degeneration (drawn)
 .subckt inpair inp inn sa sb xa xb vn vp vdd vss
 XM1A1  xa inp sa sa sg13_hv_pmos w=160u l=0.5u ng=8
 XM1A2  xa inp sa sa sg13_hv_pmos w=160u l=0.5u ng=8

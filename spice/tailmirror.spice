@@ -1,9 +1,4 @@
-* tailmirror: bias chain of OCOVA. The bench sources 10 uA into ibias through 1 Mohm || 1 pF,
-* so the NMOS diode at ibias (about 0.85 V at tt) takes I_ref = 10 uA - V(ibias)/1 Mohm = 9.15 uA.
-* A copy of it feeds a PMOS diode whose gate is vbp; a second copy feeds the cascode-bias
-* diode vbpc. One PMOS "unit" (W = 8 um, L = 2 um at vbp, W = 8 um, L = 1 um at vbpc)
-* carries about 9.5 uA in every block that takes vbp and vbpc (the NMOS copies run at a
-* larger VDS than the diode, hence 9.5 rather than 9.15). Tails: 9.5 units = 90 uA each.
+* tailmirror: OCOVA bias chain and input-pair tails
 .subckt tailmirror ibias sa sb vbp vbpc vdd vss
 * NMOS reference diode: W/L = 3 puts V(ibias) near 0.85 V at 9.15 uA (R3: the pin sits low,
 * so the bench's 1 Mohm steals only 0.85 uA); L = 2 um for matching and output resistance.

@@ -1,8 +1,4 @@
-* tia: OCOVA's two current-mirror transimpedance stages (level above tiamirror; the deck
-* .includes this file, signoff supplies tiamirror). Per side: M1's drain current enters x,
-* the tiamirror diode M3 takes I3 = 7.5 uA, M4 (x8) sinks 60 uA at y, a fixed cascoded PMOS
-* load sources I_L = 60 uA into y, and the NMOS bleed at x (gate vcmfb) takes I_T - I3.
-* Rf from y to x closes the loop: Z_T = (alpha Rf - 1/gm3)/(1 + alpha) * T/(1 + T).
+* tia: OCOVA transimpedance stages (level above tiamirror)
 .subckt tia xa xb ya yb vcmfb vbp vbpc vdd vss
 XMIR   xma ya xmb yb vss tiamirror
 * probes: I3a, I3b into the M3 diodes (0 V, R16)

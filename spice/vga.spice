@@ -1,6 +1,4 @@
-* vga: the OCOVA top level. outp = ya, outn = yb (R7: the PMOS pair inverts into x and the
-* current-mirror TIA inverts again, so ya follows inp). The deck .includes tia.spice and this
-* file; signoff supplies the five leaf cells.
+* vga: OCOVA top level
 .subckt vga inp inn outp outn vctrl ibias vdd vss
 XBIAS  ibias sa sb vbp vbpc vdd vss tailmirror
 XIN    inp inn sa sb xia xib vn vp vdd vss inpair

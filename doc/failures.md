@@ -116,6 +116,11 @@ whole VGA's gain deck at 0.1 V steps, 2026-12-23, unless an entry names a signof
 - **ctrl's current reached 44.8 uA at ff_cold** (budget 40 uA). Fix: the vs replica at 1/40 of
   M1 (2.4 uA a side), R_S1 500 kohm and R_P 210 kohm (the same 0.12 V/V slope at 30 % less
   law current), B2's ceiling 3.6 uA: 36 uA at ff_cold.
+- **Push onset too steep at ss_hot** (signoff sim of every bench at the five corners on the
+  extracted core, 2026-12-23): the project's law_slope row read 2.11 (limit 2): the first
+  point of the push, 1.63 dB in 50 mV at vctrl 2.9 V, still lay inside the linear run.
+  Cause: the push's 3x sink at vp, amplified by the sprint pair once vp passes pt. Fix: 2x;
+  ss_hot 1.69 and the maximum gain at ss_cold 26.0 dB (scratch gain deck, 50 mV steps).
 
 ## Drawn core
 
