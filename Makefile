@@ -32,7 +32,7 @@ sim:
 	signoff sim signoff/ocova.toml $(BENCH) --corner $(CORNER)
 
 # the typical-corner table: every bench at tt, each printing its figures and rows
-TT_BENCHES = gain ac noise thd loop psrr startup power op ctrl_dc
+TT_BENCHES = gain ac noise thd loop psrr startup power op ctrl_dc rectify ctrl_loop
 signoff-tt:
 	@for b in $(TT_BENCHES); do \
 	  signoff sim signoff/ocova.toml $$b --corner tt --samples 0 | grep -v '^Not a sign-off' || exit 1; \

@@ -14,7 +14,7 @@ import os
 import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-OUT = os.path.join(ROOT, "docs", "ctrl_dc.png")
+OUT = os.path.join(ROOT, "doc", "ctrl_dc.png")
 
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
 RUN = os.path.join(ROOT, "build", "signoff", "ocova", "spec", "ctrl_dc")

@@ -32,11 +32,11 @@ def main(run=os.path.join(ROOT, "build", "signoff", "ocova", "spec", "gain")):
     ax.axhline(-12, color="k", lw=0.6, ls="--")
     ax.set_xlabel("vctrl (V)")
     ax.set_ylabel("gain at 1 MHz (dB)")
-    ax.set_title("OCOVA gain law, schematic, five corners (signoff run)")
+    ax.set_title("OCOVA gain law, inpair and tiamirror extracted, five corners")
     ax.grid(True, lw=0.3)
     ax.legend(fontsize=8)
     fig.tight_layout()
-    fig.savefig(os.path.join(ROOT, "docs", "gain_law.png"))
+    fig.savefig(os.path.join(ROOT, "doc", "gain_law.png"))
 
 
 if __name__ == "__main__":

@@ -46,9 +46,9 @@ def main():
     vals = {}
     with open(a.values, newline="") as fh:
         for r in csv.DictReader(fh):
-            corner = r["where"].split(" sample")[0]
+            corner = r["where"].replace(",", " ").split()[0]
             vals.setdefault((r["row"], corner), []).append(float(r["value"]))
-    out = [f"Values from {a.run}; schematic netlists (nothing is drawn yet).", "",
+    out = [f"{a.run}", "",
            "| row | limit | " + " | ".join(corners) + " | status |",
            "|---|---|" + "---|" * len(corners) + "---|"]
     bad = []
@@ -56,6 +56,8 @@ def main():
         name = spec["name"]
         if "min" in spec and "max" in spec:
             lim = f"{spec['min']} to {spec['max']} {spec['unit']}"
+        elif "min" not in spec and "max" not in spec:
+            lim = f"no limit ({spec.get('statistic', 'value')}, {spec['unit']})"
         else:
             lim = (f">= {spec['min']}" if "min" in spec else f"<= {spec['max']}") + f" {spec['unit']}"
         cells, missed = [], False
@@ -69,13 +71,18 @@ def main():
                 cells.append("-")
                 missed = True
                 continue
+            if "min" not in spec and "max" not in spec:
+                cells.append(f"{v[0]:.3g}")
+                continue
             w = worst(v, spec)
             ok = all((x >= spec["min"] if "min" in spec else True) and
                      (x <= spec["max"] if "max" in spec else True) for x in v)
             missed |= not ok
             cells.append(f"{w:.3g}" + ("" if ok else " (miss)"))
         key = f"ocova:spec:{name}"
-        if spec.get("stretch"):
+        if "min" not in spec and "max" not in spec:
+            status = "measured (stretch)" if spec.get("stretch") else "measured"
+        elif spec.get("stretch"):
             status = "stretch: " + ("missed" if missed else "met")
         elif key in pending:
             status = "pending: " + pending[key]
@@ -86,8 +93,11 @@ def main():
             status = "met"
         if spec.get("own"):
             name += " (project's own row)"
-        elif spec.get("samples"):
-            name += f" (worst of {spec['samples']} mismatch samples)"
+        if spec.get("samples"):
+            name += f" ({spec.get('statistic', 'worst')} of {spec['samples']} mismatch samples)"
+        for k, x in spec.get("at", {}).items():
+            xs = x if isinstance(x, list) else [x]
+            name += f" (worst of {k} = {', '.join(str(y) for y in xs)})"
         out.append(f"| {name} | {lim} | " + " | ".join(cells) + f" | {status} |")
     readme = Path(a.readme).read_text()
     if BEGIN not in readme or END not in readme:

@@ -15,7 +15,7 @@ hand-written SPICE on the kit's transistors, rsil resistors and MIM capacitors.
                   │ 90 uA               90 uA
  inp ─┤M1a  sa ───┴──[ MN ‖ MPa+MPb ]──┴─── sb  M1b├─ inn           inpair
           │              ▲vn    ▲vp               │
-          │  ctrl: vctrl → vn (rises), vp (falls), referenced to a replica of sa, sb
+          │  ctrl: vctrl → vn (rises), vp (falls), from buffered replicas of vs, MP, MN
   xa ─────┴─ bleed(vcmfb)                bleed(vcmfb) ─┴──── xb
    │ ┌ Rf ‖ Cf ┐                            ┌ Rf ‖ Cf ┐ │
    M3a  M4a ×8 ┴─ ya = outp          outn = yb ─┴ M4b ×8  M3b       tiamirror + tia
@@ -26,63 +26,90 @@ hand-written SPICE on the kit's transistors, rsil resistors and MIM capacitors.
 `cmfb`, `ctrl`, and the levels above, `tia` and `vga` (ports `inp inn outp outn vctrl
 ibias vdd vss`). `benches/` holds one plain ngspice deck a bench, with the shared fixture
 (10 uA into `ibias` through 1 Mohm ‖ 1 pF, `vctrl` through 10 kohm, inputs at 0.8 V common
-mode, 1 pF between the outputs). `ocova/` is the Python package: raw-file reader, gm/ID
-tables, the dB-linear fit and the benches' post scripts.
+mode through 200 ohm per side, 1 pF between the outputs). `layout/core.py` (gdstk) draws
+the core, `inpair` and `tiamirror`. `ocova/` is the Python package: raw-file reader, gm/ID
+tables, the dB-linear fit and the benches' post scripts. `doc/` holds the design notes
+(`blocks.md`, `ctrl.md`, `benches.md`), the review table (`design_review.rst`), the design
+failures (`failures.md`) and the plots with their generators.
 
 ## Results
 
 <!-- results:begin -->
-Values from `make check` (`.ci/run`) in a fresh clone of main at bcceedf with an empty HOME, 2026-12-23; schematic netlists (nothing is drawn yet).
+Values from `.ci/run` (`make check`) in a fresh clone of main at 7dec0fc with an empty HOME, 2026-12-23. inpair and tiamirror are simulated as their extracted layouts (capacitance only); tailmirror, cmfb and ctrl as schematics, since they are not drawn (signoff labels every figure 'schematic' while any block is undrawn).
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | status |
 |---|---|---|---|---|---|---|---|
-| gain_max | >= 24 dB | 28.6 | 26.5 | 29.6 | 27.2 | 30.4 | met |
-| gain_min | <= -12 dB | -25.6 | -28.7 | -23.2 | -28.2 | -22.7 | met |
-| gain_range | >= 36 dB | 54.2 | 55.1 | 52.9 | 55.4 | 53.1 | met |
-| lin_span | >= 30 dB | 48.8 | 33 | 35.5 | 32.6 | 35.7 | met |
-| lin_full | <= 1 dB | 0.889 | 2.53 (miss) | 3.75 (miss) | 3.16 (miss) | 1.68 (miss) | stretch: missed |
-| model_gain | <= 0.5 dB | - | - | - | - | - | pending: no model bench yet: the model (ocova/model.py, gain law from block simulations at the same corner) and its command bench are later work |
-| bw | >= 10 MHz | 16.5 | 21.4 | 12.3 | 22.4 | 12.7 | met |
-| noise | <= 15 nV/rtHz | 6.12 | 5.6 | 7.28 | 5.24 | 6.79 | met |
-| thd | <= -40 dBc | -76.6 | -72.7 | -80.3 | -72.1 | -76.6 | met |
-| psrr (worst of 30 mismatch samples) | >= 40 dB | 54.1 | n/a | n/a | n/a | n/a | stretch: met |
-| pm_tia | >= 45 deg | 102 | 99.5 | 105 | 98.8 | 104 | met |
-| pm_cmfb | >= 45 deg | 83.7 | 85.4 | 82.9 | 84.6 | 82.1 | met |
-| startup | <= 5 us | 0 | 0 | 0 | 0 | 0 | met |
-| power | <= 1.5 mW | 1.19 | n/a | n/a | n/a | n/a | met |
+| gain_max (worst of vdd = 3.0, 3.3, 3.6) | >= 24 dB | 28.4 | 26 | 29.4 | 27 | 30.2 | met |
+| gain_min (worst of vdd = 3.0, 3.3, 3.6) | <= -12 dB | -25.7 | -28.2 | -23.9 | -27.6 | -23.5 | met |
+| gain_range (worst of vdd = 3.0, 3.3, 3.6) | >= 36 dB | 54.1 | 54.3 | 53.4 | 54.7 | 53.7 | met |
+| lin_span (worst of vdd = 3.0, 3.3, 3.6) | >= 30 dB | 36.5 | 35.5 | 34.8 | 35.6 | 32.4 | met |
+| lin_full (worst of vdd = 3.0, 3.3, 3.6) | <= 1 dB | 5.13 (miss) | 2.85 (miss) | 7.87 (miss) | 3.73 (miss) | 8.59 (miss) | stretch: missed |
+| gain_range_tt | >= 36 dB | 54.3 | n/a | n/a | n/a | n/a | met |
+| gain_max_mm (worst of 30 mismatch samples) | >= 24 dB | 28.3 | n/a | n/a | n/a | n/a | met |
+| gain_min_mm (worst of 30 mismatch samples) | <= -12 dB | -24.5 | n/a | n/a | n/a | n/a | met |
+| lin_span_mm (worst of 30 mismatch samples) | >= 30 dB | 35.3 | n/a | n/a | n/a | n/a | met |
+| model_gain | <= 0.5 dB | - | - | - | - | - | pending: no model bench yet: the model (ocova/model.py, gain law from block simulations at the same corner) and its command bench are the next issue's work |
+| bw | >= 10 MHz | 16.8 | 21.7 | 12.5 | 22.8 | 12.9 | met |
+| noise | <= 15 nV/rtHz | 6.05 | 5.77 | 7.35 | 5.16 | 6.71 | met |
+| thd | <= -40 dBc | -76.6 | -73.2 | -80.4 | -72.1 | -76.6 | met |
+| thd_mm (worst of 30 mismatch samples) | <= -40 dBc | -72.1 | n/a | n/a | n/a | n/a | met |
+| psrr (worst of 30 mismatch samples) | >= 40 dB | 77.6 | n/a | n/a | n/a | n/a | stretch: met |
+| pm_tia | >= 45 deg | 102 | 100 | 105 | 99.3 | 104 | met |
+| pm_cmfb | >= 45 deg | 84 | 85.6 | 83.3 | 84.9 | 82.5 | met |
+| startup | <= 5 us | 0.138 | 0.261 | 0.333 | 0.00602 | 0.108 | met |
+| power | <= 1.5 mW | 1.2 | n/a | n/a | n/a | n/a | met |
 | dda_sat (project's own row) | >= 0 mV | 367 | 402 | 293 | 401 | 154 | met |
 | ycm_err (project's own row) | <= 10 mV | 4.63 | 3.51 | 5.85 | 3.78 | 6.67 | met |
-| law_slope (project's own row) | <= 2 x | 1.16 | 1.08 | 1.59 | 1.08 | 1.58 | met |
-| ctrl_current (project's own row) | <= 40 uA | 27.6 | 32.3 | 24.5 | 32.9 | 26.4 | met |
-| vs_rectify (project's own row) | -2 to 2 mV | -0.71 | -0.95 | -0.49 | -1.11 | -0.56 | met |
+| law_slope (project's own row) | <= 2 x | 1.06 | 1.06 | 1.69 | 1.06 | 1.05 | met |
+| ctrl_current (project's own row) | <= 40 uA | 33 | 32.8 | 29.5 | 38 | 33.5 | met |
+| vs_rectify (project's own row) | -2 to 2 mV | -1.41 | -1.53 | -1.53 | -1.4 | -1.42 | met |
+| lin_span_5m (project's own row) (worst of freq = 5000000.0) | >= 30 dB | 30.8 | 30.9 | 26.7 (miss) | 31.3 | 25.1 (miss) | stretch: missed |
+| gain_min_5m (project's own row) (worst of freq = 5000000.0) | <= -12 dB | -20.6 | -23.1 | -18.2 | -23.1 | -18.3 | stretch: met |
+| vos_out (project's own row) | -10 to 10 mV | 8.33e-10 | 3.69e-10 | -2.43e-09 | -1.44e-09 | -1.83e-10 | met |
+| vos_out_sigma (project's own row) (sigma of 30 mismatch samples) | no limit (sigma, mV) | 22.2 | n/a | n/a | n/a | n/a | measured (stretch) |
+| thd_vctrl (project's own row) (worst of vctrl = 1.5, 2.2, 2.9) | <= -40 dBc | -15.3 (miss) | n/a | n/a | n/a | n/a | stretch: missed |
+| pm_ctrl_b1 (project's own row) | >= 45 deg | 60.4 | 59.9 | 62.4 | 57.8 | 60.6 | met |
+| pm_ctrl_b2 (project's own row) | >= 45 deg | 86.3 | 78.6 | 98.2 | 73.4 | 94.5 | met |
 <!-- results:end -->
 
 The table is written by `doc/results_table.py` (`make readme`) from the run's
 `build/signoff/ocova/spec/values.csv`; "pending" rows are on `signoff/pending` with their
-reason. The project's own rows are the design review's tests (R1, R2) and ctrl's current
-budget. The model row, the drawn core and the planted faults are later work.
+reason. The project's own rows are the design review's tests (R1, R2, R10, R12, R17, R18),
+the second review's case 1 and ctrl's current budget. The stretch rows (lin_full,
+lin_span_5m, thd_vctrl, psrr, vos_out_sigma) gate nothing and their misses are listed on
+`signoff/pending`. The model row and the planted circuit faults are the next issue's work.
 
 From the same run:
-- Start-up: 0 us means both outputs were already within 20 mV of their final values when
-  the 10 us supply ramp ended (they settle 4.9 to 6.4 us into the ramp, at every corner).
-- Untrimmed output offset at maximum gain, 30 fixed-seed mismatch samples at tt: sigma
-  35 mV, worst 81 mV (there is no trim). Spread of the TIA mirror current I3: sigma 6.4 %.
-- Worst THD is at the cold corners; PSRR is a stretch row, worst sample 54 dB at tt.
-- Area is not reported yet: nothing is drawn.
+- Drawn core (`signoff run signoff/core.toml`: SIGNOFF PASS; DRC zero errors, LVS matched,
+  the layout fault caught by LVS): inpair 2051 um^2 (wiring 167 fF), tiamirror 331 um^2
+  (wiring 35 fF). Their pictures are `doc/layout_inpair.png` and `doc/layout_tiamirror.png`
+  (`doc/plot_layout.py`, `make layout-png`).
+- Start-up: time from the end of the 1 us supply ramp until both outputs stay within 20 mV
+  of their final values, 0.006 to 0.33 us over the corners.
+- Untrimmed output offset at maximum gain over the 30 fixed-seed mismatch samples at tt:
+  sigma 22.2 mV, worst 52 mV (there is no trim). TIA mirror current I3 over the same
+  samples: 7.55 uA mean, sigma 6.6 %, 6.45 to 8.89 uA (psrr bench logs).
+- The gain law holds 35.3 dB within 1 dB of its line in every one of the 30 samples, and
+  its maximum gain is 26.0 dB or more at every corner and supply (ss_cold, 3.0 V lowest).
+- Not met: the stretch rows above; THD at mid gain is the architecture's weak point
+  (-15.3 dBc at vctrl 1.5 V, 400 mVppd out, tt), since MP then works in weak inversion
+  with about +-190 mV across it.
 
 ![gain law](doc/gain_law.png)
 
-`doc/gain_law.png`: gain at 1 MHz against vctrl at the five corners, from that run's
-gain tables (`doc/plot_gain.py`). `doc/ctrl_dc.png`: ctrl's DC sweep with the replicas'
+`doc/gain_law.png`: gain at 1 MHz against vctrl at the five corners (vdd of each corner),
+from that run's gain tables (`doc/plot_gain.py`). `doc/ctrl_dc.png`: ctrl's DC sweep with the replicas'
 window edges at the five corners, from that run's ctrl_dc logs (`doc/plot_ctrl.py`).
 
 ## Sign-off
 
 This project needs **`signoff`**, the project's sign-off command (`signoff help`), on the
-machine, with ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, and Python 3.11 with numpy
-and pytest. `signoff run signoff/ocova.toml` runs every bench at the five corners of the
-locked limits (and a 30-sample fixed-seed mismatch run for PSRR) and holds each figure to
-the specification. **Only a last line of SIGNOFF PASS is signed off**; SIGNOFF OPEN means
+machine, with ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, and Python 3.11 with numpy,
+pytest and gdstk (matplotlib for the plots). `signoff run signoff/ocova.toml` runs every bench at the five corners of the
+locked limits, the gain law also at vdd 3.0 and 3.6 V, and a 30-sample fixed-seed mismatch
+run at tt for the rows that need it, on the extracted core, and holds each figure to the
+specification; `signoff run signoff/core.toml` checks the drawn core (DRC, LVS, extraction,
+one bench row on each drawn cell, the layout fault). **Only a last line of SIGNOFF PASS is signed off**; SIGNOFF OPEN means
 that everything that failed is on `signoff/pending`, which CI prints.
 
 ## Commands
@@ -92,6 +119,7 @@ that everything that failed is on `signoff/pending`, which CI prints.
 - `make check`: the test command, what CI (`.ci/run`) runs: builds from source, runs
   pytest, `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`.
   It fails on SIGNOFF FAIL or ERROR.
+- `make gds`: the drawn core's GDS (`build/gds/`, never committed) from `layout/core.py`.
 - `make sim BENCH=gain CORNER=tt`: one bench at one corner while designing.
 - `make plots` (needs matplotlib) and `make readme RUN="..."`: the docs' plots and the
   README's table from the last signoff run.

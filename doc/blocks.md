@@ -2,7 +2,7 @@
 
 What each block file is, in the words its header comments used to carry (moved here when the
 block files took a one-line title). The architecture gives the budgets; each device line carries the
-reason for its size. ctrl is described in doc/ctrl.md.
+reason for its size. ctrl is described in "ctrl: the gain-control conditioner".
 
 ## tailmirror
 

@@ -5,8 +5,8 @@ degeneration MP (falls with vctrl), and vn, the gate of the triode NMOS MN (rise
 vctrl). Every level of the law is referenced to replicas of the input pair and of MP and MN,
 fed from the tail mirror's vbp and vbpc. This is the second form of the block, after design
 review R12 (the law under mismatch) and R13 (maximum gain against the supply); the failures
-that led to it are in doc/failures.md, and the fresh review of the change is in
-doc/design_review.rst (C1 to C9).
+that led to it are in "Design failures", section "ctrl rework for mismatch and supply", and
+the fresh review of the change is in the "Design review table" (C1 to C9).
 
 ## How the law is built
 1. **vs replica.** Two 1/40 copies of M1 (8 um, 0.5 um, M1's current density), each with its
