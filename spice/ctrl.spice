@@ -86,7 +86,7 @@ XD2   d2    d2    vdd  vdd  sg13_hv_pmos w=4u l=1u ng=2
 XD2P  m3    d2    vdd  vdd  sg13_hv_pmos w=4u l=1u ng=2  $ I2
 XS3   m3    nbias vss  vss  sg13_hv_nmos w=1u l=6u      $ 0.45 uA threshold
 XN3   m3    m3    vss  vss  sg13_hv_nmos w=1u l=1u      $ takes I2 - 0.45 uA
-XNS3  n3c   m3    vss  vss  sg13_hv_nmos w=2u l=1u ng=2  $ 2x: a gentle onset at the hot corners (R1 slope)
+XNS3  n3c   m3    vss  vss  sg13_hv_nmos w=1u l=1u      $ 1x: a gentle onset at the hot corners (R1 slope)
 XNS3L vp    nbias n3c  vss  sg13_hv_nmos w=1.5u l=2u    $ caps the vp push at 2 uA: B2 keeps its margin
 XN3U  n3l   m3    vss  vss  sg13_hv_nmos w=1u l=1u
 XN3L  p3    nbias n3l  vss  sg13_hv_nmos w=1u l=2u      $ caps the vn push at 1.3 uA

@@ -35,7 +35,7 @@ the fresh review of the change is in the "Design review table" (C1 to C9).
    about 0.6, mostly a ratio of rsil, so never regenerative) and a third of it into vn, so MN
    enters there. Its knee follows MP's own threshold at every corner.
 7. **Push.** A long NMOS with its source at vsb through 70 kohm turns on near vs + Vtn(VSB);
-   its current above 0.45 uA is mirrored 2x into a sink at vp (capped at 2 uA, below B2's
+   its current above 0.45 uA is mirrored 1x into a sink at vp (capped at 2 uA, below B2's
    source) and 2x into vn (capped at 2.6 uA), so vp falls towards 0.3 V and vn goes to the rail
    once the pull-up exceeds the limiter. The push is referenced to vs, not to vdd, so full
    gain comes at vctrl = 3.3 V for vdd 3.0 to 3.6 V.

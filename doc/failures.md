@@ -120,7 +120,29 @@ whole VGA's gain deck at 0.1 V steps, 2026-12-23, unless an entry names a signof
   extracted core, 2026-12-23): the project's law_slope row read 2.11 (limit 2): the first
   point of the push, 1.63 dB in 50 mV at vctrl 2.9 V, still lay inside the linear run.
   Cause: the push's 3x sink at vp, amplified by the sprint pair once vp passes pt. Fix: 2x;
-  ss_hot 1.69 and the maximum gain at ss_cold 26.0 dB (scratch gain deck, 50 mV steps).
+  ss_hot 1.69 and the maximum gain at ss_cold 26.0 dB (scratch gain deck, 50 mV steps);
+  then 1x after the crossings run below.
+
+## Crossings outside the locked corners (issue "corners and mismatch", item 4)
+Run once by hand, not in CI: `signoff sim build/crossings.toml ...` with a configuration
+written under build/ (not committed) holding five crossings of the specification's ranges:
+ss, -20 C, 3.6 V, rsil bcs; ff, 85 C, 3.0 V, rsil wcs; ss, 85 C, 3.0 V, rsil bcs; ff, -20 C,
+3.6 V, rsil wcs; ss, -20 C, 3.0 V, rsil wcs; inpair and tiamirror extracted, 2026-12-23.
+Benches: gain, ctrl_dc, ctrl_loop, op, ac, startup, loop (each block's shortest bench: ctrl's
+DC sweep and loops, the CMFB's operating point, the TIA and CMFB loops, the whole VGA's gain,
+bandwidth and start-up).
+- **Failed:** law_slope 2.50 at ss, 85 C, 3.0 V, rsil bcs (the project's R1 row, limit 2): the
+  push's first 50 mV step, 1.9 dB, still fell inside the linear run. Cause: with low rsil at
+  85 C the push current rises fastest. A longer push degeneration (140 kohm) mended it there
+  but moved the same fault to ss_hot (2.25). Fix: the push sinks 1x at vp: 1.68 at that
+  crossing (rerun of gain and ctrl_loop), 1.26 at ss_hot (scratch deck).
+- Everything else held at every crossing (first run, before that fix): gain_max 26.7 to
+  30.2 dB, gain_min -23.6 dB worst, lin_span 32.4 dB worst (ff, 85 C, 3.0 V), bw 12.9 MHz
+  worst, pm_tia 100 deg and pm_cmfb 82.6 deg worst, B1 58.1 and B2 79.1 deg worst, DDA
+  margin 159 mV worst, output common mode within 6.6 mV of vcmref, start-up 0.33 us worst,
+  ctrl current 35.7 uA worst. After the fix: gain_max 26.6 dB worst (ss, 85 C, bcs).
+The crossings are not rows: the locked corners pair each rsil corner with the MOS corner
+the specification's owner chose; this run is the record that the design holds between them.
 
 ## Drawn core
 
