@@ -35,41 +35,41 @@ failures (`failures.md`) and the plots with their generators.
 ## Results
 
 <!-- results:begin -->
-Values from `.ci/run` (`make check`) in a fresh clone of main at 7dec0fc with an empty HOME, 2026-12-23. inpair and tiamirror are simulated as their extracted layouts (capacitance only); tailmirror, cmfb and ctrl as schematics, since they are not drawn (signoff labels every figure 'schematic' while any block is undrawn).
+Values from `.ci/run` (`make check`) in a fresh clone of main at 3800a0c with an empty HOME, 2026-12-23. inpair and tiamirror are simulated as their extracted layouts (capacitance only); tailmirror, cmfb and ctrl as schematics, since they are not drawn (signoff labels every figure 'schematic' while any block is undrawn).
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | status |
 |---|---|---|---|---|---|---|---|
-| gain_max (worst of vdd = 3.0, 3.3, 3.6) | >= 24 dB | 28.4 | 26 | 29.4 | 27 | 30.2 | met |
+| gain_max (worst of vdd = 3.0, 3.3, 3.6) | >= 24 dB | 28.3 | 25.8 | 29 | 26.9 | 30.1 | met |
 | gain_min (worst of vdd = 3.0, 3.3, 3.6) | <= -12 dB | -25.7 | -28.2 | -23.9 | -27.6 | -23.5 | met |
-| gain_range (worst of vdd = 3.0, 3.3, 3.6) | >= 36 dB | 54.1 | 54.3 | 53.4 | 54.7 | 53.7 | met |
-| lin_span (worst of vdd = 3.0, 3.3, 3.6) | >= 30 dB | 36.5 | 35.5 | 34.8 | 35.6 | 32.4 | met |
-| lin_full (worst of vdd = 3.0, 3.3, 3.6) | <= 1 dB | 5.13 (miss) | 2.85 (miss) | 7.87 (miss) | 3.73 (miss) | 8.59 (miss) | stretch: missed |
+| gain_range (worst of vdd = 3.0, 3.3, 3.6) | >= 36 dB | 54 | 54.1 | 53 | 54.6 | 53.6 | met |
+| lin_span (worst of vdd = 3.0, 3.3, 3.6) | >= 30 dB | 36.5 | 35.5 | 34.9 | 35.6 | 32.4 | met |
+| lin_full (worst of vdd = 3.0, 3.3, 3.6) | <= 1 dB | 4.34 (miss) | 2.76 (miss) | 6.12 (miss) | 3.38 (miss) | 6.19 (miss) | stretch: missed |
 | gain_range_tt | >= 36 dB | 54.3 | n/a | n/a | n/a | n/a | met |
-| gain_max_mm (worst of 30 mismatch samples) | >= 24 dB | 28.3 | n/a | n/a | n/a | n/a | met |
+| gain_max_mm (worst of 30 mismatch samples) | >= 24 dB | 28.2 | n/a | n/a | n/a | n/a | met |
 | gain_min_mm (worst of 30 mismatch samples) | <= -12 dB | -24.5 | n/a | n/a | n/a | n/a | met |
 | lin_span_mm (worst of 30 mismatch samples) | >= 30 dB | 35.3 | n/a | n/a | n/a | n/a | met |
 | model_gain | <= 0.5 dB | - | - | - | - | - | pending: no model bench yet: the model (ocova/model.py, gain law from block simulations at the same corner) and its command bench are the next issue's work |
 | bw | >= 10 MHz | 16.8 | 21.7 | 12.5 | 22.8 | 12.9 | met |
-| noise | <= 15 nV/rtHz | 6.05 | 5.77 | 7.35 | 5.16 | 6.71 | met |
-| thd | <= -40 dBc | -76.6 | -73.2 | -80.4 | -72.1 | -76.6 | met |
+| noise | <= 15 nV/rtHz | 6.09 | 5.85 | 7.57 | 5.17 | 6.75 | met |
+| thd | <= -40 dBc | -76.6 | -73.4 | -80.7 | -72.1 | -76.6 | met |
 | thd_mm (worst of 30 mismatch samples) | <= -40 dBc | -72.1 | n/a | n/a | n/a | n/a | met |
-| psrr (worst of 30 mismatch samples) | >= 40 dB | 77.6 | n/a | n/a | n/a | n/a | stretch: met |
+| psrr (worst of 30 mismatch samples) | >= 40 dB | 79.3 | n/a | n/a | n/a | n/a | stretch: met |
 | pm_tia | >= 45 deg | 102 | 100 | 105 | 99.3 | 104 | met |
 | pm_cmfb | >= 45 deg | 84 | 85.6 | 83.3 | 84.9 | 82.5 | met |
-| startup | <= 5 us | 0.138 | 0.261 | 0.333 | 0.00602 | 0.108 | met |
+| startup | <= 5 us | 0.138 | 0.261 | 0.332 | 0.00608 | 0.108 | met |
 | power | <= 1.5 mW | 1.2 | n/a | n/a | n/a | n/a | met |
 | dda_sat (project's own row) | >= 0 mV | 367 | 402 | 293 | 401 | 154 | met |
 | ycm_err (project's own row) | <= 10 mV | 4.63 | 3.51 | 5.85 | 3.78 | 6.67 | met |
-| law_slope (project's own row) | <= 2 x | 1.06 | 1.06 | 1.69 | 1.06 | 1.05 | met |
-| ctrl_current (project's own row) | <= 40 uA | 33 | 32.8 | 29.5 | 38 | 33.5 | met |
+| law_slope (project's own row) | <= 2 x | 1.06 | 1.06 | 1.26 | 1.06 | 1.05 | met |
+| ctrl_current (project's own row) | <= 40 uA | 32.9 | 32.6 | 29.2 | 38 | 33.2 | met |
 | vs_rectify (project's own row) | -2 to 2 mV | -1.41 | -1.53 | -1.53 | -1.4 | -1.42 | met |
-| lin_span_5m (project's own row) (worst of freq = 5000000.0) | >= 30 dB | 30.8 | 30.9 | 26.7 (miss) | 31.3 | 25.1 (miss) | stretch: missed |
+| lin_span_5m (project's own row) (worst of freq = 5000000.0) | >= 30 dB | 30.8 | 30.9 | 26.4 (miss) | 31.3 | 25.1 (miss) | stretch: missed |
 | gain_min_5m (project's own row) (worst of freq = 5000000.0) | <= -12 dB | -20.6 | -23.1 | -18.2 | -23.1 | -18.3 | stretch: met |
-| vos_out (project's own row) | -10 to 10 mV | 8.33e-10 | 3.69e-10 | -2.43e-09 | -1.44e-09 | -1.83e-10 | met |
-| vos_out_sigma (project's own row) (sigma of 30 mismatch samples) | no limit (sigma, mV) | 22.2 | n/a | n/a | n/a | n/a | measured (stretch) |
+| vos_out (project's own row) | -10 to 10 mV | 7.09e-10 | 6.35e-10 | 2e-09 | 3.82e-10 | 1.95e-11 | met |
+| vos_out_sigma (project's own row) (sigma of 30 mismatch samples) | no limit (sigma, mV) | 22.1 | n/a | n/a | n/a | n/a | measured (stretch) |
 | thd_vctrl (project's own row) (worst of vctrl = 1.5, 2.2, 2.9) | <= -40 dBc | -15.3 (miss) | n/a | n/a | n/a | n/a | stretch: missed |
 | pm_ctrl_b1 (project's own row) | >= 45 deg | 60.4 | 59.9 | 62.4 | 57.8 | 60.6 | met |
-| pm_ctrl_b2 (project's own row) | >= 45 deg | 86.3 | 78.6 | 98.2 | 73.4 | 94.5 | met |
+| pm_ctrl_b2 (project's own row) | >= 45 deg | 91.4 | 83.1 | 103 | 78.1 | 99.9 | met |
 <!-- results:end -->
 
 The table is written by `doc/results_table.py` (`make readme`) from the run's
@@ -87,10 +87,10 @@ From the same run:
 - Start-up: time from the end of the 1 us supply ramp until both outputs stay within 20 mV
   of their final values, 0.006 to 0.33 us over the corners.
 - Untrimmed output offset at maximum gain over the 30 fixed-seed mismatch samples at tt:
-  sigma 22.2 mV, worst 52 mV (there is no trim). TIA mirror current I3 over the same
+  sigma 22.1 mV, worst 51 mV (there is no trim). TIA mirror current I3 over the same
   samples: 7.55 uA mean, sigma 6.6 %, 6.45 to 8.89 uA (psrr bench logs).
 - The gain law holds 35.3 dB within 1 dB of its line in every one of the 30 samples, and
-  its maximum gain is 26.0 dB or more at every corner and supply (ss_cold, 3.0 V lowest).
+  its maximum gain is 25.8 dB or more at every corner and supply (ss_cold, 3.0 V lowest).
 - Not met: the stretch rows above; THD at mid gain is the architecture's weak point
   (-15.3 dBc at vctrl 1.5 V, 400 mVppd out, tt), since MP then works in weak inversion
   with about +-190 mV across it.
