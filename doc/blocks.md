@@ -2,7 +2,8 @@
 
 What each block file is, in the words its header comments used to carry (moved here when the
 block files took a one-line title). The architecture gives the budgets; each device line carries the
-reason for its size. ctrl is described in "ctrl: the gain-control conditioner".
+reason for its size. The figures below are the first cut's, from its design runs of
+2026-12-23 (gm/ID tables and scratch decks, not kept), as its comments gave them. ctrl is described in "ctrl: the gain-control conditioner".
 
 ## tailmirror
 

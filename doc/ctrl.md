@@ -19,7 +19,7 @@ the fresh review of the change is in the "Design review table" (C1 to C9).
    currents into vsb.
 3. **Replicas from vsb.** nr = vs + Vtn(VSB) (MN replica diode, the vn limiter's gate);
    pr = vs - VSG of four MP-half copies at 0.57 nA/um, deep weak inversion (the start of vp:
-   about -25 dB); pt = vs - |Vtp| (MP threshold marker, 0.1 uA/um, the sprint's reference).
+   about -25 dB, gain_min -25.7 dB at tt in the CI run at 3800a0c); pt = vs - |Vtp| (MP threshold marker, 0.1 uA/um, the sprint's reference).
    Each carries only its own bias current.
 4. **B2, the start buffer.** pr drives only a gate. B2 (as B1, with a 4 uA cascoded PMOS
    source above its output device, a 1.7 pF Miller capacitor and a 70 kohm nulling resistor)
@@ -29,7 +29,7 @@ the fresh review of the change is in the "Design review table" (C1 to C9).
 5. **Law.** I1 = (vctrl - VGS_C1)/R_S1 from a gate-only NMOS with 500 kohm of rsil
    degeneration; (2/7) I1 is sunk at vp, so vp = prb - R_P (2/7) I1 with R_P = 210 kohm:
    0.12 V/V by value, a ratio of two rsil. Through MP's weak inversion that is 15 to 22 dB/V
-   of gain (the spread is U_T).
+   of gain (the spread is U_T; fitted slopes of the gain bench, same CI run).
 6. **Sprint.** Once vp passes pt, where MP leaves weak inversion, a degenerated PMOS pair
    comparing vp with pt sinks half its excess current at vp (loop gain 0.5 R_P/(R_D + 2/gm),
    about 0.6, mostly a ratio of rsil, so never regenerative) and a third of it into vn, so MN
@@ -49,7 +49,8 @@ B1 and B2 are feedback amplifiers; benches/ctrl_loop.sp breaks each at its feedb
 pm_ctrl_b1 and pm_ctrl_b2 hold them to 45 degrees at every corner.
 
 ## Budget
-About 20 uA at vctrl = 0 (tt), 38 uA at ff_cold, vctrl = 3.3 V (the project's row
-ctrl_current, at most 40 uA). Resistors: 98.7 mm of 0.5 um rsil (R_S1 35.7 mm, the averaging
+About 20 uA at vctrl = 0 (tt, ctrl_dc log) and 38.0 uA at ff_cold, vctrl = 3.3 V (the
+project's row ctrl_current, at most 40 uA), from the CI run at 3800a0c (.ci/run in a fresh
+clone, 2026-12-23). Resistors: 98.7 mm of 0.5 um rsil (R_S1 35.7 mm, the averaging
 pair 28 mm, R_P 15 mm, R_D 10 mm, the push's 5 mm, B2's nulling 5 mm), counted from the netlist:
 ctrl is the largest block by area, and one ctrl can serve several channels.
