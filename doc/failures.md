@@ -182,3 +182,17 @@ and `signoff extract signoff/core.toml`, KLayout deck on one thread).
   the b tracks (inn, xb) came out shorter and sb had none.
 - **Fix:** each pair of tracks (sa/sb, xa/xb, inp/inn) runs the same length: 9.35 against
   9.39 fF and 18.73 against 18.77 fF.
+
+## The model's off-state floor taken with MP's gate at vdd (model bench, tt, 2026-12-23)
+- **What failed:** the first model read 1.15 dB high at vctrl = 0 at 1 MHz and 4.9 dB high at
+  5 MHz, with 15° of phase error (`signoff sim signoff/ocova.toml model --corner tt`).
+- **Cause:** r_tail and C_s came from inpair's .ac with MN's gate at 0 and MP's at vdd. MP's
+  well is tied to its source (sa or sb), so its gate-to-well capacitance is part of C_s, and
+  it depends on vp: with the gate at vdd the well under it is in accumulation; at vp ≈ 1.08 V,
+  where ctrl holds it at vctrl = 0, it is in depletion, and C_s is 120 fF lower. The drain
+  currents of inpair at ctrl's vctrl = 0 levels equalled the whole VGA's to four digits; only
+  the model's off state was taken at the wrong levels.
+- **Fix:** the off state is taken at ctrl's own vctrl = 0 levels (vn0, vp0 from the ctrl run),
+  and each sweep holds the other gate there. Model against transistors is now 0.047 to
+  0.067 dB at 1 MHz and 0.060 to 0.073 dB at 5 MHz over the five corners
+  (`signoff sim signoff/ocova.toml model`, all corners, 2026-12-23).
