@@ -417,6 +417,11 @@ def bench():
             span = linfit.lin_span_db(v, g)
         except linfit.NoLinearRun:
             span = None
+        else:
+            with open(d / "model_span.txt", "w") as fh:
+                fh.write("vctrl_start vctrl_end slope_db_per_v intercept_db span_db\n")
+                fh.write(f"{v[span.start]:.4f} {v[span.end]:.4f} {span.slope:.6f} "
+                         f"{span.intercept:.6f} {span.span_db:.6f}\n")
         try:
             full = linfit.lin_err_full(v, g)
         except ValueError as exc:
