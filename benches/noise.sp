@@ -14,6 +14,17 @@ echo "gain at 1 MHz: $&gain_db dB"
 echo "vn_nv = $&vn_nv"
 * R11: EVERY GENERATOR, FOR THE SHARES
 write noise_contrib.raw
+* SPECTRUM FOR THE DATASHEET, 10 KHZ TO 100 MHZ
+* the new spectrum plot comes before its integrated-noise plot
+noise v(outp,outn) vin dec 5 10k 100meg
+setplot previous
+let vn_in = inoise_spectrum
+let vn_out = onoise_spectrum
+let nsp = length(vn_in)
+echo "spectrum: $&nsp points, 10 kHz to 100 MHz, to noise_spectrum.txt"
+set wr_singlescale
+set wr_vecnames
+wrdata noise_spectrum.txt vn_in vn_out
 quit
 .endc
 .end
