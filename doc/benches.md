@@ -49,7 +49,11 @@ device gm of 0.1231 mS (signoff sim ac, tt, 2026-12-23, before and after the pro
 nV/rtHz. The 200 ohm source resistors are noiseless; the bias and control source impedances
 make their noise. The deck writes every generator's density to noise_contrib.raw, from which
 the post script (ocova.noise_share) logs each device's share (design review R11); it prints
-no figure.
+no figure. For the datasheet a second .noise, 10 kHz to 100 MHz at 5 points a decade, follows
+in the same run and goes to noise_spectrum.txt (frequency, input- and output-referred density
+in V/rtHz); doc/plot_noise.py draws doc/noise.png from a named run folder. Its 1 MHz point
+equals vn_nv: 6.09 nV/rtHz at tt, rising to 22.9 nV/rtHz at 10 kHz (flicker) and flat near
+5.8 nV/rtHz from 5 to 30 MHz (signoff sim noise at tt, 2026-12-23).
 
 ## thd
 
@@ -110,3 +114,46 @@ of every DDA device in cmfb (inputs, references, tail cascodes, NMOS mirror), wo
 dda_sat_mv, and the output common mode against vcmref, worst as ycm_err_mv, both printed only
 when both operating points were read. It logs V(vcmfb), V(sa), M1a's drain current and I3a
 from the probes.
+
+## step
+
+The vctrl step response, a datasheet figure (stretch rows step_up, step_down, step_glitch,
+no bound). vctrl steps 0 to 3.3 V at 1 us and back at 9 us, 10 ns edges through the fixture's
+10 kohm, and the deck runs two 17 us transients. The first has no input: step_glitch_mv is the
+largest excursion of the output common mode or of outp − outn from its level before each
+step, at full time resolution; it also logs the same excursions as one-period (200 ns) means,
+the time vn and vp take to stay within 2 mV of their final values, and the largest moves of
+ctrl's buffered levels vsb and prb. The second carries a 4 mV peak differential tone at 5 MHz
+(about 200 mVppd out at maximum gain, half the THD row's swing); its envelope is a sliding
+one-period I/Q demodulation of outp − outn on a 2 ns grid, placed at the window's centre.
+t_up_us and t_down_us are the times from each step until that envelope stays within 1 dB of
+its final value (the mean of the last microsecond before the next step or the end), printed
+only if both steps' envelopes drift less than 0.1 dB over the last 2 us. The one-period window
+limits resolution to about 0.1 us. Figures at tt, ss_hot and ff_cold (`signoff sim
+signoff/ocova.toml step --corner C -j 2`, 2026-12-23): t_up_us 0.083, 0.087, 0.077; t_down_us
+0.83, 0.96, 0.64; step_glitch_mv 151, 117, 173. The gain reaches maximum as soon as vn does (vn
+is within 0.1 V of its top 70 ns after the edge) and falls as vn decays towards MN's
+threshold, in about 1 us. The glitch is a common-mode spike of about 20 ns on the up step. It
+peaks while vp falls (about 0.6 V within 20 ns, before vn has moved), so it is read as vp's
+edge through MP's gate capacitance into sa and sb, carried by the input pair into x as common
+mode; one-period means keep 8 to 11 mV of it, and the down step gives 4 to 6 mV. It scales with the edge: at tt,
+151 mV for a 10 ns edge, 33 mV for 100 ns and 3 mV for 1 us (scratch runs of this deck's
+first transient with slower edges, 2026-12-23). Without mismatch the differential DC
+excursion stays below 0.03 mV by symmetry.
+
+## overload
+
+Overload recovery at maximum gain (vctrl = 3.3 V), a datasheet figure (stretch row
+overload_recovery, no bound). A single-point .ac at 5 MHz sets the input for 400 mVppd out at
+this corner; the transient then carries a 5 MHz tone of one tenth of that input (40 mVppd out),
+a burst of 15 periods (1 to 4 us) at ten times that input, switched at zero crossings, and the
+small tone again up to 14 us. The log states the overdrive (input peak, the 4 Vppd the
+burst would give if linear) and the burst's output swing: 3.24 Vppd at tt, with outp
+between 0.064 and 1.73 V. The small-signal response is taken before the burst: the one-period
+envelope (as in step) and each output's one-period mean; the run must end within 0.1 dB and
+2 mV of it, else no figure. t_recover_us is the time from the burst's end until the envelope
+stays within 1 dB of the small-signal amplitude and each output within 20 mV of its
+small-signal DC, whichever is later. At tt, ss_hot and ff_cold (`signoff sim
+signoff/ocova.toml overload --corner C -j 2`, 2026-12-23): 0.131, 0.147 and 0.135 us, about
+the one-period window's resolution, so recovery takes at most about one period of 5 MHz.
+
