@@ -112,12 +112,32 @@ def lin_span_db(v, g, tol=1.0, min_points=3):
     n = v.size
     best = None
     best_key = None
+    # centred sums for the least-squares fit of every run [i, j] in O(1) each
+    vc, gc = v - v.mean(), g - g.mean()
+    z = np.zeros(1)
+    s1 = np.concatenate((z, np.cumsum(vc)))
+    s2 = np.concatenate((z, np.cumsum(gc)))
+    s11 = np.concatenate((z, np.cumsum(vc * vc)))
+    s12 = np.concatenate((z, np.cumsum(vc * gc)))
+    s22 = np.concatenate((z, np.cumsum(gc * gc)))
     for i in range(n - min_points + 1):
         # for a fixed start the span can only grow with the end: try ends from the last down,
         # stop at the first linear one, or once no end can beat the best span found.
         run_max = np.maximum.accumulate(g[i:])
         run_min = np.minimum.accumulate(g[i:])
-        for j in range(n - 1, i + min_points - 2, -1):
+        # a run whose residual sum of squares exceeds m tol^2 has a point beyond tol, so it
+        # is skipped unchecked (a necessary condition only: the result is unchanged)
+        j_all = np.arange(i + min_points - 1, n)
+        m_all = (j_all - i + 1).astype(float)
+        sv = s1[j_all + 1] - s1[i]
+        sg = s2[j_all + 1] - s2[i]
+        svv = s11[j_all + 1] - s11[i] - sv * sv / m_all
+        svg = s12[j_all + 1] - s12[i] - sv * sg / m_all
+        sgg = s22[j_all + 1] - s22[i] - sg * sg / m_all
+        with np.errstate(divide="ignore", invalid="ignore"):
+            rss = sgg - np.where(svv > 0, svg * svg / svv, 0.0)
+        feasible = rss <= m_all * (tol + _EPS) ** 2 * (1 + 1e-9) + 1e-9 * (1 + sgg)
+        for j in j_all[feasible][::-1]:
             span = float(run_max[j - i] - run_min[j - i])
             if best is not None and span < best.span_db:
                 break
@@ -131,7 +151,7 @@ def lin_span_db(v, g, tol=1.0, min_points=3):
                 key = (span, m, -i)
                 if best_key is None or key > best_key:
                     best_key = key
-                    best = LinSpan(span, i, j, float(b), float(a))
+                    best = LinSpan(span, i, int(j), float(b), float(a))
                 break
     if best is None:
         raise NoLinearRun(f"no run of {min_points} or more points lies within {tol:g} dB "
