@@ -340,3 +340,33 @@ def test_cli_with_no_linear_run_prints_a_nil_span(tmp_path):
     figs = figures(p.stdout)
     assert figs["lin_span_db"] == 0.0 and "slope_ratio" not in figs
     assert figs["lin_err_full_db"] > 1.5
+
+
+def _lin_span_brute(v, g, tol=1.0, min_points=3):
+    """Every run fitted and checked: the definition, written out."""
+    best = None
+    for i in range(len(v)):
+        for j in range(i + min_points - 1, len(v)):
+            vv, gg = v[i:j + 1], g[i:j + 1]
+            b, a = np.polyfit(vv, gg, 1)
+            if np.max(np.abs(gg - (a + b * vv))) <= tol + 1e-9:
+                key = (gg.max() - gg.min(), j - i + 1, -i)
+                if best is None or key > best[0]:
+                    best = (key, i, j)
+    return best
+
+
+def test_lin_span_matches_the_definition_on_random_laws():
+    rng = np.random.default_rng(7)
+    for _ in range(150):
+        v = np.unique(rng.uniform(0, 3.3, rng.integers(5, 40)))
+        g = np.cumsum(rng.normal(1, 1.5, v.size)) + rng.normal(0, 0.5, v.size)
+        ref = _lin_span_brute(v, g)
+        try:
+            got = linfit.lin_span_db(v, g)
+        except linfit.NoLinearRun:
+            assert ref is None
+            continue
+        assert ref is not None
+        assert (got.start, got.end) == (ref[1], ref[2])
+        assert got.span_db == pytest.approx(ref[0][0], abs=1e-9)
