@@ -5,7 +5,7 @@ PYTHON ?= python3
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
-.PHONY: all setup tables gds layout-png test check sim signoff-tt pending plots readme clean
+.PHONY: all setup tables gds layout-png test check sim signoff-tt pending plots readme tgc clean
 all: setup signoff-tt
 
 include mk/gmid.mk
@@ -30,6 +30,11 @@ BENCH ?= gain
 CORNER ?= tt
 sim:
 	signoff sim signoff/ocova.toml $(BENCH) --corner $(CORNER)
+
+# the TGC replay at one corner (make tgc CORNER=ss_hot) and doc/tgc.png from that run
+tgc:
+	signoff sim signoff/ocova.toml tgc --corner $(CORNER) -j 2
+	$(PYTHON) doc/plot_tgc.py build/signoff/ocova.sim.tgc/spec/tgc/$(CORNER)
 
 # the typical-corner table: every bench at tt, each printing its figures and rows
 TT_BENCHES = gain ac noise thd loop psrr startup power op ctrl_dc rectify ctrl_loop
