@@ -41,7 +41,7 @@ HOP = 1e-6                  # frame step; the ramp moves 0.4 dB in it
 BAND = (1e6, 20e6)          # envelope detection band, both records alike
 LAW_STEP = 0.05             # V, the gain bench's grid
 VCTRL_MAX = 3.3
-F_MAX = 30e6                # A above it multiplies nothing of the record
+F_A = (0.5e6, 30e6)         # A outside it multiplies nothing of the record
 
 # TRANSISTOR STRETCH
 STRETCH_AT = 50e-6          # mid record, mid gain
@@ -207,7 +207,7 @@ def replay(x, fs, vctrl, model, hop=HOP):
     starts = np.arange(0, n + h, h)
     vc = vp[np.minimum(starts + h, vp.size - 1)]
     a = np.zeros((starts.size, f.size), dtype=complex)
-    for i in np.flatnonzero((f > 0) & (f <= F_MAX)):
+    for i in np.flatnonzero((f >= F_A[0]) & (f <= F_A[1])):
         a[:, i] = model.gain(vc, f[i])
     y = np.zeros(xp.size + nfft)
     for m, s in enumerate(starts):
@@ -351,7 +351,7 @@ def bench(workdir, header, netlist, corner, at=STRETCH_AT, run_blocks=None):
         from ocova.model import run_blocks
     os.makedirs(workdir, exist_ok=True)
     try:
-        model = run_blocks(os.path.join(workdir, "model"), header, netlist)
+        model = run_blocks(os.path.join(workdir, "model"), header, netlist, corner=corner)
     except Exception as e:  # noqa: BLE001  any failure of the block runs voids the bench
         print(f"tgc: block simulations for the model failed: {e}", file=sys.stderr)
         return 1

@@ -182,14 +182,14 @@ def test_bench_prints_no_figure_on_cut_tran(tmp_path, monkeypatch, capsys):
 
     monkeypatch.setattr(tgc, "run_ngspice", cut_run)
     rc = tgc.bench(str(tmp_path), "h.spice", "n.spice", "tt",
-                   run_blocks=lambda *a: LinearModel())
+                   run_blocks=lambda *a, **k: LinearModel())
     out = capsys.readouterr().out
     assert rc != 0
     assert _no_figure(out)
 
 
 def test_bench_prints_no_figure_on_failed_blocks(tmp_path, capsys):
-    def failed(*a):
+    def failed(*a, **k):
         raise RuntimeError("ngspice failed on the inpair block run")
 
     rc = tgc.bench(str(tmp_path), "h.spice", "n.spice", "tt", run_blocks=failed)
@@ -210,7 +210,7 @@ def test_bench_prints_both_figures_when_all_ran(tmp_path, monkeypatch, capsys):
 
     monkeypatch.setattr(tgc, "run_ngspice", fake_run)
     rc = tgc.bench(str(tmp_path), "h.spice", "n.spice", "tt",
-                   run_blocks=lambda *a: LinearModel())
+                   run_blocks=lambda *a, **k: LinearModel())
     out = capsys.readouterr().out
     assert rc == 0
     figs = dict(re.findall(r"^(\w+) = (\S+)$", out, re.M))
