@@ -110,3 +110,52 @@ of every DDA device in cmfb (inputs, references, tail cascodes, NMOS mirror), wo
 dda_sat_mv, and the output common mode against vcmref, worst as ycm_err_mv, both printed only
 when both operating points were read. It logs V(vcmfb), V(sa), M1a's drain current and I3a
 from the probes.
+
+## tgc
+
+The specification's TGC replay, a command bench (`python3 -m ocova.tgc`). It builds the model
+at its corner from its own block runs (the model's run_blocks on the corner's header and
+netlist; model.json in the run folder). The echo record: 40 equal point scatterers, one per
+2.5 us of round trip with a seeded jitter of ±0.4 us (echoes at least 1.7 us apart, so none
+overlap), c = 1540 m/s, so 100 us reaches 7.7 cm; each echo is a 5 MHz cosine under a Gaussian
+envelope (sigma 0.25 us: 3 cycles and 1.5 MHz wide at −6 dB), delayed to its round trip and
+attenuated in frequency by 0.5 dB/cm/MHz over the two-way path, sampled at 200 MHz. At 5 MHz
+the 7.7 cm cost 38.5 dB; the echo's envelope falls 37.12 dB, since its spectrum slides down to
+where tissue takes less, and that fall is what the ramp must make up. The ramp: the model's
+gain at 5 MHz over vctrl 0 to 3.3 V in the gain bench's 50 mV steps, its widest linear run and
+fitted slope by ocova.linfit (as lin_span_db); vctrl rises linearly over 100 us by 37.12 dB over
+that slope, centred on the middle of the linear run. The replay is a short-time
+frequency-domain product: Hann frames of 2 us every 1 us, each multiplied in frequency by
+A(vctrl at the frame's centre, f) and added back. One frequency would not do, since the pulse
+spans 3 to 7 MHz, where the output pole and the C_s floor tilt A; the gain moves only 0.4 dB in
+a frame. The input is scaled so that the compensated output is 100 mVppd (an echo from depth 0
+then takes 0.75 to 1.3 Vppd at the input): the low end of a sensible output, since the
+weak-inversion degeneration expands the gain at mid gain (design review R10). tgc_spread_db is
+the spread (max − min) of the compensated echo peaks (the envelope is the analytic signal over 1
+to 20 MHz; each peak is taken within ±0.6 us of its arrival), a datasheet figure; an exactly
+dB-linear gain, flat in frequency, leaves 0.4 dB, the record's own floor from that spectral
+slide. The transistor stretch is the three echoes after 50 us (mid record and mid gain, 49.85 to
+57.59 us): vin is a PWL of the record's samples and vctrl a PWL of the ramp's ends through the
+fixture's 10 kohm (benches/tgc.sp; the code writes tgc_setup.inc in the run folder), a 7.7 us
+transient of the whole VGA at 1 ns steps from its operating point. The model replays the same
+stretch, and tgc_agree_db is the largest difference of the echo peaks in dB, held to 0.5 dB,
+the specification's model agreement, at every corner (about 100 s a corner). The bench exits
+non-zero and prints no figure when a block run, ngspice, or the transient's raw file (missing,
+cut off, or ending early) fails. It writes tgc_record.txt, tgc_echoes.txt, tgc_stretch.txt and
+tgc_run.json (corner, date, commit, netlist), from which `make tgc` draws doc/tgc.png.
+
+Figures (`signoff sim signoff/ocova.toml tgc --corner C -j 2`, 2026-12-23, at 6185b9f with the
+bench as committed): tgc_agree_db 0.73 dB at tt, 0.51 ss_hot, 1.53 ff_cold, 1.42 ss_cold,
+0.54 ff_hot, missed at every corner, the transistors always above the model; tgc_spread_db
+3.10 dB at tt, 11.48 ss_hot, 2.91 ff_cold, 3.10 ss_cold, 12.40 ff_hot. At the hot corners the
+linear run at 5 MHz is only 25 to 26 dB (the stretch row lin_span_5m), so the 37 dB ramp runs
+into the push at its top (3.23 V at ss_hot). The excess gain of the transistors has two parts
+(scratch runs of the same stretch, 2026-12-23): ctrl's vp leads its DC law on the ramp (by
+1.1 mV at tt, 0.65 mV at ff_cold), about +0.2 dB at any level; and the rest is large-signal
+expansion, since with vctrl held flat at ff_cold the echoes at the ramp's input level read
++1.33 dB against the model and +0.04 dB at a fifth of it. At tt with the ramp the difference is
++0.23, +0.34, +0.73 and +2.17 dB for 20, 50, 100 and 200 mVppd out; at 100 mVppd out it is
++18 dB on the first echoes (3 us, vctrl 0.8 V, about 0.9 Vppd in), +4.7 dB at 25 us, +0.19 dB
+at 75 us and +0.16 dB at 90 us, against the whole VGA's own .ac law. The model's compensated
+record is thus optimistic in the near field: the transistors cannot take the near echoes at the
+low-gain end of this ramp linearly.
