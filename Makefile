@@ -31,9 +31,10 @@ CORNER ?= tt
 sim:
 	signoff sim signoff/ocova.toml $(BENCH) --corner $(CORNER)
 
-# the TGC replay at one corner (make tgc CORNER=ss_hot) and doc/tgc.png from that run
+# the TGC replay at one corner (make tgc CORNER=ss_hot) and doc/tgc.png from that run;
+# signoff sim exits 1 on a missed row too, and a failed run leaves no files to plot
 tgc:
-	signoff sim signoff/ocova.toml tgc --corner $(CORNER) -j 2
+	signoff sim signoff/ocova.toml tgc --corner $(CORNER) -j 2 || true
 	$(PYTHON) doc/plot_tgc.py build/signoff/ocova.sim.tgc/spec/tgc/$(CORNER)
 
 # the typical-corner table: every bench at tt, each printing its figures and rows
