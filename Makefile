@@ -46,6 +46,17 @@ RUN ?= signoff run signoff/ocova.toml
 readme:
 	$(PYTHON) doc/results_table.py --run "$(RUN)"
 
+# LONG SWEEPS
+# what CI leaves out (design review R10, R17, R18, R20), a table each in doc/sweeps/; a point
+# with no figure is recorded as failed, and the target exits non-zero after every table
+SWEEPS = thd law-fine law-freq supply mm
+SWEEP_TARGETS = $(addprefix sweep-,$(SWEEPS))
+.PHONY: sweeps $(SWEEP_TARGETS)
+sweeps: gds
+	SWEEPS_TARGET=$@ $(PYTHON) -m ocova.sweeps $(SWEEPS)
+$(SWEEP_TARGETS): sweep-%: gds
+	SWEEPS_TARGET=$@ $(PYTHON) -m ocova.sweeps $*
+
 pending:
 	@echo "signoff/pending (every row, cell and fault not met or not built yet):"
 	@cat signoff/pending
