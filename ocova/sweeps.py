@@ -159,6 +159,11 @@ def clean_cell(text, width=240):
     return text if len(text) <= width else text[:width - 3] + "..."
 
 
+def at_text(v):
+    """A value for --at as one would type it: 0.3, 3, 2e6."""
+    return f"{float(v):g}".replace("e+0", "e").replace("e+", "e")
+
+
 @dataclass
 class Call:
     """One signoff sim call: its command, what it printed, and what it left (copied)."""
@@ -178,7 +183,7 @@ class Call:
         cmd = ["signoff", "sim", CONFIG, self.bench, "--corner", ",".join(self.corners),
                "-j", "2", "--samples", str(self.samples)]
         for k, vals in self.at.items():
-            cmd += ["--at", f"{k}=" + ",".join(f"{v:g}" for v in vals)]
+            cmd += ["--at", f"{k}=" + ",".join(at_text(v) for v in vals)]
         return cmd
 
     def text(self):
@@ -340,12 +345,24 @@ def git_state():
     return commit, dirty
 
 
-def corner_words(names, limits=None):
+def corner_table(limits=None):
+    """{name: corner} from the locked limits file, or {} if it cannot be read."""
     try:
         with open(limits or ROOT / LIMITS, "rb") as fh:
-            corners = {c["name"]: c for c in tomllib.load(fh).get("corner", [])}
+            return {c["name"]: c for c in tomllib.load(fh).get("corner", [])}
     except (OSError, tomllib.TOMLDecodeError):
-        corners = {}
+        return {}
+
+
+def corner_vdd(name):
+    c = corner_table().get(name)
+    if c is None:
+        raise ValueError(f"corner {name} is not in {LIMITS}")
+    return float(c["vdd"])
+
+
+def corner_words(names, limits=None):
+    corners = corner_table(limits)
     out = []
     for n in names:
         c = corners.get(n)
@@ -501,18 +518,22 @@ GAIN_FIGS = [("gain_max_db", "gain_max", "dB", "min"), ("gain_min_db", "gain_min
 def sweep_law_freq(rec, run):
     rec.corners = CORNERS
     freqs = [2e6, 5e6]
-    call = run(Call("gain", CORNERS, {"freq": freqs}), "gain")
-    rec.calls.append(call)
     rec.text(["The gain law (gain bench, vctrl 0 to 3.3 V in 50 mV steps) at 2 and 5 MHz "
-              "(design review R17), with its figures from the bench's post script "
-              "(ocova.linfit); the sign check stays at 1 MHz."])
+              "(design review R17), at each corner's own supply, with its figures from the "
+              "bench's post script (ocova.linfit); the sign check stays at 1 MHz. One call a "
+              "corner: vdd is set to the corner's, else the gain rows' own three supplies "
+              "would cross with the two frequencies."])
+    calls = {}
+    for c in CORNERS:
+        calls[c] = run(Call("gain", [c], {"freq": freqs, "vdd": [corner_vdd(c)]}), f"gain_{c}")
+        rec.calls.append(calls[c])
     rows, points = [], {f: {} for f, *_ in GAIN_FIGS}
     for f in freqs:
         for c in CORNERS:
-            w = Where.make(c, {"freq": f})
+            w = Where.make(c, {"freq": f, "vdd": corner_vdd(c)})
             r = [c, f / 1e6]
             for fig, row, _, _ in GAIN_FIGS:
-                x = call.row_value(row, w)
+                x = calls[c].row_value(row, w)
                 points[fig][w] = x
                 r.append(x)
             rows.append(r)
@@ -521,12 +542,15 @@ def sweep_law_freq(rec, run):
         rec.add_worst(f"gain.{fig}", unit, points[fig], sense)
 
 
-SUPPLY = [("ac", [("bw_mhz", "bw", "MHz", "min")]),
-          ("noise", [("vn_nv", "noise", "nV/rtHz", "max")]),
-          ("thd", [("thd_dbc", "thd", "dBc", "max")]),
-          ("loop", [("pm_tia_deg", "pm_tia", "deg", "min"), ("pm_cmfb_deg", "pm_cmfb", "deg", "min")]),
-          ("startup", [("t_settle_us", "startup", "us", "max")]),
-          ("power", [("p_mw", "power", "mW", "max")])]
+# bench, its figures (name, row, unit, worst side), more --at: thd pinned at maximum gain,
+# else its row thd_vctrl's three control points would cross with the supplies
+SUPPLY = [("ac", [("bw_mhz", "bw", "MHz", "min")], {}),
+          ("noise", [("vn_nv", "noise", "nV/rtHz", "max")], {}),
+          ("thd", [("thd_dbc", "thd", "dBc", "max")], {"vctrl": [3.3]}),
+          ("loop", [("pm_tia_deg", "pm_tia", "deg", "min"),
+                    ("pm_cmfb_deg", "pm_cmfb", "deg", "min")], {}),
+          ("startup", [("t_settle_us", "startup", "us", "max")], {}),
+          ("power", [("p_mw", "power", "mW", "max")], {})]
 
 
 def sweep_supply(rec, run):
@@ -539,9 +563,11 @@ def sweep_supply(rec, run):
     cols = ["corner", "vdd (V)"]
     figs = []
     calls = {}
-    for bench, fl in SUPPLY:
+    extra = {}
+    for bench, fl, more in SUPPLY:
         corners = ["tt"] if bench == "power" else CORNERS
-        calls[bench] = run(Call(bench, corners, {"vdd": vdds}), bench)
+        extra[bench] = {k: v[0] for k, v in more.items()}
+        calls[bench] = run(Call(bench, corners, {**more, "vdd": vdds}), bench)
         rec.calls.append(calls[bench])
         for fig, row, unit, sense in fl:
             cols.append(f"{bench}.{fig} ({unit})")
@@ -549,12 +575,12 @@ def sweep_supply(rec, run):
     rows, points = [], {f"{b}.{f}": {} for b, f, *_ in figs}
     for c in CORNERS:
         for vdd in vdds:
-            w = Where.make(c, {"vdd": vdd})
             r = [c, vdd]
             for bench, fig, row, unit, sense, corners in figs:
                 if c not in corners:
                     r.append("-")
                     continue
+                w = Where.make(c, {**extra[bench], "vdd": vdd})
                 x = calls[bench].row_value(row, w)
                 points[f"{bench}.{fig}"][w] = x
                 r.append(x)

@@ -5,6 +5,7 @@ a folder of logs for each run, its printed lines) and hands it to the sweep.
 """
 
 import itertools
+import shutil
 import sys
 import types
 from pathlib import Path
@@ -50,7 +51,9 @@ class FakeSignoff:
     def __call__(self, call, store):
         self.calls.append(call.text())
         spec = self.tmp / "signoff" / call.bench / "spec"
-        spec.mkdir(parents=True, exist_ok=True)
+        if spec.exists():
+            shutil.rmtree(spec)
+        spec.mkdir(parents=True)
         lines = ["row,where,value,unit,netlist"]
         out = []
         for w in points(call):
@@ -133,7 +136,7 @@ def test_a_failed_run_is_recorded_as_failed(tmp_path):
 
 
 def test_a_values_file_with_a_missing_figure_fails(tmp_path):
-    gap = Where.make("ff_cold", {"freq": 5e6})
+    gap = Where.make("ff_cold", {"freq": 5e6, "vdd": 3.6})
     rows = {r: 30.0 for _, r, _, _ in sweeps.GAIN_FIGS}
     fake = FakeSignoff(tmp_path, rows, blank={("lin_span", gap)})
     path, failed = sweeps.run_sweep("law-freq", "`test`", fake, tmp_path / "doc",
@@ -262,3 +265,18 @@ def test_law_fine_with_a_short_table_fails(tmp_path, monkeypatch):
                                     tmp_path / "doc", tmp_path / "store")
     assert failed
     assert "gain_fine_law.txt" in path.read_text()
+
+
+def test_supply_sweep_pins_thd_at_maximum_gain_and_power_at_tt(tmp_path):
+    rows = {row: 1.0 for _, figs, _ in sweeps.SUPPLY for _, row, _, _ in figs}
+    fake = FakeSignoff(tmp_path, rows)
+    path, failed = sweeps.run_sweep("supply", "`test`", fake, tmp_path / "doc",
+                                    tmp_path / "store")
+    text = path.read_text()
+    assert not failed, text
+    assert any(c.endswith("thd --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2 --samples 0 "
+                          "--at vctrl=3.3 --at vdd=3,3.6") for c in fake.calls)
+    assert any(c.endswith("power --corner tt -j 2 --samples 0 --at vdd=3,3.6")
+               for c in fake.calls)
+    assert "| ss_hot | 3.6 | 1 | 1 | 1 | 1 | 1 | 1 | - |" in text
+    assert "| power.p_mw | mW | tt vdd=3 | 1 | 2 of 2 |" in text
