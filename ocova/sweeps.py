@@ -93,7 +93,7 @@ class Where:
     def words(self):
         if self.sample is not None:
             return f"{self.corner} sample {self.sample}"
-        return " ".join([self.corner] + [f"{k}={v:g}" for k, v in self.at])
+        return " ".join([self.corner] + [f"{k}={at_text(v)}" for k, v in self.at])
 
 
 @dataclass
@@ -291,6 +291,23 @@ class Call:
                 return vals[-1]
         return Failed(self.why(where, name))
 
+    def missed(self):
+        """The rows signoff printed as missed (a measured figure outside its limit)."""
+        out = []
+        for ln in self.output.splitlines():
+            m = re.match(r"row (\S+), missed", ln)
+            if m:
+                out.append(m.group(1))
+        return out
+
+    def state(self):
+        if self.rc == 0:
+            return "exit 0"
+        words = f"exit {self.rc}"
+        if self.missed():
+            words += f"; rows missed (figures printed): {', '.join(self.missed())}"
+        return words
+
     def netlists(self):
         if not self.values:
             return set()
@@ -415,8 +432,7 @@ class Record:
                                               f"{', '.join(dirty)}" if dirty else ""))
         lines.append(f"- Command: {self.command}")
         for c in self.calls:
-            state = "exit 0" if c.rc == 0 else f"exit {c.rc}"
-            lines.append(f"  - `{c.text()}` ({c.seconds / 60:.1f} min, {state})")
+            lines.append(f"  - `{c.text()}` ({c.seconds / 60:.1f} min, {c.state()})")
         if self.corners:
             lines.append(f"- Corners: {corner_words(self.corners)}")
         nets = sorted({c.netlist() for c in self.calls if c.netlist()})
