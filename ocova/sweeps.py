@@ -112,9 +112,10 @@ def is_failed(x):
 # ----------------------------------------------------------------------------- SIGNOFF CALLS
 
 def read_values(path):
-    """signoff's spec/values.csv -> {(row, Where): (value, netlist)}. Raises ValueError on a
-    file that cannot be read as such."""
-    out = {}
+    """signoff's spec/values.csv -> ({(row, Where): (value, netlist)}, {(row, words): value}),
+    the second for statistics over samples ('tt, sigma of 30 samples'). Raises ValueError on
+    a file that cannot be read as such."""
+    out, statistics = {}, {}
     with open(path, newline="") as fh:
         rd = csv.DictReader(fh)
         need = {"row", "where", "value"}
@@ -125,8 +126,15 @@ def read_values(path):
                 val = float(line["value"])
             except (TypeError, ValueError):
                 val = math.nan
-            out[(line["row"], Where.parse(line["where"]))] = (val, line.get("netlist") or "")
-    return out
+            try:
+                where = Where.parse(line["where"])
+            except ValueError:
+                if "," not in line["where"]:
+                    raise ValueError(f"{path}: cannot read the place {line['where']!r}") from None
+                statistics[(line["row"], line["where"])] = val
+                continue
+            out[(line["row"], where)] = (val, line.get("netlist") or "")
+    return out, statistics
 
 
 def logged_figures(folder):
@@ -176,6 +184,7 @@ class Call:
     seconds: float = 0.0
     output: str = ""
     values: dict | None = None
+    statistics: dict = field(default_factory=dict)
     values_error: str = ""
     runs: dict = field(default_factory=dict)    # Where -> copied folder
 
@@ -216,7 +225,7 @@ class Call:
             if (spec / name).is_file():
                 shutil.copy2(spec / name, store / name)
         try:
-            self.values = read_values(store / "values.csv")
+            self.values, self.statistics = read_values(store / "values.csv")
         except (OSError, ValueError) as exc:
             self.values, self.values_error = None, str(exc)
         names = self.corners + list(CORNERS)
@@ -606,7 +615,9 @@ def sweep_supply(rec, run):
         rec.add_worst(f"{bench}.{fig}", unit, points[f"{bench}.{fig}"], sense)
 
 
-MM = [("psrr", "vos_out_mv", "vos_out_sigma", "mV", "abs"),
+# bench, figure, its row (None: from each sample's run log, as its row vos_out_sigma gives
+# only the sigma), unit, worst side
+MM = [("psrr", "vos_out_mv", None, "mV", "abs"),
       ("psrr", "psrr_db", "psrr", "dB", "min"),
       ("gain", "gain_max_db", "gain_max_mm", "dB", "min"),
       ("gain", "gain_min_db", "gain_min_mm", "dB", "max"),
@@ -639,7 +650,10 @@ def sweep_mm(rec, run):
         w = Where("tt", (), s)
         r = [s]
         for bench, fig, row, unit, sense in MM:
-            x = calls[bench].row_value(row, w)
+            if row is None:
+                x = calls[bench].logged(w, fig)
+            else:
+                x = calls[bench].row_value(row, w)
             points[fig][w] = x
             r.append(x)
         rows.append(r)
@@ -654,6 +668,10 @@ def sweep_mm(rec, run):
                       "worst sample": None if w is None else w.sample}[label])
         summary.append(r)
     rec.sections.append(md_table(["over the samples"] + cols[1:], summary))
+    told = [f"{row} {words}: {fmt(v)}" for (row, words), v in
+            sorted(calls["psrr"].statistics.items()) + sorted(calls["gain"].statistics.items())]
+    if told:
+        rec.text([f"signoff's own statistics: {'; '.join(told)}."])
     for bench, fig, row, unit, sense in MM:
         rec.add_worst(f"{bench}.{fig}", unit, points[fig], sense)
 

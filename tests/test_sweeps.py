@@ -43,9 +43,11 @@ class FakeSignoff:
     (printed reason, run.log lines)} for runs that print no figure; crash: no values.csv at
     all and a non-zero exit; logs: {name: text} for every run folder."""
 
-    def __init__(self, tmp, rows, fail=None, crash=False, logs=None, blank=None):
+    def __init__(self, tmp, rows, fail=None, crash=False, logs=None, blank=None, printed=None,
+                 statistics=None):
         self.tmp, self.rows, self.fail = Path(tmp), rows, fail or {}
         self.crash, self.logs, self.blank = crash, logs or {}, blank or set()
+        self.printed, self.statistics = printed or {}, statistics or []
         self.calls = []
 
     def __call__(self, call, store):
@@ -66,6 +68,7 @@ class FakeSignoff:
                 out.append(f"{call.bench} {where_words(w)}: {printed}")
                 (run / "run.log").write_text("\n".join(log + loglines) + "\n")
                 continue
+            log += [f"{k} = {v}" for k, v in self.printed.items()]
             (run / "run.log").write_text("\n".join(log) + "\n")
             figs = []
             for row, val in self.rows.items():
@@ -76,6 +79,7 @@ class FakeSignoff:
                 lines.append(f"{row},{where_words(w)},{x},dB,schematic")
                 figs.append(f"{row}={x}")
             out.append(f"{call.bench} {where_words(w)}: " + ", ".join(figs))
+        lines += self.statistics
         out.append("Not a sign-off. Schematic of tailmirror, cmfb, ctrl; runs in somewhere")
         if self.crash:
             call.rc, call.output = 1, "Traceback (most recent call last):\nboom\n"
@@ -115,6 +119,20 @@ def test_read_values_refuses_a_file_without_its_columns(tmp_path):
     p.write_text("name,value\nthd,-50\n")
     with pytest.raises(ValueError):
         sweeps.read_values(p)
+    p.write_text("row,where,value\nthd,tt vctrl,-50\n")
+    with pytest.raises(ValueError):
+        sweeps.read_values(p)
+
+
+def test_read_values_keeps_statistics_apart(tmp_path):
+    p = tmp_path / "values.csv"
+    p.write_text('row,where,value,unit,netlist\npsrr,tt sample 3,80.5,dB,schematic\n'
+                 'vos_out_sigma,"tt, sigma of 30 samples",22.05,mV,schematic\n'
+                 'thd,tt vctrl=0.3,,dBc,schematic\n')
+    vals, stats = sweeps.read_values(p)
+    assert vals[("psrr", Where("tt", (), 3))] == (80.5, "schematic")
+    assert np.isnan(vals[("thd", Where.make("tt", {"vctrl": 0.3}))][0])
+    assert stats == {("vos_out_sigma", "tt, sigma of 30 samples"): 22.05}
 
 
 # ---------------------------------------------------------------- FAILED POINTS
@@ -178,8 +196,10 @@ def test_a_clean_sweep_passes_and_heads_its_file(tmp_path):
 
 def test_main_exits_nonzero_after_writing_every_table(tmp_path, monkeypatch):
     bad = Where("tt", (), 4)
-    rows = {r: 1.0 for _, _, r, _, _ in sweeps.MM}
-    fake = FakeSignoff(tmp_path, rows, fail={bad: ("ngspice: Error: singular matrix", [])})
+    rows = {r: 1.0 for _, _, r, _, _ in sweeps.MM if r}
+    fake = FakeSignoff(tmp_path, rows, fail={bad: ("ngspice: Error: singular matrix", [])},
+                       printed={"vos_out_mv": -2.5},
+                       statistics=['vos_out_sigma,"tt, sigma of 30 samples",22.0,mV,schematic'])
     monkeypatch.setenv("SWEEPS_TARGET", "sweep-mm")
     rc = sweeps.main(["mm"], fake, tmp_path / "doc", tmp_path / "store")
     assert rc == 1
@@ -187,6 +207,8 @@ def test_main_exits_nonzero_after_writing_every_table(tmp_path, monkeypatch):
     assert "`make sweep-mm` (runs `python3 -m ocova.sweeps mm`)" in text
     assert "singular matrix" in text
     assert "29 of 30" in text
+    assert "| psrr.vos_out_mv | mV | tt sample 1 | -2.5 | 29 of 30 |" in text
+    assert "vos_out_sigma tt, sigma of 30 samples: 22" in text
     assert fake.calls[0].endswith("--corner tt -j 2 --samples 30")
 
 
