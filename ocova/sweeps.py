@@ -471,7 +471,9 @@ class Record:
             for what, why in self.failures:
                 by_why.setdefault(why, []).append(what)
             for why, whats in by_why.items():
-                lines.append(f"- {'; '.join(dict.fromkeys(whats))}: {why}")
+                whats = list(dict.fromkeys(whats))
+                more = f"; and {len(whats) - 6} more" if len(whats) > 6 else ""
+                lines.append(f"- {'; '.join(whats[:6])}{more}: {why}")
             lines.append("")
         folder = Path(DOC if folder is None else folder)
         folder.mkdir(parents=True, exist_ok=True)
