@@ -5,7 +5,7 @@ PYTHON ?= python3
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
-.PHONY: all setup tables gds layout-png test check sim signoff-tt pending plots readme tgc clean
+.PHONY: all setup tables gds layout-png test check sim signoff-tt pending plots readme datasheet tgc clean
 all: setup signoff-tt
 
 include mk/gmid.mk
@@ -44,13 +44,19 @@ signoff-tt:
 	  signoff sim signoff/ocova.toml $$b --corner tt --samples 0 | grep -v '^Not a sign-off' || exit 1; \
 	done
 
-# the docs' plots (need matplotlib) from the last signoff run, and the README's table
-plots:
-	$(PYTHON) doc/plot_gain.py
-	$(PYTHON) doc/plot_ctrl.py
+# the docs' plots (need matplotlib) from one signoff run's spec folder, and the README's
+# table: make datasheet SPEC=/path/to/build/signoff/ocova/spec RUN="CI run at <commit>"
+SPEC ?= build/signoff/ocova/spec
 RUN ?= signoff run signoff/ocova.toml
+plots:
+	$(PYTHON) doc/plot_gain.py $(SPEC)/gain
+	$(PYTHON) doc/plot_ctrl.py $(SPEC)/ctrl_dc
+	$(PYTHON) doc/plot_model.py $(SPEC) --label "$(RUN)"
+	$(PYTHON) doc/plot_noise.py $(SPEC)/noise/tt --run "$(RUN)"
+	$(PYTHON) doc/plot_tgc.py $(SPEC)/tgc/tt
 readme:
-	$(PYTHON) doc/results_table.py --run "$(RUN)"
+	$(PYTHON) doc/results_table.py --run "$(RUN)" --values $(SPEC)/values.csv
+datasheet: plots readme
 
 # LONG SWEEPS
 # what CI leaves out (design review R10, R17, R18, R20), a table each in doc/sweeps/; a point
