@@ -196,3 +196,16 @@ and `signoff extract signoff/core.toml`, KLayout deck on one thread).
   and each sweep holds the other gate there. Model against transistors is now 0.047 to
   0.067 dB at 1 MHz and 0.060 to 0.073 dB at 5 MHz over the five corners
   (`signoff sim signoff/ocova.toml model`, all corners, 2026-12-23).
+
+## TGC replay: transistors above the model on the ramp (tgc bench, every corner, 2026-12-23)
+- **What failed:** the project's row tgc_agree (three echoes after 50 us, transistors against
+  the model, at most 0.5 dB) reads 0.51 to 1.53 dB, the transistors always above the model
+  (`signoff sim signoff/ocova.toml tgc`, each corner).
+- **Cause:** two parts, from scratch runs of the same stretch. ctrl's vp leads its DC law on
+  the ramp by about 1 mV (+0.2 dB at any level: the control path's bandwidth, see the stretch
+  row ctrl_bw); the rest is the gain growing with signal level at mid gain, where MP works in
+  weak inversion (design review R10): +0.23 dB at 20 mVppd out, +0.73 dB at 100 mVppd, +2.2 dB
+  at 200 mVppd at tt. The model is small-signal. Near the surface the first echoes need about
+  0.9 Vppd at the input for 100 mVppd out, which the pair cannot take linearly at low gain.
+- **Fix:** none in this issue. The row stays binding and on the pending list with its figures;
+  it is the same architectural limit as the mid-gain THD (stretch row thd_vctrl).
