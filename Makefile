@@ -54,8 +54,10 @@ plots:
 	$(PYTHON) doc/plot_model.py $(SPEC) --label "$(RUN)"
 	$(PYTHON) doc/plot_noise.py $(SPEC)/noise/tt --run "$(RUN)"
 	$(PYTHON) doc/plot_tgc.py $(SPEC)/tgc/tt
+	$(PYTHON) doc/plot_thd.py doc/sweeps/thd.md
 readme:
 	$(PYTHON) doc/results_table.py --run "$(RUN)" --values $(SPEC)/values.csv
+	$(PYTHON) doc/results_table.py --run "$(RUN)" --values $(SPEC)/values.csv --readme doc/datasheet.md
 datasheet: plots readme
 
 # LONG SWEEPS

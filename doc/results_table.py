@@ -5,7 +5,8 @@ the locked limits (signoff/ocova.limits.toml), the project's own rows (signoff/o
 and signoff/pending, and replaces the text
 between the README's results markers with one row per specification row: its limit, the
 value at each corner (the worst sample where a row runs a mismatch run), and its status.
-Usage: python3 doc/results_table.py --run "WORDS NAMING THE RUN" [--values CSV]
+Usage: python3 doc/results_table.py --run "WORDS NAMING THE RUN" [--values CSV] [--readme FILE]
+(FILE is README.md by default; doc/datasheet.md holds the same markers.)
 Fails when the values file is missing, or a row or corner of the limits has no value and is
 not on signoff/pending.
 """

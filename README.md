@@ -28,7 +28,9 @@ ibias vdd vss`). `benches/` holds one plain ngspice deck a bench, with the share
 (10 uA into `ibias` through 1 Mohm ‖ 1 pF, `vctrl` through 10 kohm, inputs at 0.8 V common
 mode through 200 ohm per side, 1 pF between the outputs). `layout/core.py` (gdstk) draws
 the core, `inpair` and `tiamirror`. `ocova/` is the Python package: raw-file reader, gm/ID
-tables, the dB-linear fit and the benches' post scripts. `doc/` holds the design notes
+tables, the dB-linear fit, the benches' post scripts, the gain-control model (`model.py`)
+with its command bench, the TGC replay (`tgc.py`), the long sweeps (`sweeps.py`) and the area
+estimate (`area.py`). `doc/` holds the design notes
 (`blocks.md`, `ctrl.md`, `benches.md`), the review table (`design_review.rst`), the design
 failures (`failures.md`) and the plots with their generators.
 
@@ -121,7 +123,13 @@ that everything that failed is on `signoff/pending`, which CI prints.
   It fails on SIGNOFF FAIL or ERROR.
 - `make gds`: the drawn core's GDS (`build/gds/`, never committed) from `layout/core.py`.
 - `make sim BENCH=gain CORNER=tt`: one bench at one corner while designing.
-- `make plots` (needs matplotlib) and `make readme RUN="..."`: the docs' plots and the
-  README's table from the last signoff run.
+- `make datasheet SPEC=... RUN="..."` (needs matplotlib): the docs' plots (`make plots`) and
+  the results tables of this README and of `doc/datasheet.md` (`make readme`) from one
+  signoff run's spec folder (default `build/signoff/ocova/spec`).
+- `make tgc CORNER=tt`: the TGC replay at one corner (the `tgc` bench through `signoff sim`)
+  and `doc/tgc.png` from that run.
+- `make sweeps` (or one of `make sweep-thd`, `sweep-law-fine`, `sweep-law-freq`,
+  `sweep-supply`, `sweep-mm`): the long sweeps CI leaves out, each writing its table with its
+  date and command under `doc/sweeps/`, failed points recorded as failed.
 
 The IP has no logic, so it has no logic fault and no OpenROAD flow.
