@@ -48,16 +48,18 @@ signoff-tt:
 # table: make datasheet SPEC=/path/to/build/signoff/ocova/spec RUN="CI run at <commit>"
 SPEC ?= build/signoff/ocova/spec
 RUN ?= signoff run signoff/ocova.toml
+# RUN reaches the scripts through the environment, so its text is never run by the shell
+export RUN
 plots:
 	$(PYTHON) doc/plot_gain.py $(SPEC)/gain
 	$(PYTHON) doc/plot_ctrl.py $(SPEC)/ctrl_dc
-	$(PYTHON) doc/plot_model.py $(SPEC) --label "$(RUN)"
-	$(PYTHON) doc/plot_noise.py $(SPEC)/noise/tt --run "$(RUN)"
+	$(PYTHON) doc/plot_model.py $(SPEC) --label "$$RUN"
+	$(PYTHON) doc/plot_noise.py $(SPEC)/noise/tt --run "$$RUN"
 	$(PYTHON) doc/plot_tgc.py $(SPEC)/tgc/tt
 	$(PYTHON) doc/plot_thd.py doc/sweeps/thd.md
 readme:
-	$(PYTHON) doc/results_table.py --run "$(RUN)" --values $(SPEC)/values.csv
-	$(PYTHON) doc/results_table.py --run "$(RUN)" --values $(SPEC)/values.csv --readme doc/datasheet.md
+	$(PYTHON) doc/results_table.py --run "$$RUN" --values $(SPEC)/values.csv
+	$(PYTHON) doc/results_table.py --run "$$RUN" --values $(SPEC)/values.csv --readme doc/datasheet.md
 datasheet: plots readme
 
 # LONG SWEEPS

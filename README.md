@@ -37,7 +37,7 @@ failures (`failures.md`) and the plots with their generators.
 ## Results
 
 <!-- results:begin -->
-Values from `.ci/run` (`make check`) in a fresh clone of main at 3800a0c with an empty HOME, 2026-12-23. inpair and tiamirror are simulated as their extracted layouts (capacitance only); tailmirror, cmfb and ctrl as schematics, since they are not drawn (signoff labels every figure 'schematic' while any block is undrawn).
+Values from .ci/run (make check) in a fresh clone of main at 871eb27 with an empty HOME, 2026-12-23. inpair and tiamirror are simulated as their extracted layouts (capacitance only); tailmirror, cmfb and ctrl as schematics, since they are not drawn (signoff labels every figure "schematic" while any block is undrawn).
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | status |
 |---|---|---|---|---|---|---|---|
@@ -50,7 +50,7 @@ Values from `.ci/run` (`make check`) in a fresh clone of main at 3800a0c with an
 | gain_max_mm (worst of 30 mismatch samples) | >= 24 dB | 28.2 | n/a | n/a | n/a | n/a | met |
 | gain_min_mm (worst of 30 mismatch samples) | <= -12 dB | -24.5 | n/a | n/a | n/a | n/a | met |
 | lin_span_mm (worst of 30 mismatch samples) | >= 30 dB | 35.3 | n/a | n/a | n/a | n/a | met |
-| model_gain | <= 0.5 dB | - | - | - | - | - | pending: no model bench yet: the model (ocova/model.py, gain law from block simulations at the same corner) and its command bench are the next issue's work |
+| model_gain | <= 0.5 dB | 0.057 | 0.0471 | 0.0589 | 0.0536 | 0.0667 | met |
 | bw | >= 10 MHz | 16.8 | 21.7 | 12.5 | 22.8 | 12.9 | met |
 | noise | <= 15 nV/rtHz | 6.09 | 5.85 | 7.57 | 5.17 | 6.75 | met |
 | thd | <= -40 dBc | -76.6 | -73.4 | -80.7 | -72.1 | -76.6 | met |
@@ -72,6 +72,15 @@ Values from `.ci/run` (`make check`) in a fresh clone of main at 3800a0c with an
 | thd_vctrl (project's own row) (worst of vctrl = 1.5, 2.2, 2.9) | <= -40 dBc | -15.3 (miss) | n/a | n/a | n/a | n/a | stretch: missed |
 | pm_ctrl_b1 (project's own row) | >= 45 deg | 60.4 | 59.9 | 62.4 | 57.8 | 60.6 | met |
 | pm_ctrl_b2 (project's own row) | >= 45 deg | 91.4 | 83.1 | 103 | 78.1 | 99.9 | met |
+| model_lin_span (project's own row) | >= 30 dB | 36.6 | 36.1 | 36.4 | 35.9 | 34.9 | met |
+| model_gain_5m (project's own row) | <= 0.5 dB | 0.0631 | 0.0603 | 0.0647 | 0.0612 | 0.0731 | stretch: met |
+| step_up (project's own row) | no limit (value, us) | 0.083 | 0.075 | 0.087 | 0.077 | 0.087 | measured (stretch) |
+| step_down (project's own row) | no limit (value, us) | 0.827 | 0.565 | 0.961 | 0.643 | 1.06 | measured (stretch) |
+| step_glitch (project's own row) | no limit (value, mV) | 151 | 112 | 117 | 173 | 182 | measured (stretch) |
+| overload_recovery (project's own row) | no limit (value, us) | 0.131 | 0.187 | 0.147 | 0.135 | 0.143 | measured (stretch) |
+| ctrl_bw (project's own row) | >= 1 MHz | 0.626 (miss) | 1.77 | 0.425 (miss) | 1.24 | 0.398 (miss) | stretch: missed |
+| tgc_agree (project's own row) | <= 0.5 dB | 0.728 (miss) | 1.42 (miss) | 0.506 (miss) | 1.53 (miss) | 0.535 (miss) | pending: project row, missed at every corner: 1.53 dB at ff_cold, 1.42 ss_cold, 0.73 tt, 0.54 ff_hot, 0.51 ss_hot, transistors above the model (CI run (.ci/run, fresh clone, empty HOME) at 871eb27, 2026-12-23); the model is small-signal: at 100 mVppd compensated output the gain expands with level at mid gain (design review R10; +0.23 dB at 20 mVppd against +0.73 dB at 100 mVppd at tt, scratch runs of the tgc stretch), and ctrl's vp leads its DC law on the ramp by about 1 mV (+0.2 dB); the same architectural limit as thd_vctrl |
+| tgc_spread (project's own row) | no limit (value, dB) | 3.1 | 3.1 | 11.5 | 2.91 | 12.4 | measured (stretch) |
 <!-- results:end -->
 
 The table is written by `doc/results_table.py` (`make readme`) from the run's

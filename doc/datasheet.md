@@ -1,0 +1,303 @@
+# OCOVA datasheet
+
+An engineering note for a chip team that places OCOVA: what the circuit is, how to connect
+it, and what it does over corners, supply and mismatch, each figure with the run that made
+it. It is a design in IHP SG13G2 `sg13_hv` devices (3.3 V MOS, rsil, MIM); the input pair
+with its degeneration (`inpair`) and the TIA mirrors (`tiamirror`) are drawn and every figure
+below simulates their extracted netlists (capacitance only); `tailmirror`, `cmfb` and `ctrl`
+are schematics.
+
+## 1. The design
+
+OCOVA is a one-stage, fully differential, dB-linear variable-gain amplifier for the
+time-gain-compensation stage of an ultrasound receiver. The topology is the single-stage VGA
+cell of "dB-Linear Variable Gain Amplifier Design in 0.18 µm Process with Optimization"
+(Lahiani et al., 2017), section "Circuit design of the proposed VGA cell": a PMOS input pair
+whose sources are joined by a complementary pair of triode MOSFETs, MN and MP, and two
+current-mirror transimpedance stages. The gain is
+
+    A(vctrl) = 2 Z_T / (2/gm1 + Z_deg(vctrl)),
+    1/Z_deg  = G_N(vn) + G_P(vp) + 1/(2 r_tail) + j w C_s/2
+
+(the architecture, "Signal path"). gm1 = 1.34 mS at 90 uA a side (tt), Z_T about 22 kohm
+(the TIA's Rf of 29 kohm with a 1:8 mirror). The control conditioner `ctrl` maps the pin
+vctrl (0 to 3.3 V) onto vp, which falls from about 1.1 V and takes MP through weak inversion
+(the exponential part of the law), and vn, which goes to the rail near the top of the range
+so that MN completes full drive. Every level of the law is referenced to replicas of the
+input pair's source node and of MN and MP, fed from the same bias, so the law follows the
+input common mode, process and temperature ("ctrl: the gain-control conditioner").
+
+Blocks: `tailmirror` (bias chain, two cascoded 90 uA tails), `inpair` (M1a/M1b 320/0.5 um
+in a 2x2 common centroid, MN 20/0.5 um, MP two 120/0.5 um halves in their own source-tied
+wells), `tiamirror` (M3 diode and eight M4 units a side, interdigitated with dummies), the
+level `tia` (Rf 29 kohm rsil with 80 fF across it, fixed 60 uA cascoded loads, NMOS bleeds
+driven by the CMFB), `cmfb` (a differential-difference pair against a replica of x) and
+`ctrl`. The block notes are "Blocks" and "ctrl: the gain-control conditioner"; the design
+review table and the design failures record what was found and changed on the way.
+
+## 2. Pins and operating conditions
+
+| pin | direction | what it is |
+|---|---|---|
+| inp, inn | in | differential input; common mode 0.8 V (the only one simulated), fed by the LNA through 200 ohm a side; gates of the input pair and of ctrl's replicas, no DC current |
+| outp, outn | out | differential output; outp = ya is in phase with inp; common mode held by the CMFB at the TIA input level (about 0.69 V at tt); characterised into 1 pF differential |
+| vctrl | in | gain control, 0 to 3.3 V, gain rises with vctrl; a gate-only input (no DC current); characterised from a 10 kohm source |
+| ibias | in | 10 uA reference current into the pin (an NMOS diode to vss, about 0.85 V); characterised from a source of 1 Mohm ‖ 1 pF |
+| vdd, vss | supply | 3.0 to 3.6 V; vss is the substrate |
+
+| condition | min | typ | max | note |
+|---|---|---|---|---|
+| supply vdd | 3.0 V | 3.3 V | 3.6 V | every gain-law row holds at 3.0, 3.3 and 3.6 V at every corner |
+| temperature | -20 C | 27 C | 85 C | corners ss_cold, ff_cold at -20 C; ss_hot, ff_hot at 85 C |
+| input common mode | | 0.8 V | | the only level simulated |
+| load | | 1 pF differential | | |
+| bias current | | 10 uA | | every ratio is set for 10 uA through 1 Mohm ‖ 1 pF |
+| vctrl | 0 V | | 3.3 V | 3.3 V is full gain at every supply |
+
+Corners (the specification's, each MOS corner with the rsil and capacitor corner worst for
+its rows): tt (3.3 V, 27 C); ss_cold (ss, 3.0 V, -20 C, rsil bcs); ss_hot (ss, 3.0 V, 85 C,
+rsil wcs); ff_cold (ff, 3.6 V, -20 C, rsil bcs); ff_hot (ff, 3.6 V, 85 C, rsil wcs).
+
+## 3. Bias and control interfaces
+
+**Bias.** One 10 uA reference current into `ibias`, which is an NMOS diode (W/L = 6/2 um)
+at about 0.85 V (tt). Every ratio in the design is set for the bench's source: 10 uA in
+parallel with 1 Mohm ‖ 1 pF, so the diode takes about 9.15 uA and each PMOS bias unit carries
+about 9.5 uA. A source with a different shunt resistance moves every current by the same
+ratio; a stiffer reference (no 1 Mohm) gives about 9 % more current everywhere.
+
+**Control.** `vctrl` is a gate-only input (the law's input device and the push stage's),
+so it draws no DC current; the characterisation drives it from a 10 kohm source. 0 V is
+minimum gain and 3.3 V is maximum gain at every supply from 3.0 to 3.6 V (the push stage is
+referenced to the input pair's source level, not to vdd: design review R13). vn rises from
+about 0 V to 3.22 V and vp falls from 1.08 V to 0.54 V over 0 to 3.3 V (tt, ctrl_dc log of the
+CI run at 871eb27). The law is not a straight line over the whole pin range: the
+dB-linear part spans from about 0.5 V to 2.2 to 2.9 V depending on the corner (section 5),
+and about 13 dB of the top of the range come within 0.3 V (2.8 to 3.1 V at tt), where the
+push stage completes MN's drive.
+
+Bandwidth from the pin (through its 10 kohm) into vn and vp, from the ctrl_ac bench (the
+stretch row ctrl_bw, CI run at 871eb27): over vctrl 0.6 to 2.7 V, where the law is
+dB-linear, vp's -3 dB bandwidth is 1.2 to 11.7 MHz at tt with +3.6 to +10.4 dB of peaking;
+where the push acts (vctrl 2.9 to 3.1 V) it falls to 0.63 MHz at tt, 0.42 MHz at ss_hot and
+0.40 MHz at ff_hot (1.77 MHz at ss_cold, 1.24 MHz at ff_cold). The architecture's budget of
+1 MHz is therefore missed at three corners at the top of the range; a TGC ramp of 100 us is
+far slower than either figure. Drive vctrl with a slewed or filtered ramp: a 10 ns step of
+the pin puts a common-mode spike of 112 to 182 mV, about 20 ns long, on the outputs (section
+8).
+
+One ctrl serves several channels in principle (its outputs drive gates only); that use is
+not characterised here.
+
+## 4. Specification rows at each corner
+
+Every row of the specification and the project's own rows, at each corner, from the CI run
+at 871eb27 (`.ci/run` in a fresh clone of main with an empty HOME, 2026-12-23; the drawn
+core extracted). Rows marked "worst of vdd" hold at 3.0, 3.3 and 3.6 V at each corner and
+show the worst; "_mm" rows and the rows marked with mismatch samples show the worst of the 30
+fixed-seed samples at tt. Generated by `doc/results_table.py` (`make readme`).
+
+<!-- results:begin -->
+Values from .ci/run (make check) in a fresh clone of main at 871eb27 with an empty HOME, 2026-12-23. inpair and tiamirror are simulated as their extracted layouts (capacitance only); tailmirror, cmfb and ctrl as schematics, since they are not drawn (signoff labels every figure "schematic" while any block is undrawn).
+
+| row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | status |
+|---|---|---|---|---|---|---|---|
+| gain_max (worst of vdd = 3.0, 3.3, 3.6) | >= 24 dB | 28.3 | 25.8 | 29 | 26.9 | 30.1 | met |
+| gain_min (worst of vdd = 3.0, 3.3, 3.6) | <= -12 dB | -25.7 | -28.2 | -23.9 | -27.6 | -23.5 | met |
+| gain_range (worst of vdd = 3.0, 3.3, 3.6) | >= 36 dB | 54 | 54.1 | 53 | 54.6 | 53.6 | met |
+| lin_span (worst of vdd = 3.0, 3.3, 3.6) | >= 30 dB | 36.5 | 35.5 | 34.9 | 35.6 | 32.4 | met |
+| lin_full (worst of vdd = 3.0, 3.3, 3.6) | <= 1 dB | 4.34 (miss) | 2.76 (miss) | 6.12 (miss) | 3.38 (miss) | 6.19 (miss) | stretch: missed |
+| gain_range_tt | >= 36 dB | 54.3 | n/a | n/a | n/a | n/a | met |
+| gain_max_mm (worst of 30 mismatch samples) | >= 24 dB | 28.2 | n/a | n/a | n/a | n/a | met |
+| gain_min_mm (worst of 30 mismatch samples) | <= -12 dB | -24.5 | n/a | n/a | n/a | n/a | met |
+| lin_span_mm (worst of 30 mismatch samples) | >= 30 dB | 35.3 | n/a | n/a | n/a | n/a | met |
+| model_gain | <= 0.5 dB | 0.057 | 0.0471 | 0.0589 | 0.0536 | 0.0667 | met |
+| bw | >= 10 MHz | 16.8 | 21.7 | 12.5 | 22.8 | 12.9 | met |
+| noise | <= 15 nV/rtHz | 6.09 | 5.85 | 7.57 | 5.17 | 6.75 | met |
+| thd | <= -40 dBc | -76.6 | -73.4 | -80.7 | -72.1 | -76.6 | met |
+| thd_mm (worst of 30 mismatch samples) | <= -40 dBc | -72.1 | n/a | n/a | n/a | n/a | met |
+| psrr (worst of 30 mismatch samples) | >= 40 dB | 79.3 | n/a | n/a | n/a | n/a | stretch: met |
+| pm_tia | >= 45 deg | 102 | 100 | 105 | 99.3 | 104 | met |
+| pm_cmfb | >= 45 deg | 84 | 85.6 | 83.3 | 84.9 | 82.5 | met |
+| startup | <= 5 us | 0.138 | 0.261 | 0.332 | 0.00608 | 0.108 | met |
+| power | <= 1.5 mW | 1.2 | n/a | n/a | n/a | n/a | met |
+| dda_sat (project's own row) | >= 0 mV | 367 | 402 | 293 | 401 | 154 | met |
+| ycm_err (project's own row) | <= 10 mV | 4.63 | 3.51 | 5.85 | 3.78 | 6.67 | met |
+| law_slope (project's own row) | <= 2 x | 1.06 | 1.06 | 1.26 | 1.06 | 1.05 | met |
+| ctrl_current (project's own row) | <= 40 uA | 32.9 | 32.6 | 29.2 | 38 | 33.2 | met |
+| vs_rectify (project's own row) | -2 to 2 mV | -1.41 | -1.53 | -1.53 | -1.4 | -1.42 | met |
+| lin_span_5m (project's own row) (worst of freq = 5000000.0) | >= 30 dB | 30.8 | 30.9 | 26.4 (miss) | 31.3 | 25.1 (miss) | stretch: missed |
+| gain_min_5m (project's own row) (worst of freq = 5000000.0) | <= -12 dB | -20.6 | -23.1 | -18.2 | -23.1 | -18.3 | stretch: met |
+| vos_out (project's own row) | -10 to 10 mV | 7.09e-10 | 6.35e-10 | 2e-09 | 3.82e-10 | 1.95e-11 | met |
+| vos_out_sigma (project's own row) (sigma of 30 mismatch samples) | no limit (sigma, mV) | 22.1 | n/a | n/a | n/a | n/a | measured (stretch) |
+| thd_vctrl (project's own row) (worst of vctrl = 1.5, 2.2, 2.9) | <= -40 dBc | -15.3 (miss) | n/a | n/a | n/a | n/a | stretch: missed |
+| pm_ctrl_b1 (project's own row) | >= 45 deg | 60.4 | 59.9 | 62.4 | 57.8 | 60.6 | met |
+| pm_ctrl_b2 (project's own row) | >= 45 deg | 91.4 | 83.1 | 103 | 78.1 | 99.9 | met |
+| model_lin_span (project's own row) | >= 30 dB | 36.6 | 36.1 | 36.4 | 35.9 | 34.9 | met |
+| model_gain_5m (project's own row) | <= 0.5 dB | 0.0631 | 0.0603 | 0.0647 | 0.0612 | 0.0731 | stretch: met |
+| step_up (project's own row) | no limit (value, us) | 0.083 | 0.075 | 0.087 | 0.077 | 0.087 | measured (stretch) |
+| step_down (project's own row) | no limit (value, us) | 0.827 | 0.565 | 0.961 | 0.643 | 1.06 | measured (stretch) |
+| step_glitch (project's own row) | no limit (value, mV) | 151 | 112 | 117 | 173 | 182 | measured (stretch) |
+| overload_recovery (project's own row) | no limit (value, us) | 0.131 | 0.187 | 0.147 | 0.135 | 0.143 | measured (stretch) |
+| ctrl_bw (project's own row) | >= 1 MHz | 0.626 (miss) | 1.77 | 0.425 (miss) | 1.24 | 0.398 (miss) | stretch: missed |
+| tgc_agree (project's own row) | <= 0.5 dB | 0.728 (miss) | 1.42 (miss) | 0.506 (miss) | 1.53 (miss) | 0.535 (miss) | pending: project row, missed at every corner: 1.53 dB at ff_cold, 1.42 ss_cold, 0.73 tt, 0.54 ff_hot, 0.51 ss_hot, transistors above the model (CI run (.ci/run, fresh clone, empty HOME) at 871eb27, 2026-12-23); the model is small-signal: at 100 mVppd compensated output the gain expands with level at mid gain (design review R10; +0.23 dB at 20 mVppd against +0.73 dB at 100 mVppd at tt, scratch runs of the tgc stretch), and ctrl's vp leads its DC law on the ramp by about 1 mV (+0.2 dB); the same architectural limit as thd_vctrl |
+| tgc_spread (project's own row) | no limit (value, dB) | 3.1 | 3.1 | 11.5 | 2.91 | 12.4 | measured (stretch) |
+<!-- results:end -->
+
+### At the ends of the supply range
+
+CI holds the gain-law rows at vdd 3.0, 3.3 and 3.6 V at every corner (the table above shows
+the worst); across the three supplies each corner's maximum gain moves by at most 0.9 dB, and
+the lowest is 25.8 dB (ss_cold, 3.0 V). The other rows CI takes at each corner's own supply
+only (design review R20); at 3.0 and 3.6 V they come from `make sweep-supply`
+([doc/sweeps/supply.md](sweeps/supply.md), 2026-12-23, commit 560a8be, the same circuit as
+the CI run): worst over the five corners and both supplies,
+
+| row | limit | worst at vdd 3.0 / 3.6 V | where |
+|---|---|---|---|
+| bw | >= 10 MHz | 12.46 MHz | ss_hot, 3.0 V |
+| noise | <= 15 nV/rtHz | 7.57 nV/rtHz | ss_hot, 3.0 V |
+| thd (maximum gain) | <= -40 dBc | -72.1 dBc | ff_cold, 3.6 V |
+| pm_tia | >= 45 deg | 99.2 deg | ff_cold, 3.0 V |
+| pm_cmfb | >= 45 deg | 82.5 deg | ff_hot, 3.6 V |
+| startup | <= 5 us | 0.33 us | ss_hot, 3.0 V |
+| power (tt) | <= 1.5 mW | 1.33 mW | tt, 3.6 V (1.09 mW at 3.0 V) |
+
+### Mismatch spread
+
+Over the 30 fixed-seed mismatch samples at tt (CI run at 871eb27 for the _mm rows and the
+psrr and vos_out_sigma rows; per-sample tables in [doc/sweeps/mm.md](sweeps/mm.md),
+`make sweep-mm`, commit 29e1dd6, whose figures equal the CI run's): maximum gain 28.50 dB
+mean, sigma 0.11 dB, worst 28.22 dB; minimum gain -25.81 dB mean, sigma 0.62 dB, worst
+-24.51 dB; linear span 36.31 dB mean, sigma 0.54 dB, worst 35.28 dB; PSRR worst 79.3 dB; THD
+at maximum gain worst -72.1 dBc. The TIA mirror current I3 over the same samples (psrr bench
+logs, both sides): 7.55 uA mean, sigma 6.7 %, 6.45 to 8.89 uA (design review R6).
+
+## 5. Curves
+
+![gain law, model and transistors](gain_model.png)
+
+Gain at 1 MHz against vctrl at the five corners: the model in 1 mV steps (lines) and the
+transistors in 50 mV steps (points), from the CI run at 871eb27 (`doc/plot_model.py`). The
+model is the specification's: A = 2 Z_T/(2/gm1 + Z_deg), every parameter from block runs of
+ctrl, inpair with the tail mirror, and the TIA level at the same corner on the same extracted
+netlist (`ocova/model.py`). Model against transistors at vctrl 0, 0.825, 1.65, 2.475 and
+3.3 V (the row model_gain, at most 0.5 dB): 0.057 dB at tt, 0.047 ss_cold, 0.059 ss_hot,
+0.054 ff_cold, 0.067 ff_hot; at 5 MHz 0.060 to 0.073 dB. Its parameters at tt: gm1 1.34 mS,
+r_tail 0.45 Mohm, C_s 121 fF, Z_T 22.0 kohm at 1 MHz and 21.2 kohm at 5 MHz.
+
+![linearity error](lin_err.png)
+
+Error from the model's best-fit line over its widest 1 dB span, same run: the model's
+full-resolution linear span is 36.6 dB at tt, 36.1 ss_cold, 36.4 ss_hot, 35.9 ff_cold,
+34.9 ff_hot (the project's row model_lin_span, at least 30 dB, design review R19), with a
+slope of 15.4 (ss_hot) to 22.6 dB/V (ff_cold). The span runs from about -25 dB to about
++8 to +13 dB of gain (vctrl from about 0.5 V to 2.2 to 2.9 V); the last 16 to 18 dB up to
+maximum gain lie above it, about 13 dB of them within 0.3 V where the push stage drives MN
+(2.8 to 3.1 V at tt, gain table of the same run), so the error over the whole span from -12
+to +24 dB (the stretch row lin_full) is 2.4 to 6.2 dB. For a TGC ramp this means: use the linear part for
+the ramp and set the top of the range as a fixed step.
+
+The full-linearity record on the transistors in 1 mV steps at tt, against the model, is
+`make sweep-law-fine` ([doc/sweeps/law_fine.md](sweeps/law_fine.md)).
+
+![THD against vctrl](thd_vctrl.png)
+
+THD at 400 mVppd out, 2 MHz, against vctrl at the five corners (`make sweep-thd`,
+[doc/sweeps/thd.md](sweeps/thd.md), `doc/plot_thd.py`). At maximum gain THD is -72 dBc or
+better at every corner, supply and mismatch sample; at mid gain, where MP works in weak
+inversion with about ±190 mV across it, THD is -15.3 dBc at vctrl 1.5 V and -30.1 dBc at
+2.2 V (tt, the stretch row thd_vctrl, CI run at 871eb27). This is the architecture's weak
+point (design review R10): keep the signal small at mid gain.
+
+![input-referred noise](noise.png)
+
+Input-referred noise density against frequency at maximum gain, tt, from the noise bench of
+the CI run at 871eb27 (`doc/plot_noise.py`): 6.09 nV/rtHz at 1 MHz (5.17 ff_cold to 7.57
+ss_hot).
+
+![TGC replay](tgc.png)
+
+The TGC replay at tt (the tgc bench of the CI run at 871eb27, `ocova/tgc.py`,
+`doc/plot_tgc.py`): a synthetic record of 40 equal point scatterers over 100 us of round trip
+(7.7 cm at 1540 m/s), a 5 MHz three-cycle pulse and 0.5 dB/cm/MHz of tissue attenuation, so
+the echo envelope falls 37.1 dB (38.5 dB at 5 MHz; the spectrum slides down with depth);
+vctrl rises linearly over 100 us along the model's 5 MHz line. The spread of the compensated
+echo peaks by the model is 3.1 dB at tt, 3.1 ss_cold and 2.9 ff_cold; 11.5 dB at ss_hot and
+12.4 dB at ff_hot, where the linear span at 5 MHz is only 25 to 26 dB (the stretch row
+lin_span_5m) and the 37 dB ramp runs into the push. Three echoes after 50 us also run on the
+transistors: they read 0.51 to 1.53 dB above the model (the project's row tgc_agree, at most
+0.5 dB, missed at every corner): the model is small-signal, and at 100 mVppd out the gain
+expands with level at mid gain (R10), while ctrl's vp leads its DC law on the ramp by about
+1 mV (section 3).
+
+## 6. Area
+
+| cell | area | source |
+|---|---|---|
+| inpair (drawn) | 2051 um^2 | `signoff run signoff/core.toml`, CI run at 871eb27 |
+| tiamirror (drawn) | 331 um^2 | same |
+| tailmirror | about 1670 um^2 | estimate |
+| tia level (Rf, Cf, loads, bleeds) | about 5600 um^2 | estimate |
+| cmfb | about 1290 um^2 | estimate |
+| ctrl | about 72800 um^2, of which 67100 um^2 is its 98.7 mm of 0.5 um rsil | estimate |
+| **whole VGA** | **about 83750 um^2 (0.084 mm^2)** | estimate, wiring between blocks, pads and guard rings not counted |
+
+The estimate is `python3 -m ocova.area` on the block files (2026-12-23): each MOS device's
+active fingers as `layout/core.py` draws them, times an overhead factor fitted to the two
+drawn cells (NMOS 1.76, PMOS 2.50); each rsil resistor at its length times W + 0.18 um; each
+MIM capacitor with 0.6 um of enclosure. ctrl's resistors are 80 % of the area: where several
+channels share one ctrl, its area is paid once.
+
+## 7. Output offset (untrimmed)
+
+There is no trim. Without mismatch the DC output offset outp - outn at maximum gain is zero
+by symmetry at every corner (the project's row vos_out, at most ±10 mV; below 1e-8 mV in the
+CI run at 871eb27). Over the 30 fixed-seed mismatch samples at tt (vctrl = 3.3 V): sigma
+22.1 mV (the stretch row vos_out_sigma, same run), mean -9.0 mV, worst 51.4 mV (sample 1;
+per-sample table in [doc/sweeps/mm.md](sweeps/mm.md)). Referred to the input at 28.5 dB
+that is a sigma of 0.83 mV. A systematic slip in the signal path, such as one bleed
+resistor's length with two digits transposed, moves it by about 96 mV at tt (the planted fault
+caught by vos_out, design review R18).
+
+## 8. Start-up, control steps and overload
+
+Figures of the CI run at 871eb27, every corner (stretch rows without bound, gate nothing):
+
+| figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| start-up after a 1 us supply ramp, outputs within 20 mV (row startup, at most 5 us) | 0.14 us | 0.26 us | 0.33 us | 0.006 us | 0.11 us |
+| vctrl 0 to 3.3 V, 5 MHz tone's envelope within 1 dB (step_up) | 0.083 us | 0.075 us | 0.087 us | 0.077 us | 0.087 us |
+| vctrl 3.3 to 0 V, envelope within 1 dB (step_down) | 0.83 us | 0.57 us | 0.96 us | 0.64 us | 1.06 us |
+| output excursion during a 10 ns vctrl step (step_glitch) | 151 mV | 112 mV | 117 mV | 173 mV | 182 mV |
+| overload recovery at maximum gain (overload_recovery) | 0.13 us | 0.19 us | 0.15 us | 0.14 us | 0.14 us |
+
+The step bench drives vctrl through its 10 kohm with a 10 ns edge; the one-period envelope
+window limits the step and recovery times' resolution to about 0.1 us. At tt vn settles to
+within 2 mV 0.60 us after the up step and 2.3 us after the down step, vp 1.4 us and 1.1 us
+(step log), while the gain is within 1 dB much sooner because vn drives MN to full at once.
+The step glitch is a common-mode spike of about 20 ns while vp falls fast; it scales with the
+edge (151 mV at 10 ns, 33 mV at 100 ns, 3 mV at 1 us at tt, scratch runs of the step bench,
+2026-12-23), so a vctrl edge of 1 us or slower over the full 3.3 V (3.3 V/us) keeps it near 3 mV. The
+overload burst at maximum gain is 15 periods of 5 MHz at ten times the input for 400 mVppd
+out (77.6 mV peak differential at tt, 3.24 Vppd out with the outputs clipping at 0.06 and
+1.73 V); the output is back within 1 dB and 20 mV of its small-signal response 0.13 us after
+the burst.
+
+## 9. What is not met
+
+Plainly, with the best figure of the CI run at 871eb27 (every item is on `signoff/pending`):
+- **lin_full** (stretch, at most 1 dB from +24 to -12 dB): 2.4 to 6.2 dB. The law is
+  dB-linear over 35 to 37 dB (lin_span, met) but its top 16 to 18 dB lie above that span,
+  most of them within 0.3 V of vctrl where the push stage acts.
+- **lin_span_5m** (project stretch row, design review R17): 25.1 dB at ff_hot and 26.4 dB at
+  ss_hot at 5 MHz (30.8 to 31.3 dB elsewhere): C_s's floor rises with frequency and the hot
+  laws are the flattest.
+- **thd_vctrl** (project stretch row, R10): -15.3 dBc at vctrl 1.5 V and -30.1 dBc at 2.2 V at
+  400 mVppd out; met at 2.9 V (-83.6 dBc) and at maximum gain.
+- **tgc_agree** (project row, at most 0.5 dB): 0.51 to 1.53 dB, transistors above the
+  small-signal model on the TGC stretch at 100 mVppd out (section 5).
+- **ctrl_bw** (stretch, the architecture's 1 MHz budget): 0.40 to 0.63 MHz at three corners
+  where the push acts (section 3).
+- tailmirror, cmfb and ctrl are not drawn: their figures are schematic, with no wiring
+  capacitance of their own.
