@@ -1,13 +1,13 @@
 # Gain law at 2 and 5 MHz, five corners (sweep-law-freq)
 
-- Date: 2026-12-23 10:46 UTC, 3.6 min
-- Commit: 81cd07ac8e
+- Date: 2026-12-23 12:12 UTC, 3.6 min
+- Commit: 560a8be9d9
 - Command: `make sweep-law-freq` (runs `python3 -m ocova.sweeps law-freq`)
   - `signoff sim signoff/ocova.toml gain --corner tt -j 2 --samples 0 --at freq=2e6,5e6 --at vdd=3.3` (0.7 min, exit 0)
   - `signoff sim signoff/ocova.toml gain --corner ss_cold -j 2 --samples 0 --at freq=2e6,5e6 --at vdd=3` (0.8 min, exit 0)
-  - `signoff sim signoff/ocova.toml gain --corner ss_hot -j 2 --samples 0 --at freq=2e6,5e6 --at vdd=3` (0.7 min, exit 1)
+  - `signoff sim signoff/ocova.toml gain --corner ss_hot -j 2 --samples 0 --at freq=2e6,5e6 --at vdd=3` (0.7 min, exit 1; rows missed (figures printed): lin_span, lin_full, lin_span_5m)
   - `signoff sim signoff/ocova.toml gain --corner ff_cold -j 2 --samples 0 --at freq=2e6,5e6 --at vdd=3.6` (0.8 min, exit 0)
-  - `signoff sim signoff/ocova.toml gain --corner ff_hot -j 2 --samples 0 --at freq=2e6,5e6 --at vdd=3.6` (0.6 min, exit 1)
+  - `signoff sim signoff/ocova.toml gain --corner ff_hot -j 2 --samples 0 --at freq=2e6,5e6 --at vdd=3.6` (0.6 min, exit 1; rows missed (figures printed): lin_span, lin_full, lin_span_5m)
 - Corners: tt (tt, 3.3 V, 27 C); ss_cold (ss, 3 V, -20 C, rsil bcs); ss_hot (ss, 3 V, 85 C, rsil wcs); ff_cold (ff, 3.6 V, -20 C, rsil bcs); ff_hot (ff, 3.6 V, 85 C, rsil wcs)
 - Netlist: inpair and tiamirror extracted from build/gds (parasitics c); signoff: Schematic of tailmirror, cmfb, ctrl (values.csv netlist column: schematic)
 - Status: every point measured
@@ -31,9 +31,9 @@ The gain law (gain bench, vctrl 0 to 3.3 V in 50 mV steps) at 2 and 5 MHz (desig
 
 | figure | unit | where | worst | measured |
 |---|---|---|---|---|
-| gain.gain_max_db | dB | ss_cold freq=5e+06 vdd=3 | 25.629 | 10 of 10 |
-| gain.gain_min_db | dB | ss_hot freq=5e+06 vdd=3 | -18.186 | 10 of 10 |
-| gain.gain_range_db | dB | ss_hot freq=5e+06 vdd=3 | 46.63 | 10 of 10 |
-| gain.lin_span_db | dB | ff_hot freq=5e+06 vdd=3.6 | 25.113 | 10 of 10 |
-| gain.lin_err_full_db | dB | ff_hot freq=5e+06 vdd=3.6 | 6.4377 | 10 of 10 |
-| gain.slope_ratio | x | ss_hot freq=5e+06 vdd=3 | 1.3168 | 10 of 10 |
+| gain.gain_max_db | dB | ss_cold freq=5e6 vdd=3 | 25.629 | 10 of 10 |
+| gain.gain_min_db | dB | ss_hot freq=5e6 vdd=3 | -18.186 | 10 of 10 |
+| gain.gain_range_db | dB | ss_hot freq=5e6 vdd=3 | 46.63 | 10 of 10 |
+| gain.lin_span_db | dB | ff_hot freq=5e6 vdd=3.6 | 25.113 | 10 of 10 |
+| gain.lin_err_full_db | dB | ff_hot freq=5e6 vdd=3.6 | 6.4377 | 10 of 10 |
+| gain.slope_ratio | x | ss_hot freq=5e6 vdd=3 | 1.3168 | 10 of 10 |
