@@ -243,10 +243,14 @@ class Call:
                 self.runs[w] = dest
 
     def netlist(self):
-        """signoff's words on which cells stayed schematic."""
+        """signoff's words on which cells stayed schematic, the cells in one order."""
         for ln in self.output.splitlines():
             if ln.startswith("Not a sign-off."):
-                return ln.split(";")[0].removeprefix("Not a sign-off.").strip()
+                words = ln.split(";")[0].removeprefix("Not a sign-off.").strip()
+                head, sep, cells = words.partition(" of ")
+                if sep:
+                    return f"{head} of {', '.join(sorted(c.strip() for c in cells.split(',')))}"
+                return words
         return ""
 
     def summary_line(self, where):
@@ -413,6 +417,7 @@ class Record:
     worst: list = field(default_factory=list)       # (figure, where, value, failed, of)
     started: str = ""
     seconds: float = 0.0
+    source: tuple = ()          # (commit, dirty files) when the sweep started
 
     def fail(self, what, why):
         self.failures.append((clean_cell(what), clean_cell(why, 400)))
@@ -434,7 +439,7 @@ class Record:
         self.worst.append((figure, unit, w, v, failed, len(points)))
 
     def write(self, folder=None):
-        commit, dirty = git_state()
+        commit, dirty = self.source or git_state()
         lines = [f"# {self.title}", ""]
         lines.append(f"- Date: {self.started} UTC, {self.seconds / 60:.1f} min")
         lines.append(f"- Commit: {commit}" + (f", with uncommitted changes in "
@@ -819,6 +824,7 @@ def run_sweep(key, command, runner=None, doc=None, store=None):
     store = STORE if store is None else store
     rec = Record(name, title, command)
     rec.started = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M")
+    rec.source = git_state()
     t0 = time.monotonic()
 
     def run(call, tag):

@@ -185,7 +185,7 @@ def test_a_clean_sweep_passes_and_heads_its_file(tmp_path):
     assert not failed
     head = text.split("\n\n")[1]
     for key in ("- Date:", "- Commit:", "- Command: `make sweep-thd`", "- Corners: tt (tt",
-                "- Netlist: inpair and tiamirror extracted", "Schematic of tailmirror"):
+                "- Netlist: inpair and tiamirror extracted", "Schematic of cmfb, ctrl, tailmirror"):
         assert key in head
     assert "signoff sim signoff/ocova.toml thd --corner tt,ss_cold,ss_hot,ff_cold,ff_hot " \
            "-j 2 --samples 0 --at vctrl=0,0.3,0.6" in text
