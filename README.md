@@ -88,7 +88,7 @@ The table is written by `doc/results_table.py` (`make readme`) from the run's
 reason. The project's own rows are the design review's tests (R1, R2, R10, R12, R17, R18),
 the second review's case 1 and ctrl's current budget. The stretch rows (lin_full,
 lin_span_5m, thd_vctrl, psrr, vos_out_sigma) gate nothing and their misses are listed on
-`signoff/pending`. The model row and the planted circuit faults are the next issue's work.
+`signoff/pending`. The datasheet, `doc/datasheet.md`, gives every row with the supply ends, the mismatch spread, the curves, the area and the untrimmed offset, each with its run.
 
 From the same run:
 - Drawn core (`signoff run signoff/core.toml`: SIGNOFF PASS; DRC zero errors, LVS matched,

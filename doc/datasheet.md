@@ -199,12 +199,16 @@ to +24 dB (the stretch row lin_full) is 2.4 to 6.2 dB. For a TGC ramp this means
 the ramp and set the top of the range as a fixed step.
 
 The full-linearity record on the transistors in 1 mV steps at tt, against the model, is
-`make sweep-law-fine` ([doc/sweeps/law_fine.md](sweeps/law_fine.md)).
+`make sweep-law-fine` ([doc/sweeps/law_fine.md](sweeps/law_fine.md), 2026-12-23, commit 59acc6c):
+lin_span 36.59 dB on the transistors in 1 mV steps against 36.61 dB by the model, and the
+largest model-against-transistor difference over the 3301 points 0.057 dB (at vctrl 3.298 V).
 
 ![THD against vctrl](thd_vctrl.png)
 
 THD at 400 mVppd out, 2 MHz, against vctrl at the five corners (`make sweep-thd`,
-[doc/sweeps/thd.md](sweeps/thd.md), `doc/plot_thd.py`). At maximum gain THD is -72 dBc or
+[doc/sweeps/thd.md](sweeps/thd.md), 2026-12-23, commit 09f65f3, `doc/plot_thd.py`): at or below
+-40 dBc at every corner only from vctrl 2.7 V up (-40.1 dBc at ss_hot, 2.7 V); worst -8.8 dBc at
+ss_cold, vctrl 0. At maximum gain THD is -72 dBc or
 better at every corner, supply and mismatch sample; at mid gain, where MP works in weak
 inversion with about ±190 mV across it, THD is -15.3 dBc at vctrl 1.5 V and -30.1 dBc at
 2.2 V (tt, the stretch row thd_vctrl, CI run at 871eb27). This is the architecture's weak
