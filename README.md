@@ -99,12 +99,18 @@ From the same run:
   of their final values, 0.006 to 0.33 us over the corners.
 - Untrimmed output offset at maximum gain over the 30 fixed-seed mismatch samples at tt:
   sigma 22.1 mV, worst 51 mV (there is no trim). TIA mirror current I3 over the same
-  samples: 7.55 uA mean, sigma 6.6 %, 6.45 to 8.89 uA (psrr bench logs).
+  samples: 7.55 uA mean, sigma 6.7 %, 6.45 to 8.89 uA (psrr bench logs).
 - The gain law holds 35.3 dB within 1 dB of its line in every one of the 30 samples, and
   its maximum gain is 25.8 dB or more at every corner and supply (ss_cold, 3.0 V lowest).
-- Not met: the stretch rows above; THD at mid gain is the architecture's weak point
-  (-15.3 dBc at vctrl 1.5 V, 400 mVppd out, tt), since MP then works in weak inversion
-  with about +-190 mV across it.
+- The model (`ocova/model.py`, built from block runs at each corner) agrees with the
+  transistors within 0.047 to 0.067 dB at five control points (model_gain), and its 1 mV
+  law holds 34.9 to 36.6 dB within 1 dB of its line (model_lin_span). The two planted
+  circuit faults are caught: R_P with a dropped zero by model_lin_span (model_gain holds),
+  a bleed resistor with transposed digits by vos_out.
+- Not met: tgc_agree (the TGC stretch on the transistors reads 0.51 to 1.53 dB above the
+  small-signal model at 100 mVppd out) and the stretch rows above; THD at mid gain is the
+  architecture's weak point (-15.3 dBc at vctrl 1.5 V, 400 mVppd out, tt), since MP then
+  works in weak inversion with about +-190 mV across it.
 
 ![gain law](doc/gain_law.png)
 
