@@ -47,7 +47,7 @@ import numpy as np
 
 from ocova import linfit
 
-__all__ = ["Model", "ModelError", "run_blocks", "run_vga", "from_runs", "compare", "main",
+__all__ = ["Model", "ModelError", "run_blocks", "run_vga", "run_deck", "from_runs", "compare", "main",
            "F0", "VSTEP", "POINTS", "FREQS"]
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -310,24 +310,31 @@ _ERROR = re.compile(r"^\s*(error|fatal)|simulation\(s\) aborted|no such vector|"
                     re.IGNORECASE)
 
 
-def _ngspice(workdir, template, header, netlist, timeout=1800):
-    workdir = Path(workdir)
-    name = Path(template).stem
-    deck = workdir / f"{name}.sp"
-    deck.write_text(_deck(template, header, netlist))
-    log = workdir / f"{name}.log"
+def run_deck(workdir, deck, log, timeout=1800):
+    """ngspice -b on deck in workdir, its output to log; raises ModelError on a non-zero exit,
+    an error line in the output, a missing ngspice or a time-out. The kit's device models
+    are loaded by a .spiceinit written into workdir."""
+    (Path(workdir) / ".spiceinit").write_text(_spiceinit())
     try:
-        r = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir, capture_output=True,
+        r = subprocess.run(["ngspice", "-b", str(deck)], cwd=workdir, capture_output=True,
                            text=True, timeout=timeout)
     except FileNotFoundError:
         raise ModelError("ngspice not found") from None
     except subprocess.TimeoutExpired:
-        raise ModelError(f"{deck.name}: ngspice timed out after {timeout} s") from None
-    log.write_text(r.stdout + r.stderr)
+        raise ModelError(f"{Path(deck).name}: ngspice timed out after {timeout} s") from None
+    Path(log).write_text(r.stdout + r.stderr)
     bad = [ln for ln in (r.stdout + r.stderr).splitlines() if _ERROR.search(ln)]
     if r.returncode != 0 or bad:
-        raise ModelError(f"{deck.name}: ngspice failed (exit {r.returncode}): "
-                         + ("; ".join(bad[:3]) or "see " + log.name))
+        raise ModelError(f"{Path(deck).name}: ngspice failed (exit {r.returncode}): "
+                         + ("; ".join(bad[:3]) or "see " + Path(log).name))
+
+
+def _ngspice(workdir, template, header, netlist):
+    workdir = Path(workdir)
+    name = Path(template).stem
+    deck = workdir / f"{name}.sp"
+    deck.write_text(_deck(template, header, netlist))
+    run_deck(workdir, deck.name, workdir / f"{name}.log")
 
 
 def run_blocks(workdir, header, netlist, corner="", vdd=None):
@@ -336,7 +343,6 @@ def run_blocks(workdir, header, netlist, corner="", vdd=None):
     workdir.mkdir(parents=True, exist_ok=True)
     if vdd is None:
         vdd = _vdd_of(header)
-    (workdir / ".spiceinit").write_text(_spiceinit())
     _ngspice(workdir, "tia.sp", header, netlist)
     vx = float(_read(workdir / "tia_op.txt", ["vx_v"], 1)["vx_v"][0])
     (workdir / "params.inc").write_text(f".param vx={vx:.6f}\n")
@@ -354,7 +360,6 @@ def run_vga(workdir, header, netlist):
     """The whole VGA at POINTS and FREQS: {(vctrl, f): complex gain}."""
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
-    (workdir / ".spiceinit").write_text(_spiceinit())
     _ngspice(workdir, "vga.sp", header, netlist)
     t = _read(workdir / "vga_points.txt", ["vctrl", "f_hz", "a_re", "a_im"],
               len(POINTS) * len(FREQS))

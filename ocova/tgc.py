@@ -292,16 +292,11 @@ def write_stretch(path, rec, st, ramp, header, netlist):
 
 def run_ngspice(workdir):
     """The whole VGA over the stretch (benches/tgc.sp); raises TranError on a failed run."""
-    log = os.path.join(workdir, "tgc_tran.log")
-    with open(log, "w") as fh:
-        rc = subprocess.call(["ngspice", "-b", DECK], cwd=workdir, stdout=fh,
-                             stderr=subprocess.STDOUT)
-    with open(log) as fh:
-        text = fh.read()
-    bad = [ln for ln in text.splitlines()
-           if ln.lower().startswith("error") or "aborted" in ln or "too small" in ln]
-    if rc != 0 or bad:
-        raise TranError(f"ngspice on {DECK} (rc {rc}): {'; '.join(bad[:3]) or 'see ' + log}")
+    from ocova.model import ModelError, run_deck
+    try:
+        run_deck(workdir, DECK, os.path.join(workdir, "tgc_tran.log"))
+    except ModelError as e:
+        raise TranError(f"transistor run: {e}") from None
 
 
 def read_tran(path, t_end):
