@@ -20,7 +20,8 @@ current-mirror transimpedance stages. The gain is
     1/Z_deg  = G_N(vn) + G_P(vp) + 1/(2 r_tail) + j w C_s/2
 
 (the architecture, "Signal path"). gm1 = 1.34 mS at 90 uA a side (tt), Z_T about 22 kohm
-(the TIA's Rf of 29 kohm with a 1:8 mirror). The control conditioner `ctrl` maps the pin
+(the TIA's Rf of 29 kohm with a 1:8 mirror), both from the model bench of the CI run at
+871eb27. The control conditioner `ctrl` maps the pin
 vctrl (0 to 3.3 V) onto vp, which falls from about 1.1 V and takes MP through weak inversion
 (the exponential part of the law), and vn, which goes to the rail near the top of the range
 so that MN completes full drive. Every level of the law is referenced to replicas of the
@@ -40,7 +41,7 @@ review table and the design failures record what was found and changed on the wa
 | pin | direction | what it is |
 |---|---|---|
 | inp, inn | in | differential input; common mode 0.8 V (the only one simulated), fed by the LNA through 200 ohm a side; gates of the input pair and of ctrl's replicas, no DC current |
-| outp, outn | out | differential output; outp = ya is in phase with inp; common mode held by the CMFB at the TIA input level (about 0.69 V at tt); characterised into 1 pF differential |
+| outp, outn | out | differential output; outp = ya is in phase with inp; common mode held by the CMFB at the TIA input level (0.688 V at tt, overload log of the CI run at 871eb27); characterised into 1 pF differential |
 | vctrl | in | gain control, 0 to 3.3 V, gain rises with vctrl; a gate-only input (no DC current); characterised from a 10 kohm source |
 | ibias | in | 10 uA reference current into the pin (an NMOS diode to vss, about 0.85 V); characterised from a source of 1 Mohm ‖ 1 pF |
 | vdd, vss | supply | 3.0 to 3.6 V; vss is the substrate |
