@@ -37,11 +37,18 @@ tgc:
 	signoff sim signoff/ocova.toml tgc --corner $(CORNER) -j 2 || true
 	$(PYTHON) doc/plot_tgc.py build/signoff/ocova.sim.tgc/spec/tgc/$(CORNER)
 
-# the typical-corner table: every bench at tt, each printing its figures and rows
+# the typical-corner table: every bench at tt, each printing its figures and rows, on the
+# drawn core's GDS (every bench simulates its extracted netlist). signoff sim exits 1 on a
+# missed row, which the table shows; a bench that gives no figure ("not measured") or a sim
+# that cannot run (exit 2 and above) stops make.
 TT_BENCHES = gain ac noise thd loop psrr startup power op ctrl_dc rectify ctrl_loop
-signoff-tt:
+signoff-tt: gds
 	@for b in $(TT_BENCHES); do \
-	  signoff sim signoff/ocova.toml $$b --corner tt --samples 0 | grep -v '^Not a sign-off' || exit 1; \
+	  out=$$(signoff sim signoff/ocova.toml $$b --corner tt --samples 0); rc=$$?; \
+	  printf '%s\n' "$$out" | grep -v '^Not a sign-off'; \
+	  if [ $$rc -gt 1 ]; then echo "make: signoff sim $$b exited $$rc" >&2; exit 1; fi; \
+	  if printf '%s\n' "$$out" | grep -q 'not measured'; then \
+	    echo "make: bench $$b gave no figure for a row" >&2; exit 1; fi; \
 	done
 
 # the docs' plots (need matplotlib) from one signoff run's spec folder, and the README's
