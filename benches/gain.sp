@@ -23,6 +23,9 @@ foreach vc 0.00 0.05 0.10 0.15 0.20 0.25 0.30 0.35 0.40 0.45 0.50 0.55 0.60 0.65
   if $vc = 0
     set gmin_s = $&gdb
   end
+  if $vc = 2.60
+    set g26_s = $&gdb
+  end
   if $vc = 3.30
     set gmax_s = $&gdb
   end
@@ -41,6 +44,7 @@ if $npt_s = 67
     echo "gain_max_db = $&gmax_db"
     echo "gain_min_db = $&gmin_db"
     echo "gain_range_db = $&grange_db"
+    echo "gain_2v6_db = $g26_s"
   else
     echo "R7: phase of outp - outn at 1 MHz, maximum gain, is $&gmax_ph deg: sign inverted, no figure"
   end

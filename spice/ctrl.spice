@@ -63,7 +63,7 @@ XD1N  nd1   d1    vdd  vdd  sg13_hv_pmos w=8u l=2u      $ I1/7; 16 um^2 for matc
 XND1  nd1   nd1   vss  vss  sg13_hv_nmos w=4u l=4u      $ 16 um^2: law mirror matching
 XNS1  vp    nd1   vss  vss  sg13_hv_nmos w=8u l=4u ng=2  $ 2 I1/7 through R_P
 XD1F  prb   d1    vdd  vdd  sg13_hv_pmos w=16u l=2u ng=2  $ 2 I1/7 fed into prb: B2 carries only the difference
-XRP   prb   vp    vss  rsil w=0.5u l=15000u             $ 210 k: 0.12 V/V by value
+XRP   prb   vp    vss  rsil w=0.5u l=19500u             $ 273 k: 0.156 V/V by value; the law reaches +5 to +12 dB by 2.0 V (R21)
 
 * SPRINT: MORE VP SLOPE ONCE VP PASSES PT, WHERE MP LEAVES WEAK INVERSION
 * loop gain 0.5 R_P / (R_D + 2/gm) about 0.6, mostly a ratio of rsil: never regenerative
@@ -79,11 +79,15 @@ XNAU  pa    na    vss  vss  sg13_hv_nmos w=4u l=2u ng=2  $ I_S/3
 XPA   pa    pa    vdd  vdd  sg13_hv_pmos w=2u l=1u      $ diode: I_S/3 to vn
 XPAU  vn    pa    vdd  vdd  sg13_hv_pmos w=2u l=1u      $ I_S/3 into vn: MN enters
 
-* PUSH: FULL DRIVE ABOVE VS + VTN, WHATEVER VDD (design review R13)
-XC2   d2    vctrl s2   vss  sg13_hv_nmos w=0.5u l=8u    $ small K: square-law onset
-XRS2  s2    vsb   vss  rsil w=0.5u l=5000u              $ 70 k: caps I2 at ff
-XD2   d2    d2    vdd  vdd  sg13_hv_pmos w=4u l=1u ng=2 $ diode, 2 units: I2
-XD2P  m3    d2    vdd  vdd  sg13_hv_pmos w=4u l=1u ng=2  $ I2
+* PUSH: FULL DRIVE BY VCTRL 2.6 V, WHATEVER VDD (design review R13, R21)
+* referenced to prb (the start of vp, vs less MP's weak-inversion VSG), not to vdd: onset near
+* prb + Vtn(VSB), 2.1 V (ff_cold) to 2.35 V (ss_hot), full gain by 2.25 to 2.55 V
+XC2   d2    vctrl s2   vss  sg13_hv_nmos w=0.5u l=4u    $ small K: square-law onset, 0.1 V earlier than L = 8 um
+XRS2  s2    prb   vss  rsil w=0.5u l=7000u              $ 98 k into prb (B2 sinks it): push slope, law_slope row
+XD2S  d2s   vbp   vdd  vdd  sg13_hv_pmos w=2u l=2u      $ two bias units: caps I2 at ~2.6 uA, what both push sinks need (ctrl budget)
+XD2   d2    d2    d2s  vdd  sg13_hv_pmos w=4u l=1u ng=2 $ diode, 2 units: I2
+XD2PS m3s   vbp   vdd  vdd  sg13_hv_pmos w=2u l=2u      $ matched to XD2S: the copy caps with it
+XD2P  m3    d2    m3s  vdd  sg13_hv_pmos w=4u l=1u ng=2  $ I2
 XS3   m3    nbias vss  vss  sg13_hv_nmos w=1u l=6u      $ 0.45 uA threshold
 XN3   m3    m3    vss  vss  sg13_hv_nmos w=1u l=1u      $ takes I2 - 0.45 uA
 XNS3  n3c   m3    vss  vss  sg13_hv_nmos w=1u l=1u      $ 1x: a gentle onset at the hot corners (R1 slope)
