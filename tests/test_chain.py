@@ -1,0 +1,107 @@
+"""The chain bench's stimulus and post script (ocova/chain.py)."""
+import os
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+from ocova import chain
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+VDD, VDDL = 3.3, 1.2
+
+
+def test_committed_vectors_are_the_generators():
+    with open(os.path.join(ROOT, "benches", "chain.vec")) as fh:
+        assert fh.read() == chain.vector_text()
+
+
+def test_vectors_change_at_falling_edges_and_write_the_profile():
+    rows = [ln.split() for ln in chain.vector_text().splitlines() if not ln.startswith("*")]
+    cols = chain.COLUMNS
+    writes = []
+    for r in rows:
+        t = float(r[0])
+        if t > 0:
+            # half a period after a rising edge
+            phase = ((t - chain.CLK_DELAY) / chain.CLK_PERIOD) % 1
+            assert abs(phase - 0.5) < 1e-6
+        bits = {c: int(v[0]) for c, v in zip(cols, r[1:])}
+        if bits["wr_en"]:
+            addr = sum(bits[f"a{b}"] << b for b in range(4))
+            data = sum(bits[f"d{b}"] << b for b in range(16))
+            writes.append((addr, data))
+    assert writes == chain.writes()
+    assert writes[-1][0] == 15
+
+
+def synthetic(g_lo=-20.0, g_hi=28.0, g_f2=-19.5, fires=2, hold_code=1023):
+    """A wave file's columns as the deck writes them, with known tone gains."""
+    t = np.arange(0, chain.stop_time(), 1e-9)
+    f1 = chain.CLK_DELAY + chain.FIRE1_CLK * chain.CLK_PERIOD
+    ret = chain.CLK_DELAY + chain.return_clk() * chain.CLK_PERIOD
+    f2 = chain.CLK_DELAY + chain.fire2_clk() * chain.CLK_PERIOD
+    vin = 5e-3 * np.sin(2 * np.pi * chain.F_TONE * t)
+    ramping = ((t >= f1) & (t < ret)) | ((t >= f2) & (fires == 2))
+    code = np.where((t >= f1 + 3.3e-6) & (t < ret), hold_code, 0)
+    code = np.where((t >= f1) & (t < f1 + 3.3e-6), 500, code)
+    gain = np.where(t < f1, g_lo, np.where(t < ret, g_hi, np.where(t < f2, g_lo, g_f2)))
+    tab = {"time": t, "vod": vin * 10 ** (gain / 20), "vin_d": vin,
+           "vramp": ramping * VDDL, "vctl": code * 2.7 / 1024}
+    for b in range(10):
+        tab[f"cb{b}"] = ((code >> b) & 1) * VDD
+    return tab
+
+
+def test_known_gains():
+    vals, _ = chain.figures(synthetic(), VDD, VDDL)
+    assert vals["gain_low_db"] == pytest.approx(-20.0, abs=0.01)
+    assert vals["gain_high_db"] == pytest.approx(28.0, abs=0.01)
+    assert vals["gain_fire2_db"] == pytest.approx(-19.5, abs=0.01)
+    assert vals["fire2_err_db"] == pytest.approx(0.5, abs=0.02)
+
+
+def test_a_missing_fire_gives_no_figure():
+    with pytest.raises(ValueError):
+        chain.figures(synthetic(fires=1), VDD, VDDL)
+
+
+def test_a_top_short_of_1023_gives_no_figure():
+    with pytest.raises(ValueError):
+        chain.figures(synthetic(hold_code=1015), VDD, VDDL)
+
+
+def write_wave(path, tab, cut=False):
+    cols = chain.WAVE_COLUMNS
+    arr = np.column_stack([tab[c] for c in cols])[::4]
+    text = " ".join(cols) + "\n" + "\n".join(" ".join(f"{x:.9e}" for x in r) for r in arr) + "\n"
+    if cut:
+        text = text[: len(text) // 2]
+    path.write_text(text)
+
+
+def run_post(tmp_path):
+    env = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_VDD=str(VDD), SIGNOFF_VDDL=str(VDDL),
+               PYTHONPATH=ROOT)
+    return subprocess.run([sys.executable, "-m", "ocova.chain", "chain_wave.txt"], env=env,
+                          capture_output=True, text=True, cwd=ROOT)
+
+
+def test_post_prints_the_figures(tmp_path):
+    write_wave(tmp_path / "chain_wave.txt", synthetic())
+    r = run_post(tmp_path)
+    assert r.returncode == 0, r.stderr
+    assert "gain_high_db = 28.0" in r.stdout
+
+
+def test_post_fails_on_a_cut_file(tmp_path):
+    write_wave(tmp_path / "chain_wave.txt", synthetic(), cut=True)
+    r = run_post(tmp_path)
+    assert r.returncode != 0
+    assert "_db =" not in r.stdout
+
+
+def test_post_fails_on_a_missing_file(tmp_path):
+    r = run_post(tmp_path)
+    assert r.returncode != 0
