@@ -1,0 +1,153 @@
+// The TGC ramp: on each fire, a start code and four (length, slope) segments run into a 10-bit code.
+`timescale 1ns/1ps
+`default_nettype none
+
+// Register map (wr_en = 1 at a rising edge of clk writes the staging bank):
+//   addr 0           start code, wr_data[9:0]
+//   addr 1, 3, 5, 7  length of segment 0..3 in clocks, wr_data[11:0] (0: segment skipped)
+//   addr 2, 4, 6, 8  slope of segment 0..3 in 1/256 code a clock, wr_data[11:0] (unsigned)
+//   addr 9           hold after the last segment in clocks, wr_data[15:0]
+//   addr 10 to 14    reserved: writes ignored
+//   addr 15          commit: arms the copy staging -> active (data ignored)
+//
+// CLOCK BY CLOCK
+// Every input is sampled at the rising edge of clk; "edge n" is the rising edge at which
+// the inputs of clock n are sampled, and the outputs of clock n are those just after it.
+// 1. Reset. rst_n = 0 clears at once (asynchronously) both banks, the armed flag and the
+//    ramp: code = 0, ramping = 0. rst_n passes through two flip-flops, so the logic leaves
+//    reset two edges after rst_n rises: if rst_n is 1 at edges r and r+1 (0 before), edges
+//    r and r+1 still act as reset, and edge r+2 is the first whose inputs count.
+// 2. Writes. wr_en = 1 at edge n with wr_addr 0 to 9 writes the staging bank; the new value
+//    is there after edge n. wr_addr 15 (commit) sets the armed flag after edge n. wr_addr
+//    10 to 14 does nothing. Bits of wr_data above a register's width are ignored.
+// 3. Copy. At edge n the staging bank, as it was before edge n, is copied into the active
+//    bank if the armed flag was set before edge n and either fire = 1 at edge n or ramping
+//    was 0 before edge n; the copy clears the armed flag, unless a commit at edge n sets it
+//    again. So a commit while idle takes effect at the next edge, a commit during a ramp at
+//    the next fire, and a commit on the same edge as a fire waits for the following fire.
+// 4. Fire. fire = 1 at edge n (re)starts the ramp, also during a ramp or a hold: after
+//    edge n, ramping = 1 and the accumulator holds the start code (8 fractional bits 0) of
+//    the profile that the fire runs: the staging bank if it is copied at edge n, else the
+//    active bank.
+// 5. Ramp. With L0..L3 the segment lengths, S0..S3 the slopes, H the hold, of the active
+//    bank, and t the count of edges since the fire (the fire's edge is t = 0): at the edge
+//    with t in (L0+..+L(k-1), L0+..+Lk] the accumulator adds Sk, saturating at 1023 + 255/256
+//    (no wrap); at the edges with t in (T, T+H], T = L0+L1+L2+L3, it holds; at the edge with
+//    t = T+H+1 ramping falls to 0 and the accumulator returns to the active start code.
+//    A segment of length 0 takes no clock. ramping is 1 on T+H+1 clocks, from the fire's.
+// 6. Idle. With ramping = 0, code is the active bank's start code.
+// 7. code is the accumulator's integer part, straight from flip-flops (no logic after them).
+
+module tgc_ramp (
+  input  wire        clk,
+  input  wire        rst_n,
+  input  wire        fire,
+  input  wire        wr_en,
+  input  wire [3:0]  wr_addr,
+  input  wire [15:0] wr_data,
+  output wire [9:0]  code,
+  output logic       ramping
+);
+
+  // RESET SYNCHRONISER: asynchronous assert, release two edges after rst_n rises
+  logic [1:0] rsync;
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) rsync <= 2'b00;
+    else        rsync <= {rsync[0], 1'b1};
+  wire rst_i_n = rsync[1];
+
+  // PROFILE BANKS
+  logic [9:0]        start_s, start_a;
+  logic [3:0][11:0]  len_s,   len_a;
+  logic [3:0][11:0]  slope_s, slope_a;
+  logic [15:0]       hold_s,  hold_a;
+  logic              armed;
+
+  wire commit = wr_en && (wr_addr == 4'd15);
+  wire copy   = armed && (fire || !ramping);
+
+  always_ff @(posedge clk or negedge rst_i_n)
+    if (!rst_i_n) begin
+      start_s <= '0; len_s <= '0; slope_s <= '0; hold_s <= '0;
+    end else if (wr_en) begin
+      case (wr_addr)
+        4'd0: start_s    <= wr_data[9:0];
+        4'd1: len_s[0]   <= wr_data[11:0];
+        4'd2: slope_s[0] <= wr_data[11:0];
+        4'd3: len_s[1]   <= wr_data[11:0];
+        4'd4: slope_s[1] <= wr_data[11:0];
+        4'd5: len_s[2]   <= wr_data[11:0];
+        4'd6: slope_s[2] <= wr_data[11:0];
+        4'd7: len_s[3]   <= wr_data[11:0];
+        4'd8: slope_s[3] <= wr_data[11:0];
+        4'd9: hold_s     <= wr_data;
+        default: ;
+      endcase
+    end
+
+  always_ff @(posedge clk or negedge rst_i_n)
+    if (!rst_i_n) begin
+      start_a <= '0; len_a <= '0; slope_a <= '0; hold_a <= '0; armed <= 1'b0;
+    end else begin
+      if (copy) begin
+        start_a <= start_s; len_a <= len_s; slope_a <= slope_s; hold_a <= hold_s;
+      end
+      armed <= commit || (armed && !copy);
+    end
+
+  // THE PROFILE A FIRE RUNS
+  wire [9:0]       f_start = copy ? start_s : start_a;
+  wire [3:0][11:0] f_len   = copy ? len_s   : len_a;
+  wire [15:0]      f_hold  = copy ? hold_s  : hold_a;
+
+  // RAMP: phase (segment 0..3, hold, last clock) and the clocks left in it
+  localparam logic [2:0] HOLD = 3'd4, LAST = 3'd5;
+  logic [2:0]  ph;
+  logic [15:0] cnt;
+  logic [17:0] acc;                       // code with 8 fractional bits
+
+  // the first phase from segment `from` on whose length is not 0: {phase, its clocks}
+  function automatic logic [18:0] enter(input logic [3:0][11:0] len, input logic [15:0] hold,
+                                        input logic [2:0] from);
+    if      (from <= 3'd0 && len[0] != 12'd0) enter = {3'd0, 4'd0, len[0]};
+    else if (from <= 3'd1 && len[1] != 12'd0) enter = {3'd1, 4'd0, len[1]};
+    else if (from <= 3'd2 && len[2] != 12'd0) enter = {3'd2, 4'd0, len[2]};
+    else if (from <= 3'd3 && len[3] != 12'd0) enter = {3'd3, 4'd0, len[3]};
+    else if (hold != 16'd0)                    enter = {HOLD, hold};
+    else                                       enter = {LAST, 16'd0};
+  endfunction
+
+  wire [18:0] sum = {1'b0, acc} + {7'd0, slope_a[ph[1:0]]};
+  wire [17:0] acc_sat = sum[18] ? 18'h3ffff : sum[17:0];
+
+  always_ff @(posedge clk or negedge rst_i_n)
+    if (!rst_i_n) begin
+      acc <= '0; ramping <= 1'b0; ph <= LAST; cnt <= '0;
+    end else if (fire) begin
+      acc <= {f_start, 8'd0};
+      ramping <= 1'b1;
+      {ph, cnt} <= enter(f_len, f_hold, 3'd0);
+    end else if (ramping) begin
+      case (ph)
+        3'd0, 3'd1, 3'd2, 3'd3: begin
+          acc <= acc_sat;
+          if (cnt == 16'd1) {ph, cnt} <= enter(len_a, hold_a, ph + 3'd1);
+          else              cnt <= cnt - 16'd1;
+        end
+        HOLD:
+          if (cnt == 16'd1) ph <= LAST;
+          else              cnt <= cnt - 16'd1;
+        default: begin
+          ramping <= 1'b0;
+          acc <= {start_a, 8'd0};
+        end
+      endcase
+    end else if (copy) begin
+      acc <= {start_s, 8'd0};
+    end
+
+  assign code = acc[17:8];
+
+endmodule
+
+`default_nettype wire
