@@ -48,8 +48,10 @@ module tgc_ramp_tb;
         end
         continue;
       end
+      // the line must read back exactly as the values it gave ($sscanf stops quietly at
+      // a bad digit, and Icarus 13's $isunknown gives 1 on known bits)
       r = $sscanf(line, "%b %b %b %h %h", a, b, c, d, e);
-      if (r != 5 || (^{a, b, c, d, e}) === 1'bx)   // $isunknown gives 1 on known bits in Icarus 13
+      if (r != 5 || $sformatf("%b %b %b %h %h\n", a, b, c, d, e) != line)
         $fatal(1, "tgc_ramp_tb: stimulus line for clock %0d garbled: %s", n, line);
       @(negedge clk);
       rst_n = a; fire = b; wr_en = c; wr_addr = d; wr_data = e;

@@ -6,10 +6,11 @@ Every data file here is generated; don't edit one by hand, rerun its script (fro
 |---|---|---|
 | rc_binary.raw, rc_ascii.raw (full), rc_binary_cut.raw, rc_binary_short.raw, rc_ascii_cut.raw, rc_ascii_short.raw (truncated) | `python3 tests/cases/make_raw_cases.py` | a real ngspice run of rc_raw.sp (`ngspice -b rc_raw.sp -r out.raw`, binary and `set filetype=ascii`) |
 | gain_good.txt, gain_cut.txt (truncated) | `python3 tests/cases/make_table_cases.py` | a real ngspice run of gain_law.sp (wrdata with wr_singlescale and wr_vecnames) |
+| ramp_stim.txt, ramp_dump.txt, and each with _garbled and _cut | `python3 tests/cases/make_ramp_cases.py` | the ramp's known-answer stimulus (written in the script) and a real Icarus run of it through rtl/tgc_ramp.sv and rtl/tgc_ramp_tb.sv |
 
 A raw file's first line must be its `Title:` and a gain table's must name its columns, so
 this README, not the files, says they are generated. The scripts' docstrings say where each
-truncated file is cut. rc_raw.sp, gain_law.sp and the two scripts are written by hand.
+truncated file is cut. rc_raw.sp, gain_law.sp and the three scripts are written by hand.
 
 The gm/ID test (tests/test_gmid.py) writes its ngspice runs under pytest's temporary folder,
 not here.
