@@ -6,6 +6,7 @@ export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
 .PHONY: all setup tables gds layout-png test check sim signoff-tt pending plots readme datasheet tgc clean
+.PHONY: ramp-tb ramp-reset flow ramp-plots
 all: setup signoff-tt
 
 include mk/gmid.mk
@@ -79,6 +80,23 @@ sweeps: gds
 	SWEEPS_TARGET=$@ $(PYTHON) -m ocova.sweeps $(SWEEPS)
 $(SWEEP_TARGETS): sweep-%: gds
 	SWEEPS_TARGET=$@ $(PYTHON) -m ocova.sweeps $*
+
+# THE TGC RAMP'S LOGIC
+# its self-checking bench and reset test in Icarus (run folders build/ramp_tb and
+# build/ramp_reset), each printing its figures; the kit's stock OpenROAD flow to GDS in
+# build/flow (about 3 minutes on 3 cores) and the figures read from its logs and reports
+ramp-tb:
+	$(PYTHON) -m ocova.ramp tb --dir build/ramp_tb
+ramp-reset:
+	$(PYTHON) -m ocova.ramp reset --dir build/ramp_reset
+flow:
+	flow/run.sh build/flow
+	$(PYTHON) -m ocova.ramp_flow --parse build/flow
+# doc/ramp_r26.png from build/ramp_tb and doc/ramp_layout.png from build/flow's GDS
+# (make flow first; needs matplotlib and klayout): make ramp-plots RUN="make ramp-tb at ..."
+ramp-plots: ramp-tb
+	$(PYTHON) doc/plot_ramp.py build/ramp_tb --run "$$RUN"
+	klayout -zz -r doc/plot_ramp_layout.py
 
 pending:
 	@echo "signoff/pending (every row, cell and fault not met or not built yet):"
