@@ -6,7 +6,9 @@ devices at 3.3 V (3.0 to 3.6 V, -20 to 85 C). One analog pin, `vctrl` (0 to 3.3 
 the gain continuously over at least 36 dB, from +24 dB down to -12 dB, in a single stage:
 the source degeneration of a PMOS input pair is a complementary pair of triode MOSFETs,
 MN and MP, whose gate drives alone approximate the exponential law. Everything is
-hand-written SPICE on the kit's transistors, rsil resistors and MIM capacitors.
+hand-written SPICE on the kit's transistors, rsil resistors and MIM capacitors. The TGC
+ramp's logic, which writes the gain profile's code for the ramp DAC, is synthesisable
+SystemVerilog (`rtl/tgc_ramp.sv`) through the kit's stock OpenROAD flow (`flow/`).
 
 ## Block diagram
 
@@ -29,8 +31,9 @@ ibias vdd vss`). `benches/` holds one plain ngspice deck a bench, with the share
 mode through 200 ohm per side, 1 pF between the outputs). `layout/core.py` (gdstk) draws
 the core, `inpair` and `tiamirror`. `ocova/` is the Python package: raw-file reader, gm/ID
 tables, the dB-linear fit, the benches' post scripts, the gain-control model (`model.py`)
-with its command bench, the TGC replay (`tgc.py`), the long sweeps (`sweeps.py`) and the area
-estimate (`area.py`). `doc/` holds the design notes
+with its command bench, the TGC replay (`tgc.py`), the long sweeps (`sweeps.py`), the area
+estimate (`area.py`), the TGC ramp logic's model with its Icarus benches (`ramp.py`) and its
+flow bench (`ramp_flow.py`). `doc/` holds the design notes
 (`blocks.md`, `ctrl.md`, `benches.md`), the review table (`design_review.rst`), the design
 failures (`failures.md`) and the plots with their generators.
 
@@ -122,7 +125,9 @@ window edges at the five corners, from that run's ctrl_dc logs (`doc/plot_ctrl.p
 
 This project needs **`signoff`**, the project's sign-off command (`signoff help`), on the
 machine, with ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, and Python 3.11 with numpy,
-pytest and gdstk (matplotlib for the plots). `signoff run signoff/ocova.toml` runs every bench at the five corners of the
+pytest and gdstk (matplotlib for the plots), and for the ramp logic Icarus Verilog
+(iverilog, vvp), Yosys, OpenROAD and KLayout with the OpenROAD flow scripts in `$FLOW_HOME`
+(platform ihp-sg13g2). `signoff run signoff/ocova.toml` runs every bench at the five corners of the
 locked limits, the gain law also at vdd 3.0 and 3.6 V, and a 30-sample fixed-seed mismatch
 run at tt for the rows that need it, on the extracted core, and holds each figure to the
 specification; `signoff run signoff/core.toml` checks the drawn core (DRC, LVS, extraction,
@@ -146,5 +151,21 @@ that everything that failed is on `signoff/pending`, which CI prints.
 - `make sweeps` (or one of `make sweep-thd`, `sweep-law-fine`, `sweep-law-freq`,
   `sweep-supply`, `sweep-mm`): the long sweeps CI leaves out, each writing its table with its
   date and command under `doc/sweeps/`, failed points recorded as failed.
+- `make ramp-tb`, `make ramp-reset`: the ramp logic's self-checking bench (every clock of
+  seeded random profiles, writes, commits, fires and resets against `ocova/ramp.py`) and
+  its reset test, in Icarus, run folders under `build/`; each prints its figures.
+- `make flow`: `flow/run.sh`, the ramp logic through the kit's stock OpenROAD flow to GDS in
+  `build/flow` (about 3 minutes), and the slack, DRC and antenna figures read from its logs.
+- `make ramp-plots RUN="..."` (after `make flow`; needs matplotlib and klayout):
+  `doc/ramp_r26.png` and `doc/ramp_layout.png`.
 
-The IP has no logic, so it has no logic fault and no OpenROAD flow.
+## TGC ramp logic
+
+`tgc_ramp` (ports `clk rst_n fire wr_en wr_addr[3:0] wr_data[15:0] code[9:0] ramping`)
+holds a start code, four segments (length, slope) and a hold in a staging bank that a
+commit copies into the active bank at the next fire (at once when idle); on each fire the
+code ramps from the start code and returns to it after the hold (design review R23, R26).
+`doc/ramp.md` gives the register map, the sequence clock by clock, the figures of its three
+command benches (ramp_tb, ramp_reset, ramp_flow, each `no_corners`) with their run, the
+routed block's area (28,718 um^2 of cells in a 288.6 um square die) and its layout. Its
+planted fault, the commit copied at once also in mid-ramp, is caught by ramp_tb.

@@ -209,3 +209,41 @@ and `signoff extract signoff/core.toml`, KLayout deck on one thread).
   0.9 Vppd at the input for 100 mVppd out, which the pair cannot take linearly at low gain.
 - **Fix:** none in this issue. The row stays binding and on the pending list with its figures;
   it is the same architectural limit as the mid-gain THD (stretch row thd_vctrl).
+
+## Ramp logic: hold repair stopped at the clock tree (first flow run, 2026-12-23)
+- **What failed:** the first run of `flow/run.sh` stopped in CTS with RSZ-0060 (maximum
+  buffer count reached) after inserting 272 hold buffers: 294 endpoints missed hold, the
+  worst by 0.126 ns against the 0.1 ns HOLD_SLACK_MARGIN, nearly every flip-flop whose D
+  comes back through a mux from its own Q (the banks' load-enable loops).
+- **Cause:** the SDC's 0.25 ns clock uncertainty applied to hold as well as setup, so every
+  short register-to-register path needed 0.25 ns of extra delay.
+- **Fix:** uncertainty 0.25 ns for setup and 0.05 ns for hold (hold compares one edge with
+  itself). The flow then closed with 158 repair buffers and 0.126 ns of hold slack at the
+  fast corner (doc/ramp.md).
+
+## Ramp logic: the report step's slack per corner (second flow run, 2026-12-23)
+- **What failed:** the flow's final report step stopped in flow/report_corners.tcl: invalid
+  command name "sta::find_corner".
+- **Cause:** this OpenROAD (26Q2) names OpenSTA's corners scenes; `report_worst_slack`
+  takes no -corner either.
+- **Fix:** `sta::find_scene` and `sta::worst_slack_scene`; ocova/ramp_flow.py holds the worse
+  corner against the flow's own worst slack, so a wrong reading cannot pass unseen.
+
+## Ramp logic: the Icarus bench's stimulus reader (ramp_tb, 2026-12-23)
+- **What failed:** the first ramp_tb run stopped at clock 0, calling a good line garbled;
+  then a stimulus file with a bad hex digit (01g0) ran without complaint.
+- **Cause:** Icarus 13's `$isunknown` gives 1 on known bits; `$sscanf` with %h stops quietly
+  at the first bad digit and still counts the field.
+- **Fix:** the bench formats the values it read back with `$sformatf` and requires the line
+  to read back exactly (tests/test_ramp.py runs the garbled and cut files through it).
+
+## Ramp logic: the random stimulus left the hold register's top bits untried (2026-12-23)
+- **What failed:** a mutant of the RTL that kept only 12 bits of the hold gave 0 mismatches
+  in ramp_tb (a scratch run on a patched copy under build/).
+- **Cause:** every hold longer than 4095 clocks was cut short by a fire, so no line ran a
+  long hold to its end.
+- **Fix:** the stimulus runs one line with a hold of 65520 or more clocks to its return, and
+  the bench drives 150,101 clocks (more than the 50,000 of the row, so the random scenes
+  still cover every kind of event the bench requires). A mutant keeping 15 bits of the hold
+  then gave 32768 mismatches, one that ends the hold when the counter's top bit is set
+  65668 (scratch runs, 2026-12-23).

@@ -1,0 +1,126 @@
+# TGC ramp: the logic
+
+`tgc_ramp` (`rtl/tgc_ramp.sv`) turns a written gain profile into the 10-bit code that the
+ramp DAC puts on `vctrl` (the architecture, section "TGC ramp (phase 4)"). It is
+synthesisable SystemVerilog on the kit's 1.2 V standard cells (sg13g2_stdcell) at 20 MHz,
+with a `timescale` so that it also runs inside ngspice through d_cosim with Icarus.
+
+Ports: `clk rst_n fire wr_en wr_addr[3:0] wr_data[15:0] code[9:0] ramping`.
+
+## Register map
+
+A write is `wr_en = 1` at a rising edge of `clk`; it goes to the staging bank.
+
+| addr | register | bits of wr_data | unit |
+|---|---|---|---|
+| 0 | start code | [9:0] | code |
+| 1, 3, 5, 7 | length of segment 0, 1, 2, 3 (0: segment skipped) | [11:0] | clocks (up to 205 us) |
+| 2, 4, 6, 8 | slope of segment 0, 1, 2, 3 (unsigned) | [11:0] | 1/256 code a clock (up to 16 codes a clock) |
+| 9 | hold after the last segment | [15:0] | clocks (up to 3.3 ms) |
+| 10 to 14 | reserved (a later issue adds a power-down wake register); writes ignored | | |
+| 15 | commit: arms the copy staging -> active (data ignored) | | |
+
+Bits of `wr_data` above a register's width are ignored.
+
+## From fire to the return
+
+The rules, clock by clock, stand word for word in the comments of `rtl/tgc_ramp.sv` and of
+`ocova/ramp.py` (a test holds the two equal). In short, with edge n the rising edge that
+samples clock n's inputs, and the outputs of clock n those just after it:
+
+- **Fire** at edge n (also during a ramp or a hold): ramping = 1 and code = the start code
+  from clock n on (t = 0). The fire runs the active bank, or the staging bank if an armed
+  copy happens at that edge.
+- **Segments:** at each edge t = 1 .. L0 the accumulator (code with 8 fractional bits)
+  adds S0, then S1 for L1 edges, and so on; a segment of length 0 takes no clock. The code
+  is the accumulator's integer part, saturating at 1023 (no wrap).
+- **Hold:** H more edges with the code unchanged.
+- **Return** (design review R23): at edge t = T + H + 1 (T = L0 + L1 + L2 + L3) ramping
+  falls and the code returns to the start code. ramping is high on T + H + 1 clocks.
+- **Commit** (design review R26): a write to address 15 arms the copy staging -> active. The
+  copy happens at the next fire, or at the next edge when idle; a commit on the same edge as
+  a fire waits for the following fire. A profile written across a fire never runs half old
+  and half new.
+- **Reset:** `rst_n = 0` clears both banks and the ramp at once (code 0, minimum gain,
+  ramping 0). Its release passes two flip-flops: the first two edges with `rst_n = 1` still
+  act as reset, the third is the first whose inputs count.
+- `code` comes straight from flip-flops, with no logic between them and the level shifters.
+
+Example (the known-answer case of `tests/test_ramp.py`): start 100, one segment of 4 clocks
+at 384/256, hold 2: after the fire the codes are 100, 101, 103, 104, 106, 106, 106, then 100
+with ramping low.
+
+![R26](ramp_r26.png)
+
+`doc/ramp_r26.png` (`doc/plot_ramp.py`, from the ramp_tb run below): design review R26's
+own case in the RTL. The old profile (400 clocks at 0.5 code a clock) is active; the new
+start code and length (100 clocks) are written, then a fire, then the new slope (2.0 codes
+a clock) and the commit during that line, then a second fire. The first line runs the old
+profile exactly; the second, the new one. The dotted lines are the torn lines the review
+names (50 codes instead of 200, or 800).
+
+## Checks
+
+Each is a command bench with `no_corners` in `signoff/ocova.toml`; the figures below come
+from `signoff sim signoff/ocova.toml BENCH --corner tt` at commit 88f268f, 2026-12-23, one
+bench after the other.
+
+| bench | what | figures |
+|---|---|---|
+| ramp_tb (`python3 -m ocova.ramp tb`) | seeded random stimulus (seed 20261224): profiles written in random order with junk in the unused bits, reserved writes, gaps, commits idle and in mid-ramp and with a fire, fires in mid-ramp and held high, resets in mid-ramp with inputs during the release, a full 4095-clock segment, a hold of 65520 or more clocks run to its end, and 38 R26 cases (the review's own first); `rtl/tgc_ramp_tb.sv` applies it in Icarus and dumps code and ramping every clock; `ocova/ramp.py` gives the expected trace; each R26 case's two lines are also held against the old and new profiles' lines in closed form | mismatches = 0, cycles = 150101 (rows ramp_bench, ramp_bench_cycles: met) |
+| ramp_reset (`python3 -m ocova.ramp reset`) | `rtl/tgc_ramp_reset_tb.sv`: every input and the clock unknown, then the clock running with every other input unknown, reset asserted between edges with the inputs still unknown, inputs known and reset released, a profile run to its return, and a reset between edges in mid-ramp that must clear code and ramping at once | x_outputs = 0 over 67 samples of 11 bits (row ramp_reset: met); before reset all 55 output bits sampled were unknown |
+| ramp_flow (`python3 -m ocova.ramp_flow`) | `flow/run.sh`: the kit's stock OpenROAD flow, RTL to GDS (below) | setup_slack_slow_ns = 35.7964, hold_slack_slow_ns = 0.3853, setup_slack_fast_ns = 38.2036, hold_slack_fast_ns = 0.1258, drc_violations = 0, antenna_violations = 0 (rows ramp_setup_slow, ramp_hold_slow, ramp_setup_fast, ramp_hold_fast, ramp_drc, ramp_antenna: met) |
+
+A bench whose tool fails, or whose dump or report is missing or cut, exits non-zero and
+prints no figure. The random stimulus must have done each kind of event at least once (the
+list is in the bench's log), or the bench fails.
+
+**The logic fault** (`tests/faults/ramp_commit_at_once.patch`, aimed at ramp_bench): the
+commit copied into the active bank at once, also in mid-ramp. ramp_tb on a patched copy
+gives 6287 mismatches, the first at clock 467 in the review's own case; signoff's faults
+check caught it (`signoff run --only faults` on a configuration holding only ramp_tb and
+this fault, 2026-12-23: "caught by spec:ramp_bench: 6287 clocks").
+
+## The flow
+
+`flow/run.sh [RUN_FOLDER]` runs `make -f $FLOW_HOME/Makefile` with `flow/config.mk` into the
+run folder (`build/flow` for `make flow`; signoff's run folder for ramp_flow), 3 cores,
+about 3 minutes. Its settings: SystemVerilog through read_slang; CORNERS = slow fast (the
+platform's 1.08 V 125 C and 1.32 V -40 C Liberty), HOLD_SLACK_MARGIN 0.1 ns; clock-tree
+clusters of 8 and buffers every 100 um (the Liberty's fanout limit of 8); tracks of 0.48
+by 0.42 um on Metal1 to Metal5 and a routing layer adjustment of 0.3; fill cells without
+decaps. `flow/constraint.sdc`: a 50 ns clock, 0.25 ns setup and 0.05 ns hold uncertainty,
+inputs at most 10 ns and at least 1 ns after the edge (driven by sg13g2_buf_2), outputs due
+10 ns before the edge into 20 fF, and `set_timing_derate` -late 1.05, -early 0.95 on every
+cell and net. `flow/report_corners.tcl` runs after the flow's final report (parasitics
+extracted from the routed layout) and prints the worst setup and hold slack at each
+corner, the reset pins' recovery and removal included; ocova/ramp_flow.py holds the worse
+of the two against the flow's own worst slack (within 1 ps). Without the derate the same
+layout has 0.015 to 0.024 ns more hold slack and 0.09 to 0.23 ns more setup slack (a
+scratch OpenSTA session on the final database of a `make flow` run of the same sources,
+2026-12-23).
+
+From the ramp_flow run above: 1358 cells (285 flip-flops, 789 gates of two or more inputs,
+45 inverters, 62 clock buffers and 19 clock inverters, 158 timing-repair buffers), 28,718 um^2 of cells, 46 % of a
+63,109 um^2 core, a die of 288.6 x 288.6 um (83,293 um^2; the power ring takes the margin).
+Worst setup slack 35.8 ns at the slow corner, on a path from the fire input (10 ns of input
+delay) into the phase counter; the hold slack is the binding one, 0.126 ns at the fast
+corner.
+
+`make drc` in the same run folder (the flow's KLayout deck, sg13g2_minimal, on a
+`make flow` run of the same sources, 2026-12-23) reports 14 items, each a chip-level density
+or coverage rule (Activ, Metal1 to Metal5, TopMetal1 and 2) over the whole block; no width,
+spacing or enclosure rule. The metal and active fill belongs to the chip's top level; it is
+no row here.
+
+![layout](ramp_layout.png)
+
+`doc/ramp_layout.png` (`doc/plot_ramp_layout.py`, from the ramp_flow run's GDS): Activ,
+poly, Metal1 to Metal5 and the TopMetal power ring of the routed block.
+
+## Not here
+
+The chain bench (logic through d_cosim, level shifters, DAC and VGA at each corner; rows
+chain_gain_low and chain_gain_high) is another block's work and stays on the pending list.
+The reset test runs on the RTL only, as the specification asks; no gate-level simulation of
+the routed netlist is made.
