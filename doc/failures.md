@@ -247,3 +247,19 @@ and `signoff extract signoff/core.toml`, KLayout deck on one thread).
   still cover every kind of event the bench requires). A mutant keeping 15 bits of the hold
   then gave 32768 mismatches, one that ends the hold when the counter's top bit is set
   65668 (scratch runs, 2026-12-23).
+
+## ctrl: full gain by vctrl 2.6 V (design review R21; scratch runs of the gain law, 2026-12-23)
+Scratch decks: the gain bench's law on a 0.1 V grid (0.05 V from 1.8 to 2.75 V) on signoff's
+own corner headers and netlists, ctrl replaced by each trial; not kept in the repository.
+- **What failed first:** R_P 273 k with the push's resistor returned into prb (its input
+  device still 8 um long): 21.1 dB at vctrl 2.6 V at ss_hot, 3.0 V, and ctrl drew 43.5 uA at
+  ff_cold, 3.6 V (budget 40).
+- **Cause:** the long input device still put the push's onset at 2.45 V at ss_hot; the push
+  current I2, referenced 0.45 V lower, grew by some 5 uA at vctrl 3.3 V, twice over (diode and
+  copy), while the sinks it feeds are capped at 2 and 1.3 uA.
+- **Second try:** input device 1 um by 4 um, I2 capped at three bias units: 26.1 dB at
+  2.6 V worst, but 41.5 uA at ff_cold and a push of some 100 dB/V. Cause: three units cap I2
+  at 3.8 uA, more than the sinks use; the wide device's large K made the onset a step.
+- **Fix:** input device 0.5 um by 4 um with 98 k of source resistance, I2 capped at two units
+  (2.6 uA): 26.1 dB at 2.6 V worst (ss_cold, 3.0 V), 38.96 uA at ff_cold, 65 to 80 dB/V in
+  the push region ("ctrl: the gain-control conditioner", section "Full gain by 2.6 V").
