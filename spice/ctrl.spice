@@ -49,8 +49,8 @@ XB2M  b2o   pr    b2t  b2t  sg13_hv_pmos w=16u l=2u     $ matched to XB2P
 XB2D  b2d   b2d   vss  vss  sg13_hv_nmos w=4u l=4u      $ 16 um^2 load: offset
 XB2L  b2o   b2d   vss  vss  sg13_hv_nmos w=4u l=4u      $ matched to XB2D
 XB2O  prb   b2o   vss  vss  sg13_hv_nmos w=8u l=2u      $ sinks what the law leaves
-XB2K1 b2k   vbp   vdd  vdd  sg13_hv_pmos w=3.3u l=2u    $ 4 uA: above sprint and push, XB2O never starves
-XB2K2 prb   vbpc  b2k  vdd  sg13_hv_pmos w=3.3u l=1u    $ cascode: ceiling independent of prb
+XB2K1 b2k   vbp   vdd  vdd  sg13_hv_pmos w=2.5u l=2u    $ 3 uA: XB2O keeps at least ~3 uA; the push's I2 now returns into prb too
+XB2K2 prb   vbpc  b2k  vdd  sg13_hv_pmos w=2.5u l=1u    $ cascode: ceiling independent of prb
 XB2C  prb   z2    cap_cmim w=34u l=34u                  $ 1.7 pF Miller
 XB2Z  z2    b2o   vss  rsil w=0.5u l=5000u              $ 70 k nulling: zero under XB2O's pole
 VB2F  prbf  prb   dc 0 ac 0                             $ loop probe
@@ -63,15 +63,16 @@ XD1N  nd1   d1    vdd  vdd  sg13_hv_pmos w=8u l=2u      $ I1/7; 16 um^2 for matc
 XND1  nd1   nd1   vss  vss  sg13_hv_nmos w=4u l=4u      $ 16 um^2: law mirror matching
 XNS1  vp    nd1   vss  vss  sg13_hv_nmos w=8u l=4u ng=2  $ 2 I1/7 through R_P
 XD1F  prb   d1    vdd  vdd  sg13_hv_pmos w=16u l=2u ng=2  $ 2 I1/7 fed into prb: B2 carries only the difference
-XRP   prb   vp    vss  rsil w=0.5u l=19500u             $ 273 k: 0.156 V/V by value; the law reaches +5 to +12 dB by 2.0 V (R21)
+XRP   prb   vp    vss  rsil w=0.5u l=25000u             $ 350 k: 0.2 V/V by value; the law reaches +11 to +18 dB by 2.0 V (R21)
 
 * SPRINT: MORE VP SLOPE ONCE VP PASSES PT, WHERE MP LEAVES WEAK INVERSION
-* loop gain 0.5 R_P / (R_D + 2/gm) about 0.6, mostly a ratio of rsil: never regenerative
+* loop gain 0.5 R_P / (R_D + 2/gm) = 0.5 x 350 k / (264 k + ~28 k), about 0.6, mostly a ratio
+* of rsil: never regenerative; R_D scales with R_P
 XST1  st1   vbp   vdd  vdd  sg13_hv_pmos w=4u l=4u      $ 2.4 uA each side; matched to XSQ
 XST2  st2   vbp   vdd  vdd  sg13_hv_pmos w=4u l=4u      $ matched to XST1
 XSA   na    vp    st1  st1  sg13_hv_pmos w=16u l=2u     $ weak inversion; 32 um^2: knee offset
 XSB   vss   pt    st2  st2  sg13_hv_pmos w=16u l=2u     $ matched to XSA
-XRD   st1   st2   vss  rsil w=0.5u l=10000u             $ R_D 140 k
+XRD   st1   st2   vss  rsil w=0.5u l=18800u             $ R_D 264 k: sprint loop gain 0.6 with R_P = 350 k
 XSQ   na    nbias vss  vss  sg13_hv_nmos w=4u l=4u      $ takes ~2.6 uA: knee at vp = pt
 XNA   na    na    vss  vss  sg13_hv_nmos w=12u l=2u ng=6  $ I_S = I_A - 2.6 uA
 XNSA  vp    na    vss  vss  sg13_hv_nmos w=6u l=2u ng=3  $ I_S/2 through R_P
@@ -83,15 +84,15 @@ XPAU  vn    pa    vdd  vdd  sg13_hv_pmos w=2u l=1u      $ I_S/3 into vn: MN ente
 * referenced to prb (the start of vp, vs less MP's weak-inversion VSG), not to vdd: onset near
 * prb + Vtn(VSB), 2.1 V (ff_cold) to 2.35 V (ss_hot), full gain by 2.25 to 2.55 V
 XC2   d2    vctrl s2   vss  sg13_hv_nmos w=0.5u l=4u    $ small K: square-law onset, 0.1 V earlier than L = 8 um
-XRS2  s2    prb   vss  rsil w=0.5u l=7000u              $ 98 k into prb (B2 sinks it): push slope, law_slope row
-XD2S  d2s   vbp   vdd  vdd  sg13_hv_pmos w=2u l=2u      $ two bias units: caps I2 at ~2.6 uA, what both push sinks need (ctrl budget)
+XRS2  s2    prb   vss  rsil w=0.5u l=14000u             $ 196 k into prb (B2 sinks it): push at <= 0.16 dB a DAC code
+XD2S  d2s   vbp   vdd  vdd  sg13_hv_pmos w=2u l=2u      $ two bias units: I2 at most ~2.6 uA, what both push sinks can take (ctrl budget)
 XD2   d2    d2    d2s  vdd  sg13_hv_pmos w=4u l=1u ng=2 $ diode, 2 units: I2
 XD2PS m3s   vbp   vdd  vdd  sg13_hv_pmos w=2u l=2u      $ matched to XD2S: the copy caps with it
 XD2P  m3    d2    m3s  vdd  sg13_hv_pmos w=4u l=1u ng=2  $ I2
-XS3   m3    nbias vss  vss  sg13_hv_nmos w=1u l=6u      $ 0.45 uA threshold
+XS3   m3    nbias vss  vss  sg13_hv_nmos w=1u l=12u     $ ~0.22 uA threshold: the push starts gently, before the law flattens
 XN3   m3    m3    vss  vss  sg13_hv_nmos w=1u l=1u      $ takes I2 - 0.45 uA
 XNS3  n3c   m3    vss  vss  sg13_hv_nmos w=1u l=1u      $ 1x: a gentle onset at the hot corners (R1 slope)
-XNS3L vp    nbias n3c  vss  sg13_hv_nmos w=1.5u l=2u    $ caps the vp push at 2 uA: B2 keeps its margin
+XNS3L vp    nbias n3c  vss  sg13_hv_nmos w=1.5u l=2u    $ caps the vp push at 2 uA (vp's own headroom stops it near 1 uA)
 XN3U  n3l   m3    vss  vss  sg13_hv_nmos w=1u l=1u      $ 1x copy for the vn push
 XN3L  p3    nbias n3l  vss  sg13_hv_nmos w=1u l=2u      $ caps the vn push at 1.3 uA
 XP3   p3    p3    vdd  vdd  sg13_hv_pmos w=2u l=1u      $ diode for the vn push

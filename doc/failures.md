@@ -260,6 +260,14 @@ own corner headers and netlists, ctrl replaced by each trial; not kept in the re
 - **Second try:** input device 1 um by 4 um, I2 capped at three bias units: 26.1 dB at
   2.6 V worst, but 41.5 uA at ff_cold and a push of some 100 dB/V. Cause: three units cap I2
   at 3.8 uA, more than the sinks use; the wide device's large K made the onset a step.
-- **Fix:** input device 0.5 um by 4 um with 98 k of source resistance, I2 capped at two units
-  (2.6 uA): 26.1 dB at 2.6 V worst (ss_cold, 3.0 V), 38.96 uA at ff_cold, 65 to 80 dB/V in
-  the push region ("ctrl: the gain-control conditioner", section "Full gain by 2.6 V").
+- **Third try (committed, then reviewed):** input device 0.5 um by 4 um with 98 k of source
+  resistance, I2 held to two units: 26.1 dB at 2.6 V worst (ss_cold, 3.0 V), 38.96 uA at
+  ff_cold. The fresh review of the change (design review table, T1) showed the push still a
+  near-step: 91 to 113 dB/V on the gain bench's grid, 0.31 to 0.42 dB a DAC code, a slope
+  ratio of 2.60 at 5 MHz at tt; the vp push, the sprint and vn's entry all started within
+  some 20 mV of vctrl, and R_P = 273 k had raised the sprint's loop gain to about 0.8.
+- **Fix:** a steeper law so the push has less to do, and a gentler push started earlier:
+  R_P 350 k with R_D 264 k (sprint loop gain back to 0.6), the push's source resistance
+  196 k and its threshold 0.22 uA; B2's keep-alive 3 uA (T2). Scratch runs of the same
+  harness at the five corners: 0.12 to 0.16 dB a code on the 50 mV grid, 5 MHz slope ratio
+  1.09 to 1.38, gain at 2.6 V at least 26.2 dB, ctrl at most 38.0 uA.
