@@ -3,7 +3,7 @@
 .include ../spice/rampdac.spice
 .include dac_fixture.inc
 * CODES: 504 = 0111111000, 520 = 1000001000; d9 rises and d8..d4 fall at tu, back at td
-.param tu=100n td=600n te=1100n tr=0.3n
+.param tu=100n td=450n te=800n tr=0.3n
 VA9    a9_src 0 pwl(0 0 {tu} 0 {tu+tr} {vddl} {td} {vddl} {td+tr} 0)
 VA8    a8_src 0 pwl(0 {vddl} {tu} {vddl} {tu+tr} 0 {td} 0 {td+tr} {vddl})
 VA7    a7_src 0 pwl(0 {vddl} {tu} {vddl} {tu+tr} 0 {td} 0 {td+tr} {vddl})
@@ -17,7 +17,7 @@ VA0    a0_src 0 dc 0
 .control
 set num_threads=1
 save vout d9 d4
-tran 0.1n 1100n 0 2n
+tran 0.1n 800n 0 5n
 let lsb = 2.7/1024
 let h = lsb/2
 * SETTLED LEVELS: 504 before the step, 520 before the return, 504 at the end
@@ -25,8 +25,8 @@ let v504 = 0
 let v520 = 0
 let v504e = 0
 meas tran v504 avg v(vout) from=60n to=100n
-meas tran v520 avg v(vout) from=560n to=600n
-meas tran v504e avg v(vout) from=1060n to=1100n
+meas tran v520 avg v(vout) from=410n to=450n
+meas tran v504e avg v(vout) from=760n to=800n
 let ok = 1
 let nstep = (v520 - v504)/lsb
 let nback = (v504e - v504)/lsb
@@ -41,19 +41,19 @@ if abs(nback) > 0.1
 end
 * SETTLING: the last time vout is outside final +- 1/2 LSB after each edge's midpoint
 let t0u = 100n + 0.15n
-let t0d = 600n + 0.15n
+let t0d = 450n + 0.15n
 let vl = v520 - h
 let vh = v520 + h
 let tlo = -1
 let thi = -1
 let vmx = 0
 let vmn = 0
-meas tran vmx max v(vout) from=$&t0u to=600n
-meas tran vmn min v(vout) from=$&t0u to=600n
-meas tran tlo when v(vout)=$&vl cross=last from=$&t0u to=600n
+meas tran vmx max v(vout) from=$&t0u to=450n
+meas tran vmn min v(vout) from=$&t0u to=450n
+meas tran tlo when v(vout)=$&vl cross=last from=$&t0u to=450n
 let tsu = tlo - t0u
 if vmx > vh
-  meas tran thi when v(vout)=$&vh cross=last from=$&t0u to=600n
+  meas tran thi when v(vout)=$&vh cross=last from=$&t0u to=450n
   if thi - t0u > tsu
     let tsu = thi - t0u
   end
@@ -68,12 +68,12 @@ let vl = v504e - h
 let vh = v504e + h
 let tlo = -1
 let thi = -1
-meas tran vmx max v(vout) from=$&t0d to=1100n
-meas tran vmn min v(vout) from=$&t0d to=1100n
-meas tran thi when v(vout)=$&vh cross=last from=$&t0d to=1100n
+meas tran vmx max v(vout) from=$&t0d to=800n
+meas tran vmn min v(vout) from=$&t0d to=800n
+meas tran thi when v(vout)=$&vh cross=last from=$&t0d to=800n
 let tsd = thi - t0d
 if vmn < vl
-  meas tran tlo when v(vout)=$&vl cross=last from=$&t0d to=1100n
+  meas tran tlo when v(vout)=$&vl cross=last from=$&t0d to=800n
   if tlo - t0d > tsd
     let tsd = tlo - t0d
   end
@@ -89,8 +89,8 @@ let e1 = v520 - (v520 - v504)*exp(-1)
 let e3 = v520 - (v520 - v504)*exp(-3)
 let t1 = -1
 let t3 = -1
-meas tran t1 when v(vout)=$&e1 cross=last from=$&t0u to=600n
-meas tran t3 when v(vout)=$&e3 cross=last from=$&t0u to=600n
+meas tran t1 when v(vout)=$&e1 cross=last from=$&t0u to=450n
+meas tran t3 when v(vout)=$&e3 cross=last from=$&t0u to=450n
 if t1 < 0 | t3 < 0
   let ok = 0
 end
