@@ -3,10 +3,11 @@
 .include ../spice/rampdac.spice
 .include dac_fixture.inc
 * CODES, through the ten level shifters: 341 (from the operating point), then 682, 1023, 511
-* and 512 at t1 ... t4, each held 450 ns: every bit rises and falls at least
-* once, and the last step is the mid-scale carry.
+* and 512 at t1 ... t4. Every bit rises and falls at least once, and the last step is the
+* mid-scale carry. Held 600, 600, 600 and 450 ns: a step of half the scale settles to about
+* 0.005 LSB in 600 ns at ss_hot, where the string's own recovery (about 55 ns) is slowest.
 * Even bits d0 to d8: 1 0 1 1 0; odd bits d1 to d7: 0 1 1 1 0; d9: 0 1 1 0 1.
-.param t1=100n t2=550n t3=1000n t4=1450n te=1900n tr=0.3n
+.param t1=100n t2=700n t3=1300n t4=1900n te=2350n tr=0.3n
 VA0    a0_src 0 pwl(0 {vddl} {t1} {vddl} {t1+tr} 0 {t2} 0 {t2+tr} {vddl} {t4} {vddl} {t4+tr} 0)
 VA2    a2_src 0 pwl(0 {vddl} {t1} {vddl} {t1+tr} 0 {t2} 0 {t2+tr} {vddl} {t4} {vddl} {t4+tr} 0)
 VA4    a4_src 0 pwl(0 {vddl} {t1} {vddl} {t1+tr} 0 {t2} 0 {t2+tr} {vddl} {t4} {vddl} {t4+tr} 0)
@@ -31,7 +32,7 @@ foreach g 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26
     save xdut.xs{$g}.t{$f}
   end
 end
-tran 0.1n 1900n 0 10n
+tran 0.1n 2350n 0 10n
 let lsb0 = 2.7/1024
 let ok = 1
 let nt = length(time) - 1
@@ -59,7 +60,7 @@ echo "string: end-point LSB $&lsbe V ($&lsb_ratio of vref/1024), DNL $&dnl_min t
 * EACH CODE, settled (the last 40 ns of its hold): vout and every group bus against the taps,
 * and the current from vdd (the DAC's own probe) and vref together
 compose codes values 341 682 1023 511 512
-compose tend values 100n 550n 1000n 1450n 1900n
+compose tend values 100n 700n 1300n 1900n 2350n
 let perr = 0
 let berr = 0
 let imax = 0
