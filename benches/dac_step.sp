@@ -18,6 +18,8 @@ VA0    a0_src 0 dc 0
 set num_threads=1
 save vout d9 d4
 tran 0.1n 800n 0 5n
+* the waveform for doc/plot_dac.py, in the run's own folder
+wrdata dac_step_wave.txt v(vout)
 let lsb = 2.7/1024
 let h = lsb/2
 * SETTLED LEVELS: 504 before the step, 520 before the return, 504 at the end

@@ -441,9 +441,10 @@ XK8_2   c3_2 c4_1 g8b g8t vdd vss rampdac_tg wn=2u wp=4u  $ as XK8_0
 XK8_3   c3_3 c4_1 g8t g8b vdd vss rampdac_tg wn=2u wp=4u  $ as XK8_0
 XK9_0   c4_0 vm g9b g9t vdd vss rampdac_tg wn=2u wp=4u  $ level 5, 2 gates on g9
 XK9_1   c4_1 vm g9t g9b vdd vss rampdac_tg wn=2u wp=4u  $ as XK9_0
-* OUTPUT RC: tau = (tap 30 k + switches 20 k + RF) x (CF + vctrl's gates), about 32 ns at
-* mid scale (tt). RF is rppd (260 ohm/sq, +-10 %, 170 ppm/K): a compact high-ohm resistor
-* whose own capacitance stays small, so the string and switches see a light load
+* OUTPUT RC: tau = (tap up to 30 k + switches about 20 k + RF) x (CF + vctrl's gates + tree),
+* 27 ns at mid scale on the 504 to 520 step (tt), 36 ns at ss_hot. RF is rppd (260 ohm/sq,
+* +-10 %, 170 ppm/K): compact, little capacitance of its own, and it moves far less over the
+* corners than rsil; a small CF draws little charge through the string on each step
 XRF    vm vout vss rppd w=0.5u l=192u                $ 100 k: the RC's resistor
-XCF    vout vss cap_cmim w=10.7u l=10.7u             $ 0.17 pF; with the gate load, tau ~32 ns
+XCF    vout vss cap_cmim w=10.7u l=10.7u             $ 0.17 pF: with the gate load, tau 27 ns (tt)
 .ends rampdac
