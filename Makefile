@@ -64,6 +64,7 @@ plots:
 	$(PYTHON) doc/plot_noise.py $(SPEC)/noise/tt --run "$$RUN"
 	$(PYTHON) doc/plot_tgc.py $(SPEC)/tgc/tt
 	$(PYTHON) doc/plot_thd.py doc/sweeps/thd.md
+	$(PYTHON) doc/plot_dac.py $(SPEC)/dac_step --label "$$RUN"
 readme:
 	$(PYTHON) doc/results_table.py --run "$$RUN" --values $(SPEC)/values.csv
 	$(PYTHON) doc/results_table.py --run "$$RUN" --values $(SPEC)/values.csv --readme doc/datasheet.md

@@ -10,15 +10,20 @@ been made from the block files as they are now. A single factor on W x L alone, 
 the same way, is printed beside it: at L = 0.5 um it is about 4, and it would count a
 long-channel device of ctrl two to four times over.
 
-rsil: each resistor as one strip of its W and L folded at the kit's poly space (0.18 um),
-L x (W + 0.18 um); heads and bends are left out (under 1 % for the shortest, 285 um).
+rsil (and rppd, the ramp DAC's output resistor, counted with them): each resistor as one
+strip of its W and L folded at the kit's poly space (0.18 um), L x (W + 0.18 um); heads and
+bends are left out (under 1 % for the shortest, 285 um).
 cap_cmim: the Metal5 bottom plate, the MIM plate and 0.6 um of enclosure a side (MIM.c).
 
 Every device line must read as one of these; anything else (another model, a primitive
 R, C or M, a parameter expression, a missing W or L, a .param) raises AreaError rather
 than counting zero. V and I lines are the 0 V probes and count nothing.
 
-Run as python3 -m ocova.area [--spice DIR] [--report PATH | --drawn inpair=A,tiamirror=B].
+The VGA's top is vga. The TGC ramp's cells (lshift, rampdac) are tops beside it, outside the
+VGA: every line of theirs must read too, and --top rampdac estimates one of them alone.
+
+Run as python3 -m ocova.area [--spice DIR] [--top CELL]
+[--report PATH | --drawn inpair=A,tiamirror=B].
 """
 from __future__ import annotations
 
@@ -41,7 +46,7 @@ RSIL_SPACE = 0.18       # um, kit's default rsil poly space (Gat.b)
 MIM_ENC = 0.6           # um, Metal5 enclosure of MIM (MIM.c)
 
 MOS = {"sg13_hv_nmos": "n", "sg13_hv_pmos": "p", "sg13_lv_nmos": "n", "sg13_lv_pmos": "p"}
-RES = {"rsil"}
+RES = {"rsil", "rppd"}
 CAP = {"cap_cmim"}
 DRAWN = ("inpair", "tiamirror")
 
@@ -199,7 +204,11 @@ def read_dir(folder: str) -> dict:
     return subckts
 
 
-def top_of(subckts: dict) -> str:
+VGA_TOP = "vga"
+
+
+def top_of(subckts: dict, top: str | None = None) -> str:
+    """The named top, or the only one; with several and none named, the VGA's."""
     used = {s for sc in subckts.values() for _, s in sc.instances}
     for sc in subckts.values():
         for inst, s in sc.instances:
@@ -207,9 +216,15 @@ def top_of(subckts: dict) -> str:
                 raise AreaError(f"{sc.name}: {inst} names {s!r}, neither a device model "
                                 "nor a subcircuit")
     tops = [n for n in subckts if n not in used]
-    if len(tops) != 1:
-        raise AreaError(f"not one top subcircuit: {', '.join(sorted(tops)) or 'none'}")
-    return tops[0]
+    if top is not None:
+        if top not in tops:
+            raise AreaError(f"{top!r} is not a top subcircuit (tops: {', '.join(sorted(tops)) or 'none'})")
+        return top
+    if len(tops) == 1:
+        return tops[0]
+    if VGA_TOP in tops:
+        return VGA_TOP
+    raise AreaError(f"not one top subcircuit: {', '.join(sorted(tops)) or 'none'}")
 
 
 def counts(subckts: dict, top: str) -> dict:
@@ -267,9 +282,9 @@ def block_area(s: dict, k: dict) -> float:
     return k["n"] * s["mos_n"] + k["p"] * s["mos_p"] + s["rsil"] + s["mim"]
 
 
-def estimate(subckts: dict, drawn: dict) -> dict:
+def estimate(subckts: dict, drawn: dict, top: str | None = None) -> dict:
     """Per block and total: the table's rows and the factors."""
-    top = top_of(subckts)
+    top = top_of(subckts, top)
     k = calibrate(subckts, drawn)
     n = counts(subckts, top)
     rows = []
@@ -359,6 +374,7 @@ def main(argv=None) -> int:
     ap.add_argument("--report", default=os.path.join(ROOT, "build", "signoff", "core",
                                                      "report.json"))
     ap.add_argument("--drawn", help="drawn areas, e.g. inpair=2051.1,tiamirror=331.5")
+    ap.add_argument("--top", help="the cell to estimate (default: the VGA, vga)")
     args = ap.parse_args(argv)
     try:
         subckts = read_dir(args.spice)
@@ -366,7 +382,7 @@ def main(argv=None) -> int:
             drawn, source = drawn_from_arg(args.drawn)
         else:
             drawn, source = drawn_from_report(args.report, args.spice)
-        res = estimate(subckts, drawn)
+        res = estimate(subckts, drawn, args.top)
     except (AreaError, OSError) as exc:
         print(f"area: {exc}", file=sys.stderr)
         return 1

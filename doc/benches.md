@@ -206,3 +206,36 @@ expansion, since with vctrl held flat at ff_cold the echoes at the ramp's input 
 at 75 us and +0.16 dB at 90 us, against the whole VGA's own .ac law. The model's compensated
 record is thus optimistic in the near field: the transistors cannot take the near echoes at the
 low-gain end of this ramp linearly.
+
+## The TGC ramp's analog benches (lshift, dac_step, dac_sweep, dac_taps)
+
+Their fixture is benches/dac_fixture.inc (the architecture, TGC ramp): vdd from {vdd}, vddl
+from the corner's {vddl}, the DAC's own vdd through a 0 V probe (VIDAC), vref 2.7 V through
+100 ohm (a buffered reference), ten lshift instances in front of rampdac, each fed through
+200 ohm from a 1.2 V logic source that the deck writes (0.3 ns edges), and vout loaded by the
+gates of ctrl's two control NMOS (w=4u l=1u and w=0.5u l=8u) with channel and body at ground,
+so that above threshold their whole gate capacitance loads vout. Figures and their runs are in
+"The ramp DAC and the level shifter".
+
+- **lshift:** one shifter alone (its own vdd and vddl), input through 200 ohm with 0.3 ns
+  edges, 20 fF on y (rampdac's input inverter and wire). Delay from the input at vddl/2 to y at
+  vdd/2, both edges, worst printed as t_delay_ns; the current of vdd and vddl together averaged
+  in each settled state (13 ns windows), worst as i_static_na. No figure unless y sits at its
+  rail in each window and both edges were measured.
+- **dac_step:** code 504 to 520 at 100 ns and back at 450 ns through the shifters. Settling
+  time from the edge's midpoint at the shifter's input to the last crossing of the final level
+  ± 1/2 LSB (2.7 V/1024), both bands checked when vout went past them, worse edge printed as
+  t_settle_ns; tau_ns from the rising step's last crossings of 1/e and 1/e^3 of the step. No
+  figure unless the step is 16 ± 0.5 LSB and the return within 0.1 LSB of the start. Writes
+  dac_step_wave.txt (doc/plot_dac.py).
+- **dac_sweep:** codes 341 (operating point), 682, 1023, 511, 512 through the shifters,
+  held 600, 600, 600 and 450 ns. At the end it reads the 1024 taps of the string (every switch
+  and the decoder attached) and prints the worst DNL (dnl_min_lsb) and worst |INL|
+  (inl_max_lsb) against the end-point line of the taps; at each code, settled (last 40 ns),
+  vout against its tap and the 32 group buses against theirs, the worst vout error printed as
+  path_err_lsb; the full-scale error fs_err_pct from vout at 1023 against 1023/1024 of 2.7 V;
+  and i_total_ua, the worst of I(VIDAC) - I(VREF) over the five codes. No figure if vout or a
+  bus misses its tap by more than 0.05 LSB.
+- **dac_taps:** rampdac alone with its inputs at code 0 and vref through 100 ohm; the
+  operating point (source stepping; no latch here) gives the 1024 taps, and dnl_min_lsb and
+  inl_max_lsb as in dac_sweep. Its rows are the 30-sample mismatch rows.

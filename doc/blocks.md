@@ -28,3 +28,8 @@ tia: OCOVA's two current-mirror transimpedance stages (level above tiamirror; th
 ## vga
 
 vga: the OCOVA top level. outp = ya, outn = yb (R7: the PMOS pair inverts into x and the current-mirror TIA inverts again, so ya follows inp). The deck .includes tia.spice and this file; signoff supplies the five leaf cells.
+
+## lshift and rampdac
+
+The TGC ramp's level shifter (1.2 V logic to vdd) and 10-bit ramp DAC; described, with their
+figures, in "The ramp DAC and the level shifter".

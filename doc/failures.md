@@ -209,3 +209,71 @@ and `signoff extract signoff/core.toml`, KLayout deck on one thread).
   0.9 Vppd at the input for 100 mVppd out, which the pair cannot take linearly at low gain.
 - **Fix:** none in this issue. The row stays binding and on the pending list with its figures;
   it is the same architectural limit as the mid-gain THD (stretch row thd_vctrl).
+
+## TGC ramp: level shifter and ramp DAC (phase 4)
+Scratch decks of 2026-12-23 at the named corner unless an entry names a `signoff sim` run.
+
+### A 1024-code sweep of the DAC does not fit in CI
+- **Failed:** a DC sweep over all 1024 codes through the level shifters (the brief's first
+  plan for dac_sweep) ran for 25 minutes at tt without finishing; 16 codes of it took 776 s and
+  37 427 Newton iterations (DAC alone, ideal inputs). A transient walk costs 3.5 to 10 s a code
+  (100 timepoints in the 2 ns after each edge): about 1 to 3 hours for 1024 codes.
+- **Cause:** the DAC is about 17 500 equations (six internal nodes per PSP device, five per
+  rsil), 18 to 30 ms a Newton iteration. In DC, each code that flips the decoder's gates makes
+  Newton (no voltage limiting in the OSDI PSP) throw the switch gates far off, the string
+  nodes follow, and ngspice falls back to gmin or source stepping at nearly every point.
+- **Fix:** dac_sweep walks five codes (341, 682, 1023, 511, 512) through the shifters, which
+  turn every bit both ways and end on the mid-scale carry, and reads the 1024 taps of the string
+  with every switch and the decoder attached; at each code vout and all 32 group buses must sit
+  on their taps within 0.05 LSB (the decoding check, row dac_path). DNL and INL come from the
+  taps, the full scale from vout at 1023. The mismatch run reads the taps alone (dac_taps).
+
+### Skewed level shifter edges sent the tree through group 31 on the 504 to 520 step
+- **Failed:** first cut, dac_step at tt: vout settled in 302 ns (limit 200); the mux output
+  went to 2.0 V (+127 LSB) for about 1 ns and the string's midpoint rose 24 LSB.
+- **Cause:** the shifter took its output from yb: a rising input pulls yb down at once
+  (0.3 ns) but a falling one waits for the weak PMOS to pull yb up after the vddl inverter
+  (1.3 ns at tt, 2.0 ns at ss_cold). d9 rose a nanosecond before d8 to d4 fell, so the code
+  passed near 1016.
+- **Fix:** the output buffer hangs on yt, so each edge passes one fast pull-down and one slow
+  step: 0.87 and 0.73 ns at tt, 1.01 and 1.33 ns at ss_cold.
+
+### The binary tree's idle half dumped far taps' charge into the string
+- **Failed:** with even edges, the 504 to 520 step still settled in about 150 ns at tt with
+  vout 4.5 LSB over and the string bulging by tens of LSB, recovering in 20 ns (tt) to 60 ns
+  (ss_hot).
+- **Cause:** in a binary tree the half not selected follows the same low bits: at code 504
+  (group 15) the upper half's nodes sat at group 31 (2.68 V). When d9 turned the root to that
+  half, its nodes (about 60 fC at 1.3 V) shared their charge with group 16's bus and vout.
+- **Fix:** the tree runs on Gray bits (g = d xor the next bit up; the leaf at Gray position p
+  is group gray^-1(p)): one level turns per group step, and the half it turns to already sits
+  at the mirror of the present code about their boundary, the next group when a ramp crosses
+  it. With smaller tap and tree switches and a 0.17 pF rather than 0.5 pF output capacitor
+  (rppd 100 kohm rather than rsil), dac_step settles in 92 ns at tt and 120 ns at ss_hot.
+
+### Two delay inverters put the tree on the inverted group bits
+- **Failed:** dac_step's operating point at code 504 gave vout = 1.412 V (tap 536).
+- **Cause:** two inverters added before the tree drivers to align them with the fine select
+  lines made four inversions from d<k> to the line named d<k>b.
+- **Fix:** one delay stage (later replaced by the XOR of the Gray tree); the benches stop on
+  it, since dac_step wants a 16 LSB step and dac_sweep every tap on its code.
+
+### The operating point: source stepping failed with the shifters in place
+- **Failed:** with `option gminsteps=0` (source stepping, 190 iterations for the DAC alone)
+  dac_step's operating point failed at tt ("source stepping failed", then "Transient op
+  failed, timestep too small"); with the default dynamic gmin stepping it takes 800 to 1000
+  iterations (20 to 27 s) and is right at every corner.
+- **Cause:** not found; the whole chain with ten latches does not converge from source
+  stepping's first steps at tt (it did at ss_hot).
+- **Fix:** dac_step and dac_sweep keep ngspice's default; dac_taps (no shifters, no latches,
+  inputs at fixed levels) uses source stepping, 195 iterations.
+
+### Half-scale steps had not settled to 0.05 LSB in 450 ns at ss_hot
+- **Failed:** dac_sweep at ss_hot with 450 ns holds (`signoff sim signoff/ocova.toml
+  dac_sweep -j 3`, 2026-12-23, at a4c9c77): vout 0.091 LSB from its tap at code 511, 0.064 at
+  682, so no figure.
+- **Cause:** the string itself recovers from a half-scale step (vout's capacitor charged
+  through it) with about 55 to 63 ns at ss_hot, slower than the output RC (36 ns).
+- **Fix:** holds of 600 ns after the three large steps: 0.0057 LSB at ss_hot. A ramp's
+  16-code steps are not affected (dac_step); a return to the start code is a large step, and
+  the logic's hold time is microseconds.
