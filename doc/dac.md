@@ -64,7 +64,9 @@ TGC ramp's analog benches"; the failures met on the way are in "Design failures"
   0.006 LSB).
 
 Devices to draw in phase 6: the 1024 units in one array with dummies at both ends, RF and CF
-beside the tree's root.
+beside the tree's root. The project's estimate (`python3 -m ocova.area --top rampdac
+--drawn inpair=2051.1,tiamirror=331.5`, 2026-12-23, at 2a64cbd) is 8400 um2 for rampdac
+(string 5350 um2, 2530 devices) and 41 um2 for one lshift, before wiring.
 
 ## Figures
 
@@ -72,7 +74,9 @@ All on the schematics. Runs: `signoff sim signoff/ocova.toml BENCH -j 3` for lsh
 and dac_sweep (five corners), `signoff sim signoff/ocova.toml dac_taps --corner tt -j 3` (30
 fixed-seed mismatch samples), 2026-12-23, at cd9f5e0; the supply ends with `--at vdd=3.0` and
 `--at vdd=3.6` at every corner, 2026-12-23, at 2717cd5 (the same circuits and benches, before
-dac_step's waveform line and a comment in rampdac).
+dac_step's waveform line and a comment in rampdac). At 2a64cbd (rampdac's cells with fixed
+sizes in place of width parameters, the same devices) dac_step and dac_sweep at tt and the 30
+samples of dac_taps gave the same figures to the last digit printed.
 
 | row (figure) | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | vdd 3.0 V, worst | vdd 3.6 V, worst |
 |---|---|---|---|---|---|---|---|---|
