@@ -48,8 +48,9 @@ let vl = v520 - h
 let vh = v520 + h
 let tlo = -1
 let thi = -1
-let vmx = 0
-let vmn = 0
+* a failed max or min keeps these, which force the crossing measures (and their checks)
+let vmx = 99
+let vmn = -99
 meas tran vmx max v(vout) from=$&t0u to=450n
 meas tran vmn min v(vout) from=$&t0u to=450n
 meas tran tlo when v(vout)=$&vl cross=last from=$&t0u to=450n
@@ -70,6 +71,8 @@ let vl = v504e - h
 let vh = v504e + h
 let tlo = -1
 let thi = -1
+let vmx = 99
+let vmn = -99
 meas tran vmx max v(vout) from=$&t0d to=800n
 meas tran vmn min v(vout) from=$&t0d to=800n
 meas tran thi when v(vout)=$&vh cross=last from=$&t0d to=800n

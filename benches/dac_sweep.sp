@@ -71,8 +71,8 @@ while i < 5
   let te_i = tend[i]
   let tb_i = te_i - 40n
   let vo = -1
-  let iv = 0
-  let ir = 0
+  let iv = 1
+  let ir = 1
   meas tran vo avg v(vout) from=$&tb_i to=$&te_i
   meas tran iv avg i(vidac) from=$&tb_i to=$&te_i
   meas tran ir avg i(vref) from=$&tb_i to=$&te_i
@@ -88,6 +88,10 @@ while i < 5
   let e = abs(vo - vt)/lsb0
   if e > perr
     let perr = e
+  end
+  if abs(iv) > 1m | abs(ir) > 1m
+    echo "dac_sweep: a supply current was not measured at code $&cd"
+    let ok = 0
   end
   let itot = (iv - ir)*1e6
   if itot > imax

@@ -23,7 +23,8 @@ let hl = vhl/2
 let hh = vhh/2
 meas tran tr trig v(a) val=$&hl rise=1 targ v(y) val=$&hh rise=1
 meas tran tf trig v(a) val=$&hl fall=1 targ v(y) val=$&hh fall=1
-* STATIC CURRENT: settled states, a high (45 to 58 ns) and a low (85 to 98 ns); both supplies
+* STATIC CURRENT: settled states, a high (45 to 58 ns) and a low (85 to 98 ns); both supplies;
+* 1 A until measured, so a failed measure gives no figure
 let ih1 = 1
 let il1 = 1
 let ih0 = 1
@@ -44,6 +45,10 @@ if yhi < 0.9*vhh
 end
 if ylo > 0.1*vhh
   echo "lshift: y not low with a low ($&ylo V): no figure"
+  let ok = 0
+end
+if abs(ih1) > 1m | abs(il1) > 1m | abs(ih0) > 1m | abs(il0) > 1m
+  echo "lshift: a supply current was not measured: no figure"
   let ok = 0
 end
 if tr <= 0 | tf <= 0

@@ -121,4 +121,8 @@ reads the DNL and INL from the string's 1024 taps with the decoder and every swi
 attached, and proves the decoding at five codes that turn every bit both ways (vout and all
 32 group buses on their taps within 0.05 LSB). The fine select lines are exercised at fine
 codes 21, 10, 31 and 0 only, and the groups 10, 21, 31, 15 and 16; a wrong line among the
-others would go unseen by CI.
+others would go unseen by CI. The check does fail when a line is wrong: with the final NAND
+gates of fine codes 10 and 11 given each other's predecoder input (a scratch edit of
+spice/rampdac.spice, reverted, `signoff sim signoff/ocova.toml dac_sweep --corner tt`,
+2026-12-23), code 682 came out 0.999 LSB off its tap and every group bus one tap off, and the
+bench printed no figure.
