@@ -18,7 +18,9 @@ ARAMP  [dclk drst dfire dwen da3 da2 da1 da0 dd15 dd14 dd13 dd12 dd11 dd10 dd9 d
 +       dd5 dd4 dd3 dd2 dd1 dd0]
 +      [dc9 dc8 dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0 dramp] ramp_rtl
 
-* CLOCK: 20 MHz at vddl, 0.3 ns edges, rising edges at 10 ns + k 50 ns
+* CLOCK: 20 MHz at vddl, 0.3 ns edges, rising edges at 10 ns + k 50 ns. An analog clock: a
+* digital oscillator straight into d_cosim stopped the run with "time reversal in Icarus Shim
+* VPI" when ngspice rejected a time point after a clock edge (Design failures)
 VCLK   clk 0 pulse(0 {vddl} 9.85n 0.3n 0.3n 24.7n 50n)
 * WRITE PORT, FIRE AND RESET: the stimulus (benches/chain.vec, made by ocova/chain.py) as
 * real edges at vddl (0.3 ns, 500 ohm of drive, like a standard cell), read back by bridges
@@ -93,7 +95,7 @@ XDUT   inp inn outp outn vctrl ibias vdd 0 vga
 set num_threads=1
 shell iverilog -g2012 -o tgc_ramp.vvp $ROOT/rtl/tgc_ramp.sv
 * 14.76 us: reset, writes, code 0, fire, ramp, hold at 1023, return, second fire
-tran 2n 14.76u 0 5n
+tran 2n 14.76u 0 10n
 let vod = v(outp) - v(outn)
 let vin_d = v(vin)
 let vramp = v(ramping)

@@ -339,3 +339,12 @@ Scratch decks of 2026-12-23 at the named corner unless an entry names a `signoff
 - **Fix:** holds of 600 ns after the three large steps: 0.0057 LSB at ss_hot. A ramp's
   16-code steps are not affected (dac_step); a return to the start code is a large step, and
   the logic's hold time is microseconds.
+
+## Chain bench: a digital clock into d_cosim (scratch run of benches/chain.sp at tt, 2026-12-23)
+- **What failed:** with the 20 MHz clock from a digital oscillator (d_osc) straight into the
+  logic, to spare the analog solver the clock's 600 edges, the run stopped at 2.48 us with
+  "time reversal ... in Icarus Shim VPI" at every clock edge after the first fire.
+- **Cause:** Icarus had advanced to a clock edge when ngspice rejected the analog time point
+  before it (the DAC switching) and stepped back; the co-simulation cannot go back in time.
+- **Fix:** the clock stays an analog source read by an adc_bridge, so the logic's clock
+  edges are analog break points that ngspice never steps back over.
