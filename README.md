@@ -22,10 +22,15 @@ SystemVerilog (`rtl/tgc_ramp.sv`) through the kit's stock OpenROAD flow (`flow/`
    │ ┌ Rf ‖ Cf ┐                            ┌ Rf ‖ Cf ┐ │
    M3a  M4a ×8 ┴─ ya = outp          outn = yb ─┴ M4b ×8  M3b       tiamirror + tia
    fixed cascoded PMOS loads on ya, yb;  cmfb: DDA senses ya, yb against vcmref → vcmfb
+
+ TGC ramp (the control pin's source):
+ fire, clk ─┐  tgc_ramp (1.2 V logic)  code[9:0]  lshift ×10     rampdac               vctrl
+ reg write ─┴─► start code, 4 segments ──────────► 1.2 V → vdd ──► 1024-unit rsil string ──► ctrl
+               (length, slope), hold, return        (vddl → vdd)   from vref, RC 27 ns
 ```
 
 `spice/` holds one block a file: the leaf cells `inpair`, `tailmirror`, `tiamirror`,
-`cmfb`, `ctrl`, and the levels above, `tia` and `vga` (ports `inp inn outp outn vctrl
+`cmfb`, `ctrl`, the ramp's level shifter `lshift` and DAC `rampdac`, and the levels above, `tia` and `vga` (ports `inp inn outp outn vctrl
 ibias vdd vss`). `benches/` holds one plain ngspice deck a bench, with the shared fixture
 (10 uA into `ibias` through 1 Mohm ‖ 1 pF, `vctrl` through 10 kohm, inputs at 0.8 V common
 mode through 200 ohm per side, 1 pF between the outputs). `layout/core.py` (gdstk) draws
@@ -33,8 +38,9 @@ the core, `inpair` and `tiamirror`. `ocova/` is the Python package: raw-file rea
 tables, the dB-linear fit, the benches' post scripts, the gain-control model (`model.py`)
 with its command bench, the TGC replay (`tgc.py`), the long sweeps (`sweeps.py`), the area
 estimate (`area.py`), the TGC ramp logic's model with its Icarus benches (`ramp.py`) and its
-flow bench (`ramp_flow.py`). `doc/` holds the design notes
-(`blocks.md`, `ctrl.md`, `benches.md`), the review table (`design_review.rst`), the design
+flow bench (`ramp_flow.py`), and the chain bench's stimulus and figures (`chain.py`). `rtl/`
+holds the ramp logic and its Icarus benches, `flow/` its OpenROAD flow. `doc/` holds the design notes
+(`blocks.md`, `ctrl.md`, `ramp.md`, `dac.md`, `benches.md`), the review table (`design_review.rst`), the design
 failures (`failures.md`) and the plots with their generators.
 
 ## Results
