@@ -1,28 +1,31 @@
-* dac_step: OCOVA ramp DAC, code 504 -> 520 -> 504, settling of vout to 1/2 LSB (design review R25)
+* dac_step: OCOVA ramp DAC, code 504 -> 520 -> 504 -> 528, settling of vout to 1/2 LSB (design review R25) and its time constant
 .include ../spice/lshift.spice
 .include ../spice/rampdac.spice
 .include dac_fixture.inc
-* CODES: 504 = 0111111000, 520 = 1000001000; d9 rises and d8..d4 fall at tu, back at td
-.param tu=100n td=450n te=800n tr=0.3n
-VA9    a9_src 0 pwl(0 0 {tu} 0 {tu+tr} {vddl} {td} {vddl} {td+tr} 0)
-VA8    a8_src 0 pwl(0 {vddl} {tu} {vddl} {tu+tr} 0 {td} 0 {td+tr} {vddl})
-VA7    a7_src 0 pwl(0 {vddl} {tu} {vddl} {tu+tr} 0 {td} 0 {td+tr} {vddl})
-VA6    a6_src 0 pwl(0 {vddl} {tu} {vddl} {tu+tr} 0 {td} 0 {td+tr} {vddl})
-VA5    a5_src 0 pwl(0 {vddl} {tu} {vddl} {tu+tr} 0 {td} 0 {td+tr} {vddl})
+* CODES: 504 = 0111111000 (coarse 15, fine 24), 520 = 1000001000 (coarse 16, fine 8),
+* 528 = 1000010000 (coarse 16, fine 16). d9 rises and d8..d5 fall at tu, back at td; at tw the
+* code steps from 504 to 528: across the same coarse boundary onto the worst tap (fine code 16,
+* R_f/4 of the fine string, at the middle of the coarse string)
+.param tu=100n td=450n tw=800n te=1150n tr=0.3n
+VA9    a9_src 0 pwl(0 0 {tu} 0 {tu+tr} {vddl} {td} {vddl} {td+tr} 0 {tw} 0 {tw+tr} {vddl})
+VA8    a8_src 0 pwl(0 {vddl} {tu} {vddl} {tu+tr} 0 {td} 0 {td+tr} {vddl} {tw} {vddl} {tw+tr} 0)
+VA7    a7_src 0 pwl(0 {vddl} {tu} {vddl} {tu+tr} 0 {td} 0 {td+tr} {vddl} {tw} {vddl} {tw+tr} 0)
+VA6    a6_src 0 pwl(0 {vddl} {tu} {vddl} {tu+tr} 0 {td} 0 {td+tr} {vddl} {tw} {vddl} {tw+tr} 0)
+VA5    a5_src 0 pwl(0 {vddl} {tu} {vddl} {tu+tr} 0 {td} 0 {td+tr} {vddl} {tw} {vddl} {tw+tr} 0)
 VA4    a4_src 0 pwl(0 {vddl} {tu} {vddl} {tu+tr} 0 {td} 0 {td+tr} {vddl})
-VA3    a3_src 0 dc {vddl}
+VA3    a3_src 0 pwl(0 {vddl} {tw} {vddl} {tw+tr} 0)
 VA2    a2_src 0 dc 0
 VA1    a1_src 0 dc 0
 VA0    a0_src 0 dc 0
 .control
 set num_threads=1
 save vout d9 d4
-tran 0.1n 800n 0 5n
+tran 0.1n 1150n 0 5n
 * the waveform for doc/plot_dac.py, in the run's own folder
 wrdata dac_step_wave.txt v(vout)
 let lsb = 2.7/1024
 let h = lsb/2
-* SETTLED LEVELS: 504 before the step, 520 before the return, 504 at the end
+* SETTLED LEVELS: 504 before the step, 520 before the return, 504 again before the step to 528
 let v504 = 0
 let v520 = 0
 let v504e = 0
@@ -99,12 +102,32 @@ meas tran t3 when v(vout)=$&e3 cross=last from=$&t0u to=450n
 if t1 < 0 | t3 < 0
   let ok = 0
 end
+* TAU ON THE WORST TAP: the same from the 504 to 528 step (528 settled over its last 40 ns)
+let v528 = 0
+meas tran v528 avg v(vout) from=1110n to=1150n
+let nw = (v528 - v504e)/lsb
+if abs(nw - 24) > 0.5
+  echo "dac_step: the step to 528 is not 24 LSB ($&nw): no figure"
+  let ok = 0
+end
+let t0w = 800n + 0.15n
+let e1w = v528 - (v528 - v504e)*exp(-1)
+let e3w = v528 - (v528 - v504e)*exp(-3)
+let t1w = -1
+let t3w = -1
+meas tran t1w when v(vout)=$&e1w cross=last from=$&t0w to=1150n
+meas tran t3w when v(vout)=$&e3w cross=last from=$&t0w to=1150n
+if t1w < 0 | t3w < 0
+  let ok = 0
+end
 if ok = 1
   let tsu_ns = tsu*1e9
   let tsd_ns = tsd*1e9
   let t_settle_ns = max(tsu_ns, tsd_ns)
-  let tau_ns = (t3 - t1)/2*1e9
-  echo "settling up $&tsu_ns ns, down $&tsd_ns ns"
+  let tau520 = (t3 - t1)/2*1e9
+  let tau528 = (t3w - t1w)/2*1e9
+  let tau_ns = max(tau520, tau528)
+  echo "settling up $&tsu_ns ns, down $&tsd_ns ns; tau to 520 $&tau520 ns, to 528 (worst tap) $&tau528 ns"
   echo "t_settle_ns = $&t_settle_ns"
   echo "tau_ns = $&tau_ns"
 else
