@@ -10,9 +10,10 @@ been made from the block files as they are now. A single factor on W x L alone, 
 the same way, is printed beside it: at L = 0.5 um it is about 4, and it would count a
 long-channel device of ctrl two to four times over.
 
-rsil (and rppd, the ramp DAC's output resistor, counted with them): each resistor as one
-strip of its W and L folded at the kit's poly space (0.18 um), L x (W + 0.18 um); heads and
-bends are left out (under 1 % for the shortest, 285 um).
+rsil (and rppd and rhigh, the ramp DAC's strings and output resistor, counted with them): each
+resistor as one strip of its W and L folded at the kit's poly space (0.18 um), L x (W + 0.18 um);
+heads and bends are left out (under 1 % for the VGA's shortest, 285 um; the DAC's short units,
+4.7 to 43 um, are arrayed, and their heads are part of the array's overhead).
 cap_cmim: the Metal5 bottom plate, the MIM plate and 0.6 um of enclosure a side (MIM.c).
 
 Every device line must read as one of these; anything else (another model, a primitive
@@ -46,7 +47,7 @@ RSIL_SPACE = 0.18       # um, kit's default rsil poly space (Gat.b)
 MIM_ENC = 0.6           # um, Metal5 enclosure of MIM (MIM.c)
 
 MOS = {"sg13_hv_nmos": "n", "sg13_hv_pmos": "p", "sg13_lv_nmos": "n", "sg13_lv_pmos": "p"}
-RES = {"rsil", "rppd"}
+RES = {"rsil", "rppd", "rhigh"}
 CAP = {"cap_cmim"}
 DRAWN = ("inpair", "tiamirror")
 

@@ -69,6 +69,14 @@ def test_known_netlist_gives_known_area():
     assert k["gp"] == pytest.approx(3.825)
 
 
+def test_ramp_resistors_count_as_poly_strips():
+    # rppd and rhigh (the ramp DAC's strings) read as rsil does: L x (W + 0.18 um)
+    text = (".subckt r a b vss\nXR1 a b vss rppd w=3u l=43u\n"
+            "XR2 a b vss rhigh w=0.5u l=4.7u m=2\n.ends r\n")
+    sc = area.parse(text, "r")["r"]
+    assert area.sums(sc)["rsil"] == pytest.approx(43 * 3.18 + 2 * 4.7 * 0.68)
+
+
 def test_suffixes_and_plain_numbers():
     assert area.number("2071u", "t") == pytest.approx(2071e-6)
     assert area.number("1meg", "t") == pytest.approx(1e6)
