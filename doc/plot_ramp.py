@@ -6,7 +6,8 @@ Reads the stimulus and the RTL's dump that the self-checking bench left in its r
 (ramp_stim.txt, ramp_dump.txt; `signoff sim signoff/ocova.toml ramp_tb --corner tt` leaves
 them in build/signoff/ocova.sim.ramp_tb/spec/ramp_tb/tt, `make ramp-tb` in build/ramp_tb),
 rebuilds the bench's stimulus from its seed to find the case's two fires (and stops if the
-file differs), and plots the RTL's code from the first fire to the second line's return,
+file differs), and plots the RTL's code (its port's bits read back as a number, the coarse
+field decoded from Gray code) from the first fire to the second line's return,
 with the two profiles' lines in closed form and the two torn lines a fire between the
 writes would run without the staging bank.
 
@@ -47,11 +48,15 @@ def main(argv=None):
         import matplotlib.pyplot as plt
     except ImportError:
         raise SystemExit("plot_ramp: matplotlib is not installed; no plot written")
+    # the dump holds the code port's bits (coarse field in Gray code): back to numbers
+    number = {ramp.port_code(b): b for b in range(1024)}
+    if any(dump[i][0] is None for i in range(fire1, end)):
+        raise SystemExit("plot_ramp: unknown code bits in the R26 case")
     us = 0.05                                   # a clock at 20 MHz
     fig, ax = plt.subplots(figsize=(7.0, 4.0))
     t = [(i - fire1) * us for i in range(fire1, end)]
-    ax.plot(t, [dump[i][0] for i in range(fire1, end)], color="k", lw=2.2,
-            label="RTL in Icarus (code)")
+    ax.plot(t, [number[dump[i][0]] for i in range(fire1, end)], color="k", lw=2.2,
+            label="RTL in Icarus (code, Gray coarse field decoded)")
     for p, at, col, name in ((old, fire1, "C0", "old profile"), (new, fire2, "C2", "new profile")):
         ln = ramp.line(p)
         ax.plot([(at - fire1 + i) * us for i in range(len(ln))], [c for c, _ in ln], color=col,

@@ -13,12 +13,14 @@ code. Every input changes at a falling clock edge, half a period from the edges 
 The figures come from a 5 MHz tone's fundamental, by one-bin I/Q over whole periods of
 outp - outn against the input:
 - gain_low_db: code 0 (the start code), the last LOW_PERIODS periods before the first fire;
-- gain_high_db: code 1023 (every DAC input bit high throughout), the last HIGH_PERIODS periods
-  before the return to the start code;
+- gain_high_db: code 1023 (the DAC's input bits 10000_11111 throughout: the coarse field
+  d9..d5 is Gray code, the logic's rule 7), the last HIGH_PERIODS periods before the return
+  to the start code;
 - gain_fire2_db: one period centred 0.2 us after the second fire (the clock edge at which
   `ramping` rises), and fire2_err_db = |gain_fire2_db - gain_low_db| (design review R23).
 No figure is printed unless the logic's own outputs show the sequence (two fires, the return,
-code 1023 held in the high window, code 0 in the low window).
+code 1023 held in the high window, code 0 in the low window), read from the ten shifted bits
+cb0..cb9 with the coarse field decoded from Gray code.
 """
 import os
 import sys
@@ -121,12 +123,22 @@ def falling_edges(t, x, level):
     return t[k + 1]
 
 
+def binary_code(bits):
+    """The code as a number from the port's bits (the logic's rule 7): the coarse field
+    bits[9:5] is Gray code, so b[k] is the XOR of g[k] and every g above it; the fine field
+    bits[4:0] is binary."""
+    g = bits >> 5
+    coarse = g ^ (g >> 1) ^ (g >> 2) ^ (g >> 3) ^ (g >> 4)
+    return coarse << 5 | bits & 0x1F
+
+
 def codes(tab, level):
-    """The DAC's input code at every time point, from the level shifters' outputs."""
+    """The logic's code at every time point, as a number, from the level shifters' outputs
+    (the DAC's input bits)."""
     c = np.zeros(tab["time"].size, dtype=int)
     for b in range(10):
         c += (tab[f"cb{b}"] > level).astype(int) << b
-    return c
+    return binary_code(c)
 
 
 def figures(tab, vdd, vddl):

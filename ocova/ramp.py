@@ -61,7 +61,11 @@ RESET_TB = ROOT / "rtl" / "tgc_ramp_reset_tb.sv"
 #    t = T+H+1 ramping falls to 0 and the accumulator returns to the active start code.
 #    A segment of length 0 takes no clock. ramping is 1 on T+H+1 clocks, from the fire's.
 # 6. Idle. With ramping = 0, code is the active bank's start code.
-# 7. code is the accumulator's integer part, straight from flip-flops (no logic after them).
+# 7. code is the accumulator's integer part b with its upper five bits in Gray code:
+#    code[9:5] = b[9:5] ^ (b[9:5] >> 1), code[4:0] = b[4:0]. A segment's clock adds less
+#    than 16 codes, so it changes at most one of code[9:5] (a fire or a return may change
+#    several). code comes straight from flip-flops (no logic after them), loaded with the
+#    encoded value the accumulator takes at the same edge.
 
 FRAC = 8                                # fractional bits of the accumulator
 ACC_MAX = (1024 << FRAC) - 1            # 1023 + 255/256
@@ -109,7 +113,8 @@ class Profile:
 
 class Ramp:
     """tgc_ramp, clock by clock (the rules above). clock() takes one Cycle and gives the
-    outputs just after its edge, (code, ramping). The first clock must be a reset."""
+    outputs just after its edge, (code, ramping), the code as a binary number (port_code
+    gives the port's bits, rule 7). The first clock must be a reset."""
 
     def __init__(self):
         self.sync = None                # the reset synchroniser; None: never reset
@@ -203,6 +208,18 @@ def run(cycles):
     return [m.clock(c) for c in cycles]
 
 
+def port_code(b):
+    """Rule 7: the bits of the code port for the binary code b, the coarse field b[9:5] in
+    Gray code g(x) = x ^ (x >> 1), the fine field b[4:0] as it is."""
+    coarse, fine = b >> 5, b & 0x1F
+    return (coarse ^ (coarse >> 1)) << 5 | fine
+
+
+def on_port(outputs):
+    """[(code, ramping), ...] of the model as the RTL's ports carry them."""
+    return [(port_code(c), r) for c, r in outputs]
+
+
 def line(p: Profile):
     """One whole line in closed form, from the fire's clock (t = 0) to the return
     (t = T+H+1): the accumulator is the start plus every slope times the clocks of its
@@ -220,7 +237,8 @@ def line(p: Profile):
 
 def compare(expected, got):
     """Clocks (indices) where the RTL's outputs differ from the expected ones; an unknown
-    output (None) always differs. Lists of unequal length are a bench error."""
+    output (None) always differs. Lists of unequal length are a bench error. The two lists
+    must carry the code alike: the RTL's dump is the port's bits, the model's on_port()."""
     if len(expected) != len(got):
         raise BenchError(f"{len(got)} clocks dumped, {len(expected)} expected")
     return [i for i, (e, g) in enumerate(zip(expected, got)) if e != g]
@@ -274,7 +292,8 @@ def read_stimulus(path):
 
 
 def read_dump(path):
-    """[(code or None, ramping or None), ...]: None where any bit is x or z."""
+    """[(code or None, ramping or None), ...], code as the port's bits (rule 7): None where
+    any bit is x or z."""
     out = []
     for i, s in enumerate(_lines(path, DUMP_HEAD)):
         m = DUMP_LINE.fullmatch(s)
@@ -541,7 +560,8 @@ COVERAGE = ["fires", "fires_in_ramp", "fires_with_skipped_segment", "copies_at_f
 def r26_checks(dump, model, r26):
     """Design review R26, directly: each case's first line (from fire 1 to fire 2, or to its
     return) against the old profile's line in closed form, and its second line against the
-    new one's. Returns the RTL's failing clocks; a model that disagrees is a bench error."""
+    new one's. dump is the RTL's (port bits), model the model's own outputs (binary code).
+    Returns the RTL's failing clocks; a model that disagrees is a bench error."""
     bad = set()
     for fire1, fire2, old, new in r26:
         want1 = line(old)[:fire2 - fire1]
@@ -553,8 +573,27 @@ def r26_checks(dump, model, r26):
             if model[span] != want:
                 raise BenchError(f"R26 case at clock {start}: the model's line differs from "
                                  f"the profile's closed form")
-            bad |= {start + i for i, (w, g) in enumerate(zip(want, dump[span])) if w != g}
+            bad |= {start + i for i, (w, g) in enumerate(zip(on_port(want), dump[span]))
+                    if w != g}
     return bad
+
+
+def coarse_crossings(cycles, outputs):
+    """The coarse fields b[9:5] that a segment's clock (ramping before and after, no fire)
+    entered from the one below; the bench wants all of 1..31, so that each turn of each bit
+    of code[9:5] that a ramp makes is compared."""
+    out = set()
+    for c, (b0, r0), (b1, r1) in zip(cycles[1:], outputs, outputs[1:]):
+        if c.rst_n and not c.fire and r0 and r1 and b1 >> 5 == (b0 >> 5) + 1:
+            out.add(b1 >> 5)
+    return out
+
+
+def port_text(out):
+    """(code, ramping) as the port's bits, coarse_fine ramping."""
+    code, r = out
+    bits = "x" if code is None else f"{code >> 5:05b}_{code & 0x1F:05b}"
+    return f"{bits} {'x' if r is None else r}"
 
 
 def bench_tb(args):
@@ -569,17 +608,25 @@ def bench_tb(args):
     weak = [k for k in COVERAGE if m.events.get(k, 0) == 0]
     if weak:
         raise BenchError(f"the stimulus never did: {', '.join(weak)}")
+    crossed = coarse_crossings(cycles, expected)
+    if len(crossed) < 31:
+        missing = sorted(set(range(1, 32)) - crossed)
+        raise BenchError(f"no segment's clock crossed up into coarse field {missing}")
     dump = d / "ramp_dump.txt"
     if dump.exists():
         dump.unlink()
     icarus(d, [TB], [f"+stim={stim}", f"+dump={dump}"], "ramp_tb")
     got = read_dump(dump)
-    bad = set(compare(expected, got)) | r26_checks(got, expected, st.r26)
+    want = on_port(expected)
+    bad = set(compare(want, got)) | r26_checks(got, expected, st.r26)
     print(f"ramp_tb: seed {args.seed}, {len(cycles)} clocks, {len(st.r26)} R26 cases "
           f"(first: fire at clock {st.r26[0][0]}, second fire at {st.r26[0][1]})")
     print("ramp_tb: events: " + ", ".join(f"{k} {m.events.get(k, 0)}" for k in COVERAGE))
+    print(f"ramp_tb: segment clocks crossed {len(crossed)} of the 31 coarse boundaries up "
+          f"(each turns one bit of code[9:5])")
     for i in sorted(bad)[:10]:
-        print(f"ramp_tb: mismatch at clock {i}: RTL {got[i]}, model {expected[i]}")
+        print(f"ramp_tb: mismatch at clock {i}: RTL {port_text(got[i])}, model "
+              f"{port_text(want[i])} (binary code {expected[i][0]})")
     print(f"mismatches = {len(bad)}")
     print(f"cycles = {len(cycles)}")
     return 0

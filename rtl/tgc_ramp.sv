@@ -36,7 +36,11 @@
 //    t = T+H+1 ramping falls to 0 and the accumulator returns to the active start code.
 //    A segment of length 0 takes no clock. ramping is 1 on T+H+1 clocks, from the fire's.
 // 6. Idle. With ramping = 0, code is the active bank's start code.
-// 7. code is the accumulator's integer part, straight from flip-flops (no logic after them).
+// 7. code is the accumulator's integer part b with its upper five bits in Gray code:
+//    code[9:5] = b[9:5] ^ (b[9:5] >> 1), code[4:0] = b[4:0]. A segment's clock adds less
+//    than 16 codes, so it changes at most one of code[9:5] (a fire or a return may change
+//    several). code comes straight from flip-flops (no logic after them), loaded with the
+//    encoded value the accumulator takes at the same edge.
 
 module tgc_ramp (
   input  wire        clk,
@@ -120,33 +124,57 @@ module tgc_ramp (
   wire [18:0] sum = {1'b0, acc} + {7'd0, slope_a[ph[1:0]]};
   wire [17:0] acc_sat = sum[18] ? 18'h3ffff : sum[17:0];
 
+  // the accumulator's next value
+  logic [17:0] acc_d;
+  always_comb begin
+    acc_d = acc;
+    if (fire)
+      acc_d = {f_start, 8'd0};
+    else if (ramping)
+      case (ph)
+        3'd0, 3'd1, 3'd2, 3'd3: acc_d = acc_sat;
+        HOLD: ;
+        default: acc_d = {start_a, 8'd0};
+      endcase
+    else if (copy)
+      acc_d = {start_s, 8'd0};
+  end
+
   always_ff @(posedge clk or negedge rst_i_n)
     if (!rst_i_n) begin
-      acc <= '0; ramping <= 1'b0; ph <= LAST; cnt <= '0;
+      ramping <= 1'b0; ph <= LAST; cnt <= '0;
     end else if (fire) begin
-      acc <= {f_start, 8'd0};
       ramping <= 1'b1;
       {ph, cnt} <= enter(f_len, f_hold, 3'd0);
     end else if (ramping) begin
       case (ph)
-        3'd0, 3'd1, 3'd2, 3'd3: begin
-          acc <= acc_sat;
+        3'd0, 3'd1, 3'd2, 3'd3:
           if (cnt == 16'd1) {ph, cnt} <= enter(len_a, hold_a, ph + 3'd1);
           else              cnt <= cnt - 16'd1;
-        end
         HOLD:
           if (cnt == 16'd1) ph <= LAST;
           else              cnt <= cnt - 16'd1;
-        default: begin
+        default:
           ramping <= 1'b0;
-          acc <= {start_a, 8'd0};
-        end
       endcase
-    end else if (copy) begin
-      acc <= {start_s, 8'd0};
     end
 
-  assign code = acc[17:8];
+  // CODE PORT (rule 7): the coarse field b[9:5] in Gray code, so that a segment's clock
+  // changes one coarse bit at most; the fine field b[4:0] binary; registered, no logic after
+  function automatic logic [9:0] port_code(input logic [9:0] b);
+    port_code = {b[9:5] ^ (b[9:5] >> 1), b[4:0]};
+  endfunction
+
+  logic [9:0] code_q;
+  always_ff @(posedge clk or negedge rst_i_n)
+    if (!rst_i_n) begin
+      acc <= '0; code_q <= '0;
+    end else begin
+      acc <= acc_d;
+      code_q <= port_code(acc_d[17:8]);
+    end
+
+  assign code = code_q;
 
 endmodule
 

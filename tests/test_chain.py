@@ -6,7 +6,7 @@ import sys
 import numpy as np
 import pytest
 
-from ocova import chain
+from ocova import chain, ramp
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 VDD, VDDL = 3.3, 1.2
@@ -36,8 +36,10 @@ def test_vectors_change_at_falling_edges_and_write_the_profile():
     assert writes[-1][0] == 15
 
 
-def synthetic(g_lo=-20.0, g_hi=28.0, g_f2=-19.5, fires=2, hold_code=1023):
-    """A wave file's columns as the deck writes them, with known tone gains."""
+def synthetic(g_lo=-20.0, g_hi=28.0, g_f2=-19.5, fires=2, hold_code=1023,
+              encode=ramp.port_code):
+    """A wave file's columns as the deck writes them, with known tone gains; the code bits
+    as the logic's port carries them (encode)."""
     t = np.arange(0, chain.stop_time(), 1e-9)
     f1 = chain.CLK_DELAY + chain.FIRE1_CLK * chain.CLK_PERIOD
     ret = chain.CLK_DELAY + chain.return_clk() * chain.CLK_PERIOD
@@ -49,9 +51,36 @@ def synthetic(g_lo=-20.0, g_hi=28.0, g_f2=-19.5, fires=2, hold_code=1023):
     gain = np.where(t < f1, g_lo, np.where(t < ret, g_hi, np.where(t < f2, g_lo, g_f2)))
     tab = {"time": t, "vod": vin * 10 ** (gain / 20), "vin_d": vin,
            "vramp": ramping * VDDL, "vctl": code * 2.7 / 1024}
+    bits = encode(code)
     for b in range(10):
-        tab[f"cb{b}"] = ((code >> b) & 1) * VDD
+        tab[f"cb{b}"] = ((bits >> b) & 1) * VDD
     return tab
+
+
+@pytest.mark.parametrize("bits,code", [
+    (0b00000_00000, 0),
+    (0b01000_11111, 511),
+    (0b11000_00000, 512),
+    (0b10000_11111, 1023),
+    (0b11111_11111, 703),               # every bit high is not the top code any more
+])
+def test_binary_code_known_values(bits, code):
+    assert chain.binary_code(bits) == code
+
+
+def test_binary_code_undoes_the_port_code():
+    b = np.arange(1024)
+    assert np.array_equal(chain.binary_code(ramp.port_code(b)), b)
+    assert [chain.binary_code(ramp.port_code(int(x))) for x in b] == list(range(1024))
+
+
+def test_codes_read_the_top_code_from_its_bits():
+    tab = synthetic()
+    t = tab["time"]
+    ret = chain.CLK_DELAY + chain.return_clk() * chain.CLK_PERIOD
+    w = (t > ret - 1e-6) & (t < ret)                # the last microsecond of the hold
+    assert set(tab["cb9"][w]) == {VDD} and set(tab["cb8"][w]) == {0}
+    assert set(chain.codes(tab, VDD / 2)[w].tolist()) == {1023}
 
 
 def test_known_gains():
@@ -70,6 +99,12 @@ def test_a_missing_fire_gives_no_figure():
 def test_a_top_short_of_1023_gives_no_figure():
     with pytest.raises(ValueError):
         chain.figures(synthetic(hold_code=1015), VDD, VDDL)
+
+
+def test_binary_coarse_bits_give_no_figure():
+    """Logic that drove its coarse field binary (every bit high at the top) reads as 703."""
+    with pytest.raises(ValueError, match="1023"):
+        chain.figures(synthetic(encode=lambda c: c), VDD, VDDL)
 
 
 def write_wave(path, tab, cut=False):

@@ -111,10 +111,12 @@ def test_r26_check_flags_a_torn_line():
     new = Profile(100, [100, 0, 0, 0], [512, 0, 0, 0], 20)
     model = [(0, 0)] * 10 + ramp.line(old)[:200] + ramp.line(new) + [(100, 0)] * 5
     fire1, fire2 = 10, 210
-    assert ramp.r26_checks(model, model, [(fire1, fire2, old, new)]) == set()
+    dump = ramp.on_port(model)                  # the RTL's dump carries the port's bits
+    assert ramp.r26_checks(dump, model, [(fire1, fire2, old, new)]) == set()
+    assert ramp.r26_checks(model, model, [(fire1, fire2, old, new)])  # binary coarse bits
     torn = list(model)
     torn[fire1:fire2] = ramp.line(Profile(100, [100, 0, 0, 0], [128, 0, 0, 0], 20))[:200]
-    assert ramp.r26_checks(torn, model, [(fire1, fire2, old, new)])
+    assert ramp.r26_checks(ramp.on_port(torn), model, [(fire1, fire2, old, new)])
 
 
 def test_reset_release_takes_two_edges():
@@ -129,6 +131,79 @@ def test_reset_release_takes_two_edges():
 def test_stimulus_must_start_with_reset():
     with pytest.raises(ValueError):
         ramp.run([Cycle(1, 0, 0, 0, 0)])
+
+
+# ---------------------------------------------------------------- THE CODE PORT (RULE 7)
+
+@pytest.mark.parametrize("b,bits", [
+    (0, 0b00000_00000),
+    (31, 0b00000_11111),
+    (32, 0b00001_00000),
+    (64, 0b00011_00000),                    # coarse 00010 -> 00011
+    (100, 0b00010_00100),                   # coarse 00011 -> 00010
+    (511, 0b01000_11111),                   # coarse 01111 -> 01000
+    (512, 0b11000_00000),                   # coarse 10000 -> 11000
+    (992, 0b10000_00000),                   # coarse 11111 -> 10000
+    (1023, 0b10000_11111),
+])
+def test_port_code_known_values(b, bits):
+    assert ramp.port_code(b) == bits
+
+
+def test_port_code_is_one_to_one():
+    assert sorted(ramp.port_code(b) for b in range(1024)) == list(range(1024))
+
+
+def coarse_turns(a, b):
+    """How many of code[9:5] differ between the port codes of binary codes a and b."""
+    return bin((ramp.port_code(a) ^ ramp.port_code(b)) >> 5).count("1")
+
+
+def test_a_step_of_one_code_turns_one_coarse_bit_at_most():
+    turns = [coarse_turns(b, b + 1) for b in range(1023)]
+    assert max(turns) == 1
+    # exactly one at each of the 31 boundaries, none inside a coarse unit
+    assert [b + 1 for b, n in enumerate(turns) if n] == list(range(32, 1024, 32))
+
+
+def test_a_segment_clock_turns_one_coarse_bit_at_most():
+    """Up to the largest slope (4095/256 < 16 codes a clock), in the model's lines."""
+    for slope in (1, 255, 256, 2048, 4095):
+        codes = [c for c, _ in ramp.line(Profile(3, [300, 0, 0, 0], [slope, 0, 0, 0], 0))]
+        seg = codes[:-1]                                # the return is a jump
+        assert max(coarse_turns(a, b) for a, b in zip(seg, seg[1:])) <= 1, slope
+    assert max(coarse_turns(b, min(b + d, 1023)) for b in range(1024) for d in range(16)) == 1
+
+
+WRONG_ENCODINGS = {
+    "binary coarse": lambda b: b,
+    "Gray over all ten bits": lambda b: b ^ (b >> 1),
+    "Gray shifted the wrong way": lambda b: ((b >> 5) ^ (b >> 4)) << 5 & 0x3E0 | b & 0x1F,
+    "coarse and fine swapped": lambda b: (b & 0x1F) << 5 | (b >> 5) ^ (b >> 6),
+}
+
+
+@pytest.mark.parametrize("name", WRONG_ENCODINGS)
+def test_wrong_encoding_fails_the_comparison(name):
+    out = ramp.run(writes(TWO_SEG)) + ramp.run(writes(FULL_SCALE, after=1050))
+    wrong = [(WRONG_ENCODINGS[name](c), r) for c, r in out]
+    assert ramp.compare(ramp.on_port(out), ramp.on_port(out)) == []
+    assert ramp.compare(ramp.on_port(out), wrong), name
+
+
+def test_coarse_crossings_count_segment_clocks_only():
+    # a segment from 20 at 4 codes a clock crosses 32 and 64; the fire from start 20 does not
+    p = Profile(20, [15, 0, 0, 0], [1024, 0, 0, 0], 0)
+    stim = writes(p)
+    assert ramp.coarse_crossings(stim, ramp.run(stim)) == {1, 2}
+    # a fire that jumps from coarse 0 to start 40 (coarse 1) in mid-ramp is no crossing
+    q = Profile(40, [0, 0, 0, 0], [0, 0, 0, 0], 10)
+    stim = writes(Profile(30, [0, 0, 0, 0], [0, 0, 0, 0], 30), after=3)
+    stim += [Cycle(1, 0, 1, a, v) for a, v in q.writes()] + [Cycle(1, 0, 1, 15, 0)]
+    stim += [Cycle(1, 1, 0, 0, 0)] + [Cycle(1, 0, 0, 0, 0)] * 3
+    out = ramp.run(stim)
+    assert out[-4] == (40, 1) and out[-5] == (30, 1)
+    assert ramp.coarse_crossings(stim, out) == set()
 
 
 def test_rules_identical_in_rtl_and_model():
@@ -172,11 +247,12 @@ def test_missing_dump_raises(tmp_path):
 
 
 def test_unknown_output_is_a_mismatch(tmp_path):
-    text = (CASES / "ramp_dump.txt").read_text().replace("\n12 068 1\n", "\n12 0x8 1\n")
-    (tmp_path / "d.txt").write_text(text)
+    text = (CASES / "ramp_dump.txt").read_text()
+    assert "\n12 048 1\n" in text                 # 104 = 00011_01000 -> 00010_01000
+    (tmp_path / "d.txt").write_text(text.replace("\n12 048 1\n", "\n12 0x8 1\n"))
     got = ramp.read_dump(tmp_path / "d.txt")
     assert got[12] == (None, 1)
-    assert ramp.compare(KNOWN, got) == [12]
+    assert ramp.compare(ramp.on_port(KNOWN), got) == [12]
 
 
 def test_unequal_lengths_raise():
@@ -190,7 +266,52 @@ def test_rtl_known_answer(tmp_path):
     dump = tmp_path / "d.txt"
     ramp.icarus(tmp_path, [ramp.TB], [f"+stim={CASES / 'ramp_stim.txt'}", f"+dump={dump}"],
                 "t")
-    assert ramp.read_dump(dump) == KNOWN
+    assert ramp.read_dump(dump) == ramp.on_port(KNOWN)
+
+
+# a line from code 0 at one code a clock to the top and 20 clocks held there: every code
+# and every coarse boundary once, in the RTL
+FULL_SCALE = Profile(0, [1040, 0, 0, 0], [256, 0, 0, 0], 3)
+
+
+def full_scale_dump(tmp_path, rtl=None):
+    stim = writes(FULL_SCALE, after=1050)
+    ramp.write_stimulus(tmp_path / "s.txt", stim)
+    if rtl is not None:
+        ramp.RTL = rtl                          # restored by the caller's monkeypatch
+    ramp.icarus(tmp_path, [ramp.TB], [f"+stim={tmp_path / 's.txt'}",
+                                      f"+dump={tmp_path / 'd.txt'}"], "t")
+    return stim, ramp.read_dump(tmp_path / "d.txt")
+
+
+def test_rtl_full_scale_ramp_is_gray_coded(tmp_path):
+    stim, got = full_scale_dump(tmp_path)
+    model = ramp.run(stim)
+    assert ramp.compare(ramp.on_port(model), got) == []
+    # clock 15 is the fire's (code 0); clock 15 + b holds binary code b
+    assert got[15 + 511] == (0b01000_11111, 1)
+    assert got[15 + 512] == (0b11000_00000, 1)
+    assert got[15 + 1023] == (0b10000_11111, 1)
+    assert got[15 + 1040] == (0b10000_11111, 1)      # saturated, still ramping
+    # each clock of the segment turns at most one bit of code[9:5]
+    seg = [c for c, _ in got[15:15 + 1041]]
+    turns = [bin((a ^ b) >> 5).count("1") for a, b in zip(seg, seg[1:])]
+    assert max(turns) == 1 and turns.count(1) == 31
+
+
+def test_binary_coarse_rtl_fails_the_comparison(tmp_path, monkeypatch):
+    """The RTL with its coarse field left binary: the comparison must fail."""
+    text = ramp.RTL.read_text()
+    gray = "port_code = {b[9:5] ^ (b[9:5] >> 1), b[4:0]};"
+    assert text.count(gray) == 1
+    wrong = tmp_path / "tgc_ramp.sv"
+    wrong.write_text(text.replace(gray, "port_code = b;"))
+    monkeypatch.setattr(ramp, "RTL", ramp.RTL)
+    stim, got = full_scale_dump(tmp_path, rtl=wrong)
+    bad = ramp.compare(ramp.on_port(ramp.run(stim)), got)
+    # the encodings agree while b[9:5] is 0 or 1; they differ on codes 64 to 1023, once
+    # each, and on the 17 saturated and 3 hold clocks at 1023
+    assert len(bad) == (1024 - 64) + 17 + 3
 
 
 @pytest.mark.parametrize("name", ["ramp_stim_garbled.txt", "ramp_stim_cut.txt"])
