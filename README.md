@@ -171,7 +171,10 @@ that everything that failed is on `signoff/pending`, which CI prints.
 holds a start code, four segments (length, slope) and a hold in a staging bank that a
 commit copies into the active bank at the next fire (at once when idle); on each fire the
 code ramps from the start code and returns to it after the hold (design review R23, R26).
+Its port carries the code's coarse field code[9:5] in Gray code and the fine field
+code[4:0] binary, so that a segment's clock turns one coarse bit of the two-step ramp DAC
+at most.
 `doc/ramp.md` gives the register map, the sequence clock by clock, the figures of its three
 command benches (ramp_tb, ramp_reset, ramp_flow, each `no_corners`) with their run, the
-routed block's area (28,718 um^2 of cells in a 288.6 um square die) and its layout. Its
+routed block's area (28,764 um^2 of cells in a 289.1 um square die) and its layout. Its
 planted fault, the commit copied at once also in mid-ramp, is caught by ramp_tb.

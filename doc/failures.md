@@ -348,3 +348,24 @@ Scratch decks of 2026-12-23 at the named corner unless an entry names a `signoff
   before it (the DAC switching) and stepped back; the co-simulation cannot go back in time.
 - **Fix:** the clock stays an analog source read by an adc_bridge, so the logic's clock
   edges are analog break points that ngspice never steps back over.
+
+## Ramp logic: binary coarse bits through skewed level shifters passed through far codes (design review of the two-step ramp DAC, 2026-12-24)
+- **What failed:** with the ramp DAC rebuilt as a two-step string (d9..d5 pick one of 32
+  coarse units through one-hot lines, d4..d0 a tap of the fine string), the fresh design
+  review of that change found that a ramp step carrying into the coarse field, such as
+  511 -> 512 (01111 11111 -> 10000 00000), passes for a moment through code 0 or 1023: in
+  the review's runs vout fell 97 LSB (about 250 mV) for about 50 ns at tt, and with the
+  coarse line c31 overlapping c15, vref was shorted to mid-string (302 uA, a 28 mV dip).
+- **Cause:** `tgc_ramp` gave the code in plain binary, so a carry turned up to ten bits at
+  once, and the level shifters' rising and falling edges differ by up to 0.3 ns: the bits
+  reached the DAC at different times, and the one-hot coarse decoder selected far units in
+  between.
+- **Fix:** `tgc_ramp` Gray-codes the coarse field of its port (code[9:5] = g(b[9:5]),
+  g(x) = x ^ (x >> 1); code[4:0] = b[4:0]), registered from the accumulator's next value, so
+  the code still comes straight from flip-flops. A segment's clock adds less than 16 codes,
+  so it turns one coarse bit at most and the coarse selection only steps to a neighbour.
+  ramp_tb compares the encoded code every clock (`signoff sim signoff/ocova.toml ramp_tb
+  --corner tt` at 9f5d316, 2026-12-24: 0 mismatches in 150101 clocks, all 31 coarse
+  boundaries crossed). Left to the DAC: the fine field still turns up to five bits at a
+  carry, so for the skew's duration the DAC may see a code within one coarse unit of the
+  step (480 or 543 on 511 -> 512); fires and returns still jump several coarse bits.

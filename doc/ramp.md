@@ -5,7 +5,9 @@ ramp DAC puts on `vctrl` (the architecture, section "TGC ramp (phase 4)"). It is
 synthesisable SystemVerilog on the kit's 1.2 V standard cells (sg13g2_stdcell) at 20 MHz,
 with a `timescale` so that it also runs inside ngspice through d_cosim with Icarus.
 
-Ports: `clk rst_n fire wr_en wr_addr[3:0] wr_data[15:0] code[9:0] ramping`.
+Ports: `clk rst_n fire wr_en wr_addr[3:0] wr_data[15:0] code[9:0] ramping`. `code` carries
+the code with its coarse field in Gray code (below); every register of the map holds plain
+binary numbers.
 
 ## Register map
 
@@ -21,6 +23,43 @@ A write is `wr_en = 1` at a rising edge of `clk`; it goes to the staging bank.
 | 15 | commit: arms the copy staging -> active (data ignored) | | |
 
 Bits of `wr_data` above a register's width are ignored.
+
+## The code port: coarse field in Gray code
+
+With b the code as a number (the accumulator's integer part, 0 to 1023), the port carries
+
+    code[9:5] = g(b[9:5]),  g(x) = x ^ (x >> 1) over five bits   (coarse field, Gray)
+    code[4:0] = b[4:0]                                           (fine field, binary)
+
+| b | b[9:5] b[4:0] | code[9:5] code[4:0] |
+|---|---|---|
+| 0 | 00000 00000 | 00000 00000 |
+| 100 | 00011 00100 | 00010 00100 |
+| 511 | 01111 11111 | 01000 11111 |
+| 512 | 10000 00000 | 11000 00000 |
+| 1023 | 11111 11111 | 10000 11111 |
+
+Why: the ramp DAC is being rebuilt as a two-step string whose upper bits d9..d5 pick one of
+32 coarse units through one-hot lines and whose lower bits d4..d0 pick a tap of a fine
+string. The fresh design review of that change found that with binary bits and level
+shifters whose rise and fall differ by up to 0.3 ns, a carry such as 511 -> 512 passes for
+a moment through code 0 or 1023 (in the review's runs vout fell 97 LSB, about 250 mV, for
+about 50 ns at tt, and with c31 overlapping c15 vref was shorted to mid-string, 302 uA). A
+segment's clock adds less than 16 codes, so it moves the coarse field by one unit at most,
+and in Gray code that is one bit: the coarse selection only ever steps to a neighbouring
+unit. The fine field still turns up to five bits at a carry, so during the shifters' skew
+the DAC may see, for a moment, a code within one coarse unit of the step (480 or 543 on
+511 -> 512); that transient belongs to the DAC's fine tree. A fire or a return jumps to the
+start code and may turn several coarse bits, as any large step does.
+
+The encoded value is registered (`code_q`, loaded with the encoded value the accumulator
+takes at the same edge), so `code` still comes straight from flip-flops; the accumulator
+stays binary. Reset gives all bits 0 (code 0 is 0 in both encodings). The routed netlist
+drives each bit of `code` from its flip-flop through the one `sg13g2_buf_1` that the flow
+puts on every output port (the final netlist of the ramp_flow run below). Whatever reads `code`
+decodes the coarse field: `ocova/ramp.py` encodes the model's code with `port_code()` before
+the comparison, `ocova/chain.py` decodes the shifted bits cb0..cb9 of the chain bench
+(`binary_code()`), `doc/plot_ramp.py` plots the decoded code.
 
 ## From fire to the return
 
@@ -44,16 +83,18 @@ samples clock n's inputs, and the outputs of clock n those just after it:
 - **Reset:** `rst_n = 0` clears both banks and the ramp at once (code 0, minimum gain,
   ramping 0). Its release passes two flip-flops: the first two edges with `rst_n = 1` still
   act as reset, the third is the first whose inputs count.
-- `code` comes straight from flip-flops, with no logic between them and the level shifters.
+- `code` is the accumulator's integer part with its coarse field in Gray code (rule 7,
+  above), straight from flip-flops, with no logic between them and the level shifters.
 
 Example (the known-answer case of `tests/test_ramp.py`): start 100, one segment of 4 clocks
 at 384/256, hold 2: after the fire the codes are 100, 101, 103, 104, 106, 106, 106, then 100
-with ramping low.
+with ramping low; on the port, 0x044, 0x045, 0x047, 0x048, 0x04a, 0x04a, 0x04a, then 0x044
+(coarse field 00011 -> 00010).
 
 ![R26](ramp_r26.png)
 
-`doc/ramp_r26.png` (`doc/plot_ramp.py`, from the ramp_tb run below): design review R26's
-own case in the RTL. The old profile (400 clocks at 0.5 code a clock) is active; the new
+`doc/ramp_r26.png` (`doc/plot_ramp.py`, from the ramp_tb run below, the port's code decoded
+back to a number): design review R26's own case in the RTL. The old profile (400 clocks at 0.5 code a clock) is active; the new
 start code and length (100 clocks) are written, then a fire, then the new slope (2.0 codes
 a clock) and the commit during that line, then a second fire. The first line runs the old
 profile exactly; the second, the new one. The dotted lines are the torn lines the review
@@ -62,24 +103,38 @@ names (50 codes instead of 200, or 800).
 ## Checks
 
 Each is a command bench with `no_corners` in `signoff/ocova.toml`; the figures below come
-from `signoff sim signoff/ocova.toml BENCH --corner tt` at commit 88f268f, 2026-12-23, one
-bench after the other.
+from `signoff sim signoff/ocova.toml BENCH --corner tt` at commit 9f5d316 (branch gray, the
+Gray-coded code port), 2026-12-24, one bench after the other.
 
 | bench | what | figures |
 |---|---|---|
-| ramp_tb (`python3 -m ocova.ramp tb`) | seeded random stimulus (seed 20261224): profiles written in random order with junk in the unused bits, reserved writes, gaps, commits idle and in mid-ramp and with a fire, fires in mid-ramp and held high, resets in mid-ramp with inputs during the release, a full 4095-clock segment, a hold of 65520 or more clocks run to its end, and 38 R26 cases (the review's own first); `rtl/tgc_ramp_tb.sv` applies it in Icarus and dumps code and ramping every clock; `ocova/ramp.py` gives the expected trace; each R26 case's two lines are also held against the old and new profiles' lines in closed form | mismatches = 0, cycles = 150101 (rows ramp_bench, ramp_bench_cycles: met) |
+| ramp_tb (`python3 -m ocova.ramp tb`) | seeded random stimulus (seed 20261224): profiles written in random order with junk in the unused bits, reserved writes, gaps, commits idle and in mid-ramp and with a fire, fires in mid-ramp and held high, resets in mid-ramp with inputs during the release, a full 4095-clock segment, a hold of 65520 or more clocks run to its end, and 38 R26 cases (the review's own first); `rtl/tgc_ramp_tb.sv` applies it in Icarus and dumps code and ramping every clock; `ocova/ramp.py` gives the expected trace, its code encoded as the port carries it (`port_code()`, coarse field in Gray code), compared every clock with the dumped bits; each R26 case's two lines are also held against the old and new profiles' lines in closed form; the segment clocks must cross every one of the 31 coarse boundaries upward (they did: 31 of 31) | mismatches = 0, cycles = 150101 (rows ramp_bench, ramp_bench_cycles: met) |
 | ramp_reset (`python3 -m ocova.ramp reset`) | `rtl/tgc_ramp_reset_tb.sv`: every input and the clock unknown, then the clock running with every other input unknown, reset asserted between edges with the inputs still unknown, inputs known and reset released, a profile run to its return, and a reset between edges in mid-ramp that must clear code and ramping at once | x_outputs = 0 over 67 samples of 11 bits (row ramp_reset: met); before reset all 55 output bits sampled were unknown |
-| ramp_flow (`python3 -m ocova.ramp_flow`) | `flow/run.sh`: the kit's stock OpenROAD flow, RTL to GDS (below) | setup_slack_slow_ns = 35.7964, hold_slack_slow_ns = 0.3853, setup_slack_fast_ns = 38.2036, hold_slack_fast_ns = 0.1258, drc_violations = 0, antenna_violations = 0 (rows ramp_setup_slow, ramp_hold_slow, ramp_setup_fast, ramp_hold_fast, ramp_drc, ramp_antenna: met) |
+| ramp_flow (`python3 -m ocova.ramp_flow`) | `flow/run.sh`: the kit's stock OpenROAD flow, RTL to GDS (below) | setup_slack_slow_ns = 35.5420, hold_slack_slow_ns = 0.3910, setup_slack_fast_ns = 38.1215, hold_slack_fast_ns = 0.1307, drc_violations = 0, antenna_violations = 0 (rows ramp_setup_slow, ramp_hold_slow, ramp_setup_fast, ramp_hold_fast, ramp_drc, ramp_antenna: met) |
 
 A bench whose tool fails, or whose dump or report is missing or cut, exits non-zero and
 prints no figure. The random stimulus must have done each kind of event at least once (the
-list is in the bench's log), or the bench fails.
+list is in the bench's log), and its segments must have crossed every coarse boundary, or
+the bench fails.
+
+The encoding has its own tests in `tests/test_ramp.py`: the known values of the table above;
+one-to-one over the 1024 codes; a step of one code turns exactly one of code[9:5] at each of
+the 31 boundaries and none inside a unit, and no step of up to 15 codes turns more than one;
+the RTL in Icarus on a line from 0 to 1023 at one code a clock, every clock against the
+model and 0b01000_11111, 0b11000_00000, 0b10000_11111 at 511, 512, 1023; and four wrong
+encodings (binary coarse, Gray over all ten bits, Gray shifted the wrong way, the fields
+swapped) that the comparison must flag, the binary one also as a copy of the RTL in Icarus
+(980 of the line's clocks flagged).
 
 **The logic fault** (`tests/faults/ramp_commit_at_once.patch`, aimed at ramp_bench): the
-commit copied into the active bank at once, also in mid-ramp. ramp_tb on a patched copy
-gives 6287 mismatches, the first at clock 467 in the review's own case; signoff's faults
-check caught it (`signoff run --only faults` on a configuration holding only ramp_tb and
-this fault, 2026-12-23: "caught by spec:ramp_bench: 6287 clocks").
+commit copied into the active bank at once, also in mid-ramp. Regenerated on the Gray-coded
+RTL (its context moved 4 lines). `python3 -m ocova.ramp tb` on a detached worktree of
+9f5d316 with the patch applied, 2026-12-24: 6287 mismatches in 150101 clocks, the first at
+clock 459 in the review's own case. (The earlier note here gave the first at clock 467; the
+RTL before the change with the old patch gives 459 too, so that figure was wrong.)
+signoff's faults check was not rerun on this change; on the previous RTL it caught the
+fault (`signoff run --only faults` on a configuration holding only ramp_tb and this fault,
+2026-12-23: "caught by spec:ramp_bench: 6287 clocks").
 
 ## The flow
 
@@ -97,25 +152,28 @@ extracted from the routed layout) and prints the worst setup and hold slack at e
 corner, the reset pins' recovery and removal included; ocova/ramp_flow.py holds the worse
 of the two against the flow's own worst slack (within 1 ps). Without the derate the same
 layout has 0.015 to 0.024 ns more hold slack and 0.09 to 0.23 ns more setup slack (a
-scratch OpenSTA session on the final database of a `make flow` run of the same sources,
-2026-12-23).
+scratch OpenSTA session on the final database of a `make flow` run of the RTL before the
+Gray-coded port, 2026-12-23; not repeated).
 
-From the ramp_flow run above: 1358 cells (285 flip-flops, 789 gates of two or more inputs,
-45 inverters, 62 clock buffers and 19 clock inverters, 158 timing-repair buffers), 28,718 um^2 of cells, 46 % of a
-63,109 um^2 core, a die of 288.6 x 288.6 um (83,293 um^2; the power ring takes the margin).
-Worst setup slack 35.8 ns at the slow corner, on a path from the fire input (10 ns of input
-delay) into the phase counter; the hold slack is the binding one, 0.126 ns at the fast
-corner.
+From the ramp_flow run above (the flow's cell type report): 1367 cells (289 flip-flops, 795
+gates of two or more inputs, 48 inverters, 62 clock buffers and 13 clock inverters, 160
+timing-repair buffers), 28,764 um^2 of cells, 45 % of a 63,228 um^2 core, a die of 289.1 x
+289.1 um (83,582 um^2; the power ring takes the margin). Before the Gray-coded port (the run
+at 88f268f): 1358 cells, 285 flip-flops, 28,718 um^2. The code register adds four
+flip-flops, not ten: synthesis merges code_q[4:0] with acc[12:8] and code_q[9] with acc[17]
+(same next value), so those bits of `code` come from the accumulator's own flip-flops. Worst
+setup slack 35.5 ns at the slow corner, on a path from the fire input (10 ns of input delay)
+into the phase counter; the hold slack is the binding one, 0.131 ns at the fast corner
+(start_s to start_a).
 
-`make drc` in the same run folder (the flow's KLayout deck, sg13g2_minimal, on a
-`make flow` run of the same sources, 2026-12-23) reports 14 items, each a chip-level density
-or coverage rule (Activ, Metal1 to Metal5, TopMetal1 and 2) over the whole block; no width,
-spacing or enclosure rule. The metal and active fill belongs to the chip's top level; it is
-no row here.
+`make drc` in the same run folder (the flow's KLayout deck, sg13g2_minimal, on the ramp_flow
+run above, 2026-12-24) reports 14 items, each a chip-level density or coverage rule (Activ,
+Metal1 to Metal5, TopMetal1 and 2) over the whole block; no width, spacing or enclosure rule.
+The metal and active fill belongs to the chip's top level; it is no row here.
 
 ![layout](ramp_layout.png)
 
-`doc/ramp_layout.png` (`doc/plot_ramp_layout.py`, from the ramp_flow run's GDS): Activ,
+`doc/ramp_layout.png` (`doc/plot_ramp_layout.py` with `-rd gds=` the ramp_flow run's GDS): Activ,
 poly, Metal1 to Metal5 and the TopMetal power ring of the routed block.
 
 ## Not here
