@@ -369,3 +369,8 @@ Scratch decks of 2026-12-23 at the named corner unless an entry names a `signoff
   boundaries crossed). Left to the DAC: the fine field still turns up to five bits at a
   carry, so for the skew's duration the DAC may see a code within one coarse unit of the
   step (480 or 543 on 511 -> 512); fires and returns still jump several coarse bits.
+- **Met on the way:** with the new port and this branch's binary rampdac, the chain bench's
+  top code reads as 543 at the DAC: gain_high_db = 0.84 against at least 24 (`signoff sim
+  signoff/ocova.toml chain --corner tt` at 8dfdcfc, 2026-12-24). The port change and the
+  two-step DAC that decodes d9..d5 as Gray code must land together (signoff/pending says so
+  until then).

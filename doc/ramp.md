@@ -179,6 +179,14 @@ poly, Metal1 to Metal5 and the TopMetal power ring of the routed block.
 ## Not here
 
 The chain bench (logic through d_cosim, level shifters, DAC and VGA at each corner; rows
-chain_gain_low and chain_gain_high) is another block's work and stays on the pending list.
+chain_gain_low, chain_gain_high, chain_fire2) is another block's work. Its post script now
+decodes the Gray coarse field of the shifted bits (1023 is 10000 11111). On this branch the
+DAC is still the binary one, which reads those bits as code 543: `signoff sim
+signoff/ocova.toml chain --corner tt` at 8dfdcfc, 2026-12-24 (about 50 minutes) gave
+gain_low_db = -20.51 (met), gain_high_db = 0.84 (missed, at least 24), fire2_err_db = 0.022
+(met), with vctrl at 1.430 V in the high window (543/1024 of 2.7 V) while the post script
+read code 1023 there from the bits. chain_gain_high is met again only with the two-step DAC
+that decodes d9..d5 as Gray code; the two changes must land together. The other corners
+were not run.
 The reset test runs on the RTL only, as the specification asks; no gate-level simulation of
 the routed netlist is made.
