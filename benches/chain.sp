@@ -94,8 +94,8 @@ XDUT   inp inn outp outn vctrl ibias vdd 0 vga
 .control
 set num_threads=1
 shell iverilog -g2012 -o tgc_ramp.vvp $ROOT/rtl/tgc_ramp.sv
-* 14.76 us: reset, writes, code 0, fire, ramp, hold at 1023, return, second fire
-tran 2n 14.76u 0 10n
+* 12.76 us: reset, writes, code 0, fire, ramp, hold at 1023, return, second fire
+tran 2n 12.76u 0 10n
 let vod = v(outp) - v(outn)
 let vin_d = v(vin)
 let vramp = v(ramping)
