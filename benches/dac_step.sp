@@ -2,16 +2,17 @@
 .include ../spice/lshift.spice
 .include ../spice/rampdac.spice
 .include dac_fixture.inc
-* CODES: 504 = 0111111000 (coarse 15, fine 24), 520 = 1000001000 (coarse 16, fine 8),
-* 528 = 1000010000 (coarse 16, fine 16). d9 rises and d8..d5 fall at tu, back at td; at tw the
+* CODES, the coarse field d9..d5 in Gray code as tgc_ramp sends it: 504 = 01000 11000 (coarse
+* 15, fine 24), 520 = 11000 01000 (coarse 16, fine 8), 528 = 11000 10000 (coarse 16, fine 16).
+* d9 rises and d4 falls at tu, back at td; d8 stays high, d7..d5 low; at tw the
 * code steps from 504 to 528: across the same coarse boundary onto the worst tap (fine code 16,
 * R_f/4 of the fine string, at the middle of the coarse string)
 .param tu=100n td=450n tw=800n te=1150n tr=0.3n
 VA9    a9_src 0 pwl(0 0 {tu} 0 {tu+tr} {vddl} {td} {vddl} {td+tr} 0 {tw} 0 {tw+tr} {vddl})
-VA8    a8_src 0 pwl(0 {vddl} {tu} {vddl} {tu+tr} 0 {td} 0 {td+tr} {vddl} {tw} {vddl} {tw+tr} 0)
-VA7    a7_src 0 pwl(0 {vddl} {tu} {vddl} {tu+tr} 0 {td} 0 {td+tr} {vddl} {tw} {vddl} {tw+tr} 0)
-VA6    a6_src 0 pwl(0 {vddl} {tu} {vddl} {tu+tr} 0 {td} 0 {td+tr} {vddl} {tw} {vddl} {tw+tr} 0)
-VA5    a5_src 0 pwl(0 {vddl} {tu} {vddl} {tu+tr} 0 {td} 0 {td+tr} {vddl} {tw} {vddl} {tw+tr} 0)
+VA8    a8_src 0 dc {vddl}
+VA7    a7_src 0 dc 0
+VA6    a6_src 0 dc 0
+VA5    a5_src 0 dc 0
 VA4    a4_src 0 pwl(0 {vddl} {tu} {vddl} {tu+tr} 0 {td} 0 {td+tr} {vddl})
 VA3    a3_src 0 pwl(0 {vddl} {tw} {vddl} {tw+tr} 0)
 VA2    a2_src 0 dc 0

@@ -5,19 +5,20 @@
 * CODES, through the ten level shifters: code 33k for k = 0 (the operating point), 1, ... 31
 * (1023), one every H from t1, then back to 0 at tr1 = t1 + 31 H. Code 33k has coarse code k and
 * fine code k, so the walk selects every coarse line and every path of the tree once, turns every
-* bit both ways, and ends with the full-scale return. Bit b and bit b+5 of 33k are both bit b of
-* k: one square wave of period 2^(b+1) H each. A hold of 400 ns settles vout to about 0.01 LSB
+* bit both ways, and ends with the full-scale return. Bit b (fine) is bit b of k, a square
+* wave of period 2^(b+1) H; the coarse bit b+5 carries k in Gray code as tgc_ramp sends it,
+* bit b of k xor k/2, period 2^(b+2) H (bit 9 is bit 4 of k). A hold of 400 ns settles vout to about 0.01 LSB
 * after a 33-code step at ss_hot (tau up to 36 ns); the return holds 390 ns (fine code 0: the
 * tap's resistance is the coarse string's and the switch's alone).
 .param t1=200n hh=400n tr=0.3n tr1={200n + 31*400n} te={200n + 31*400n + 390n}
 VA0    a0_src 0 pulse(0 {vddl} {t1} {tr} {tr} {hh-tr} {2*hh})
-VA5    a5_src 0 pulse(0 {vddl} {t1} {tr} {tr} {hh-tr} {2*hh})
+VA5    a5_src 0 pulse(0 {vddl} {t1} {tr} {tr} {2*hh-tr} {4*hh})
 VA1    a1_src 0 pulse(0 {vddl} {t1+hh} {tr} {tr} {2*hh-tr} {4*hh})
-VA6    a6_src 0 pulse(0 {vddl} {t1+hh} {tr} {tr} {2*hh-tr} {4*hh})
+VA6    a6_src 0 pulse(0 {vddl} {t1+hh} {tr} {tr} {4*hh-tr} {8*hh})
 VA2    a2_src 0 pulse(0 {vddl} {t1+3*hh} {tr} {tr} {4*hh-tr} {8*hh})
-VA7    a7_src 0 pulse(0 {vddl} {t1+3*hh} {tr} {tr} {4*hh-tr} {8*hh})
+VA7    a7_src 0 pulse(0 {vddl} {t1+3*hh} {tr} {tr} {8*hh-tr} {16*hh})
 VA3    a3_src 0 pulse(0 {vddl} {t1+7*hh} {tr} {tr} {8*hh-tr} {16*hh})
-VA8    a8_src 0 pulse(0 {vddl} {t1+7*hh} {tr} {tr} {8*hh-tr} {16*hh})
+VA8    a8_src 0 pulse(0 {vddl} {t1+7*hh} {tr} {tr} {16*hh-tr} {32*hh})
 VA4    a4_src 0 pulse(0 {vddl} {t1+15*hh} {tr} {tr} {16*hh-tr} {32*hh})
 VA9    a9_src 0 pulse(0 {vddl} {t1+15*hh} {tr} {tr} {16*hh-tr} {32*hh})
 .control

@@ -8,12 +8,13 @@
 VDD    vdd 0 {vdd}
 VREF   vref_src 0 2.7
 RREF   vref_src vref 100
-* COARSE CODE k from one swept source: bit b of k on d<5+b>, at vdd or 0
+* COARSE CODE k from one swept source, in Gray code as tgc_ramp sends it: bit b of k xor k/2
+* on d<5+b> (the difference of bits b and b+1 of k), at vdd or 0
 VK     kc 0 0
-BD5    d5 0 v = {vdd}*(floor(v(kc)+0.5) - 2*floor((v(kc)+0.5)/2))
-BD6    d6 0 v = {vdd}*(floor((v(kc)+0.5)/2) - 2*floor((v(kc)+0.5)/4))
-BD7    d7 0 v = {vdd}*(floor((v(kc)+0.5)/4) - 2*floor((v(kc)+0.5)/8))
-BD8    d8 0 v = {vdd}*(floor((v(kc)+0.5)/8) - 2*floor((v(kc)+0.5)/16))
+BD5    d5 0 v = {vdd}*abs((floor((v(kc)+0.5)/1) - 2*floor((v(kc)+0.5)/2)) - (floor((v(kc)+0.5)/2) - 2*floor((v(kc)+0.5)/4)))
+BD6    d6 0 v = {vdd}*abs((floor((v(kc)+0.5)/2) - 2*floor((v(kc)+0.5)/4)) - (floor((v(kc)+0.5)/4) - 2*floor((v(kc)+0.5)/8)))
+BD7    d7 0 v = {vdd}*abs((floor((v(kc)+0.5)/4) - 2*floor((v(kc)+0.5)/8)) - (floor((v(kc)+0.5)/8) - 2*floor((v(kc)+0.5)/16)))
+BD8    d8 0 v = {vdd}*abs((floor((v(kc)+0.5)/8) - 2*floor((v(kc)+0.5)/16)) - (floor((v(kc)+0.5)/16) - 2*floor((v(kc)+0.5)/32)))
 BD9    d9 0 v = {vdd}*(floor((v(kc)+0.5)/16) - 2*floor((v(kc)+0.5)/32))
 XDUT   d9 d8 d7 d6 d5 0 0 0 0 0 vref vout vdd 0 rampdac
 XLC1   0 vout 0 0 sg13_hv_nmos w=4u l=1u

@@ -1,6 +1,7 @@
 * rampdac: OCOVA 10-bit ramp DAC: a two-step loaded resistor string. A coarse string of 32
 * rppd units from vss (N0) to vref (N32); a fine string of 32 rhigh units switched across coarse
-* unit k = d9..d5 by the one-hot line of k (bottom switch N_k -> FB, top switch N_k+1 -> FT); the
+* unit k (d9..d5 = k in Gray code, as tgc_ramp sends it) by the one-hot line of k (bottom
+* switch N_k -> FB, top switch N_k+1 -> FT); the
 * fine node f = d4..d0 (F0 = FB) through a 5-level binary transmission-gate tree; an RC into
 * vctrl. Ports in order: d9 (MSB) ... d0 (LSB), vref, vout, vdd, vss.
 
@@ -79,8 +80,9 @@ XT6   n6 t6 vdd vss rampdac_inv  $ 4 predecode inputs
 XT7   n7 t7 vdd vss rampdac_inv  $ 4 predecode inputs
 XT8   n8 t8 vdd vss rampdac_inv  $ 4 predecode inputs
 XT9   n9 t9 vdd vss rampdac_inv  $ 4 predecode inputs
-* COARSE PREDECODE: i = d6 d5 (pab<i> low, pa<i> high when selected), j = d9 d8 d7
-* (pb<j> high for the NMOS lines j = 0 to 4, pbb<j> low for the PMOS lines j = 5 to 7)
+* COARSE PREDECODE of the Gray-coded coarse field g = d9..d5 (g = k xor k/2): i = d6 d5
+* (pab<i> low, pa<i> high when selected), j = d9 d8 d7
+* (pb<j> high for the NMOS lines, j = 0, 1, 3, 2, 6; pbb<j> low for the PMOS lines, j = 7, 5, 4)
 XPA0  n6 n5 pab0 vdd vss rampdac_nand2  $ 8 pass PMOS, 5 pull-downs
 XQA0  t6 t5 pa0 vdd vss rampdac_nor2  $ 8 pass NMOS, 3 pull-ups
 XPA1  n6 t5 pab1 vdd vss rampdac_nand2  $ 8 pass PMOS, 5 pull-downs
@@ -91,13 +93,15 @@ XPA3  t6 t5 pab3 vdd vss rampdac_nand2  $ 8 pass PMOS, 5 pull-downs
 XQA3  n6 n5 pa3 vdd vss rampdac_nor2  $ 8 pass NMOS, 3 pull-ups
 XPB0  t9 t8 t7 pb0 vdd vss rampdac_nor3  $ lines 0 to 3
 XPB1  t9 t8 n7 pb1 vdd vss rampdac_nor3  $ lines 4 to 7
-XPB2  t9 n8 t7 pb2 vdd vss rampdac_nor3  $ lines 8 to 11
-XPB3  t9 n8 n7 pb3 vdd vss rampdac_nor3  $ lines 12 to 15
-XPB4  n9 t8 t7 pb4 vdd vss rampdac_nor3  $ lines 16 to 19
-XPB5  t9 n8 t7 pbb5 vdd vss rampdac_nand3  $ lines 20 to 23
-XPB6  t9 t8 n7 pbb6 vdd vss rampdac_nand3  $ lines 24 to 27
-XPB7  t9 t8 t7 pbb7 vdd vss rampdac_nand3  $ lines 28 to 31
-* COARSE LINES k = 4j + i: the j predecode passed by a transmission gate that i enables, and
+XPB2  t9 n8 t7 pb2 vdd vss rampdac_nor3  $ lines 12 to 15
+XPB3  t9 n8 n7 pb3 vdd vss rampdac_nor3  $ lines 8 to 11
+XPB4  t9 n8 n7 pbb4 vdd vss rampdac_nand3  $ lines 28 to 31
+XPB5  t9 n8 t7 pbb5 vdd vss rampdac_nand3  $ lines 24 to 27
+XPB6  n9 n8 t7 pb6 vdd vss rampdac_nor3  $ lines 16 to 19
+XPB7  t9 t8 t7 pbb7 vdd vss rampdac_nand3  $ lines 20 to 23
+* COARSE LINES k, selected when g = k xor (k >> 1), that is j = g >> 2 and i = g & 3 (so four
+* neighbouring lines share one j, and a ramp's step turns one predecoder at most): the j
+* predecode passed by a transmission gate that i enables, and
 * a pull device that holds the line off when i is not selected (3 devices a line). Lines 0 to
 * 19 (s<k>, high = on) drive NMOS end switches, lines 20 to 31 (sb<k>, low = on) PMOS ones.
 * Break-before-make: a line turns off when either predecode deselects (one fast device) and
@@ -109,96 +113,96 @@ XSD0  s0 pab0 vss vss sg13_hv_nmos w=0.5u l=0.45u  $ holds s0 low while i is des
 XSN1  pb0 pa1 s1 vss sg13_hv_nmos w=0.5u l=0.45u  $ passes pb0 up; two NMOS gates of 2 um load s1
 XSP1  pb0 pab1 s1 vdd sg13_hv_pmos w=0.5u l=0.4u  $ passes the full vdd to s1
 XSD1  s1 pab1 vss vss sg13_hv_nmos w=0.5u l=0.45u  $ holds s1 low while i is deselected
-XSN2  pb0 pa2 s2 vss sg13_hv_nmos w=0.5u l=0.45u  $ passes pb0 up; two NMOS gates of 2 um load s2
-XSP2  pb0 pab2 s2 vdd sg13_hv_pmos w=0.5u l=0.4u  $ passes the full vdd to s2
-XSD2  s2 pab2 vss vss sg13_hv_nmos w=0.5u l=0.45u  $ holds s2 low while i is deselected
-XSN3  pb0 pa3 s3 vss sg13_hv_nmos w=0.5u l=0.45u  $ passes pb0 up; two NMOS gates of 2 um load s3
-XSP3  pb0 pab3 s3 vdd sg13_hv_pmos w=0.5u l=0.4u  $ passes the full vdd to s3
-XSD3  s3 pab3 vss vss sg13_hv_nmos w=0.5u l=0.45u  $ holds s3 low while i is deselected
-XSN4  pb1 pa0 s4 vss sg13_hv_nmos w=0.5u l=0.45u  $ passes pb1 up; two NMOS gates of 2 um load s4
-XSP4  pb1 pab0 s4 vdd sg13_hv_pmos w=0.5u l=0.4u  $ passes the full vdd to s4
-XSD4  s4 pab0 vss vss sg13_hv_nmos w=0.5u l=0.45u  $ holds s4 low while i is deselected
-XSN5  pb1 pa1 s5 vss sg13_hv_nmos w=0.5u l=0.45u  $ passes pb1 up; two NMOS gates of 2 um load s5
-XSP5  pb1 pab1 s5 vdd sg13_hv_pmos w=0.5u l=0.4u  $ passes the full vdd to s5
-XSD5  s5 pab1 vss vss sg13_hv_nmos w=0.5u l=0.45u  $ holds s5 low while i is deselected
-XSN6  pb1 pa2 s6 vss sg13_hv_nmos w=0.5u l=0.45u  $ passes pb1 up; two NMOS gates of 2 um load s6
-XSP6  pb1 pab2 s6 vdd sg13_hv_pmos w=0.5u l=0.4u  $ passes the full vdd to s6
-XSD6  s6 pab2 vss vss sg13_hv_nmos w=0.5u l=0.45u  $ holds s6 low while i is deselected
-XSN7  pb1 pa3 s7 vss sg13_hv_nmos w=0.5u l=0.45u  $ passes pb1 up; two NMOS gates of 2 um load s7
-XSP7  pb1 pab3 s7 vdd sg13_hv_pmos w=0.5u l=0.4u  $ passes the full vdd to s7
-XSD7  s7 pab3 vss vss sg13_hv_nmos w=0.5u l=0.45u  $ holds s7 low while i is deselected
-XSN8  pb2 pa0 s8 vss sg13_hv_nmos w=0.5u l=0.45u  $ passes pb2 up; two NMOS gates of 2 um load s8
-XSP8  pb2 pab0 s8 vdd sg13_hv_pmos w=0.5u l=0.4u  $ passes the full vdd to s8
+XSN2  pb0 pa3 s2 vss sg13_hv_nmos w=0.5u l=0.45u  $ passes pb0 up; two NMOS gates of 2 um load s2
+XSP2  pb0 pab3 s2 vdd sg13_hv_pmos w=0.5u l=0.4u  $ passes the full vdd to s2
+XSD2  s2 pab3 vss vss sg13_hv_nmos w=0.5u l=0.45u  $ holds s2 low while i is deselected
+XSN3  pb0 pa2 s3 vss sg13_hv_nmos w=0.5u l=0.45u  $ passes pb0 up; two NMOS gates of 2 um load s3
+XSP3  pb0 pab2 s3 vdd sg13_hv_pmos w=0.5u l=0.4u  $ passes the full vdd to s3
+XSD3  s3 pab2 vss vss sg13_hv_nmos w=0.5u l=0.45u  $ holds s3 low while i is deselected
+XSN4  pb1 pa2 s4 vss sg13_hv_nmos w=0.5u l=0.45u  $ passes pb1 up; two NMOS gates of 2 um load s4
+XSP4  pb1 pab2 s4 vdd sg13_hv_pmos w=0.5u l=0.4u  $ passes the full vdd to s4
+XSD4  s4 pab2 vss vss sg13_hv_nmos w=0.5u l=0.45u  $ holds s4 low while i is deselected
+XSN5  pb1 pa3 s5 vss sg13_hv_nmos w=0.5u l=0.45u  $ passes pb1 up; two NMOS gates of 2 um load s5
+XSP5  pb1 pab3 s5 vdd sg13_hv_pmos w=0.5u l=0.4u  $ passes the full vdd to s5
+XSD5  s5 pab3 vss vss sg13_hv_nmos w=0.5u l=0.45u  $ holds s5 low while i is deselected
+XSN6  pb1 pa1 s6 vss sg13_hv_nmos w=0.5u l=0.45u  $ passes pb1 up; two NMOS gates of 2 um load s6
+XSP6  pb1 pab1 s6 vdd sg13_hv_pmos w=0.5u l=0.4u  $ passes the full vdd to s6
+XSD6  s6 pab1 vss vss sg13_hv_nmos w=0.5u l=0.45u  $ holds s6 low while i is deselected
+XSN7  pb1 pa0 s7 vss sg13_hv_nmos w=0.5u l=0.45u  $ passes pb1 up; two NMOS gates of 2 um load s7
+XSP7  pb1 pab0 s7 vdd sg13_hv_pmos w=0.5u l=0.4u  $ passes the full vdd to s7
+XSD7  s7 pab0 vss vss sg13_hv_nmos w=0.5u l=0.45u  $ holds s7 low while i is deselected
+XSN8  pb3 pa0 s8 vss sg13_hv_nmos w=0.5u l=0.45u  $ passes pb3 up; two NMOS gates of 2 um load s8
+XSP8  pb3 pab0 s8 vdd sg13_hv_pmos w=0.5u l=0.4u  $ passes the full vdd to s8
 XSD8  s8 pab0 vss vss sg13_hv_nmos w=0.5u l=0.45u  $ holds s8 low while i is deselected
-XSN9  pb2 pa1 s9 vss sg13_hv_nmos w=0.5u l=0.45u  $ passes pb2 up; two NMOS gates of 2 um load s9
-XSP9  pb2 pab1 s9 vdd sg13_hv_pmos w=0.5u l=0.4u  $ passes the full vdd to s9
+XSN9  pb3 pa1 s9 vss sg13_hv_nmos w=0.5u l=0.45u  $ passes pb3 up; two NMOS gates of 2 um load s9
+XSP9  pb3 pab1 s9 vdd sg13_hv_pmos w=0.5u l=0.4u  $ passes the full vdd to s9
 XSD9  s9 pab1 vss vss sg13_hv_nmos w=0.5u l=0.45u  $ holds s9 low while i is deselected
-XSN10  pb2 pa2 s10 vss sg13_hv_nmos w=0.5u l=0.45u  $ passes pb2 up; two NMOS gates of 2 um load s10
-XSP10  pb2 pab2 s10 vdd sg13_hv_pmos w=0.5u l=0.4u  $ passes the full vdd to s10
-XSD10  s10 pab2 vss vss sg13_hv_nmos w=0.5u l=0.45u  $ holds s10 low while i is deselected
-XSN11  pb2 pa3 s11 vss sg13_hv_nmos w=0.5u l=0.45u  $ passes pb2 up; two NMOS gates of 2 um load s11
-XSP11  pb2 pab3 s11 vdd sg13_hv_pmos w=0.5u l=0.4u  $ passes the full vdd to s11
-XSD11  s11 pab3 vss vss sg13_hv_nmos w=0.5u l=0.45u  $ holds s11 low while i is deselected
-XSN12  pb3 pa0 s12 vss sg13_hv_nmos w=0.5u l=0.45u  $ passes pb3 up; two NMOS gates of 2 um load s12
-XSP12  pb3 pab0 s12 vdd sg13_hv_pmos w=0.5u l=0.4u  $ passes the full vdd to s12
-XSD12  s12 pab0 vss vss sg13_hv_nmos w=0.5u l=0.45u  $ holds s12 low while i is deselected
-XSN13  pb3 pa1 s13 vss sg13_hv_nmos w=0.5u l=0.45u  $ passes pb3 up; two NMOS gates of 2 um load s13
-XSP13  pb3 pab1 s13 vdd sg13_hv_pmos w=0.5u l=0.4u  $ passes the full vdd to s13
-XSD13  s13 pab1 vss vss sg13_hv_nmos w=0.5u l=0.45u  $ holds s13 low while i is deselected
-XSN14  pb3 pa2 s14 vss sg13_hv_nmos w=0.5u l=0.45u  $ passes pb3 up; two NMOS gates of 2 um load s14
-XSP14  pb3 pab2 s14 vdd sg13_hv_pmos w=0.5u l=0.4u  $ passes the full vdd to s14
-XSD14  s14 pab2 vss vss sg13_hv_nmos w=0.5u l=0.45u  $ holds s14 low while i is deselected
-XSN15  pb3 pa3 s15 vss sg13_hv_nmos w=0.5u l=0.45u  $ passes pb3 up; two NMOS gates of 2 um load s15
-XSP15  pb3 pab3 s15 vdd sg13_hv_pmos w=0.5u l=0.4u  $ passes the full vdd to s15
-XSD15  s15 pab3 vss vss sg13_hv_nmos w=0.5u l=0.45u  $ holds s15 low while i is deselected
-XSN16  pb4 pa0 s16 vss sg13_hv_nmos w=0.5u l=0.45u  $ passes pb4 up; two NMOS gates of 2 um load s16
-XSP16  pb4 pab0 s16 vdd sg13_hv_pmos w=0.5u l=0.4u  $ passes the full vdd to s16
+XSN10  pb3 pa3 s10 vss sg13_hv_nmos w=0.5u l=0.45u  $ passes pb3 up; two NMOS gates of 2 um load s10
+XSP10  pb3 pab3 s10 vdd sg13_hv_pmos w=0.5u l=0.4u  $ passes the full vdd to s10
+XSD10  s10 pab3 vss vss sg13_hv_nmos w=0.5u l=0.45u  $ holds s10 low while i is deselected
+XSN11  pb3 pa2 s11 vss sg13_hv_nmos w=0.5u l=0.45u  $ passes pb3 up; two NMOS gates of 2 um load s11
+XSP11  pb3 pab2 s11 vdd sg13_hv_pmos w=0.5u l=0.4u  $ passes the full vdd to s11
+XSD11  s11 pab2 vss vss sg13_hv_nmos w=0.5u l=0.45u  $ holds s11 low while i is deselected
+XSN12  pb2 pa2 s12 vss sg13_hv_nmos w=0.5u l=0.45u  $ passes pb2 up; two NMOS gates of 2 um load s12
+XSP12  pb2 pab2 s12 vdd sg13_hv_pmos w=0.5u l=0.4u  $ passes the full vdd to s12
+XSD12  s12 pab2 vss vss sg13_hv_nmos w=0.5u l=0.45u  $ holds s12 low while i is deselected
+XSN13  pb2 pa3 s13 vss sg13_hv_nmos w=0.5u l=0.45u  $ passes pb2 up; two NMOS gates of 2 um load s13
+XSP13  pb2 pab3 s13 vdd sg13_hv_pmos w=0.5u l=0.4u  $ passes the full vdd to s13
+XSD13  s13 pab3 vss vss sg13_hv_nmos w=0.5u l=0.45u  $ holds s13 low while i is deselected
+XSN14  pb2 pa1 s14 vss sg13_hv_nmos w=0.5u l=0.45u  $ passes pb2 up; two NMOS gates of 2 um load s14
+XSP14  pb2 pab1 s14 vdd sg13_hv_pmos w=0.5u l=0.4u  $ passes the full vdd to s14
+XSD14  s14 pab1 vss vss sg13_hv_nmos w=0.5u l=0.45u  $ holds s14 low while i is deselected
+XSN15  pb2 pa0 s15 vss sg13_hv_nmos w=0.5u l=0.45u  $ passes pb2 up; two NMOS gates of 2 um load s15
+XSP15  pb2 pab0 s15 vdd sg13_hv_pmos w=0.5u l=0.4u  $ passes the full vdd to s15
+XSD15  s15 pab0 vss vss sg13_hv_nmos w=0.5u l=0.45u  $ holds s15 low while i is deselected
+XSN16  pb6 pa0 s16 vss sg13_hv_nmos w=0.5u l=0.45u  $ passes pb6 up; two NMOS gates of 2 um load s16
+XSP16  pb6 pab0 s16 vdd sg13_hv_pmos w=0.5u l=0.4u  $ passes the full vdd to s16
 XSD16  s16 pab0 vss vss sg13_hv_nmos w=0.5u l=0.45u  $ holds s16 low while i is deselected
-XSN17  pb4 pa1 s17 vss sg13_hv_nmos w=0.5u l=0.45u  $ passes pb4 up; two NMOS gates of 2 um load s17
-XSP17  pb4 pab1 s17 vdd sg13_hv_pmos w=0.5u l=0.4u  $ passes the full vdd to s17
+XSN17  pb6 pa1 s17 vss sg13_hv_nmos w=0.5u l=0.45u  $ passes pb6 up; two NMOS gates of 2 um load s17
+XSP17  pb6 pab1 s17 vdd sg13_hv_pmos w=0.5u l=0.4u  $ passes the full vdd to s17
 XSD17  s17 pab1 vss vss sg13_hv_nmos w=0.5u l=0.45u  $ holds s17 low while i is deselected
-XSN18  pb4 pa2 s18 vss sg13_hv_nmos w=0.5u l=0.45u  $ passes pb4 up; two NMOS gates of 2 um load s18
-XSP18  pb4 pab2 s18 vdd sg13_hv_pmos w=0.5u l=0.4u  $ passes the full vdd to s18
-XSD18  s18 pab2 vss vss sg13_hv_nmos w=0.5u l=0.45u  $ holds s18 low while i is deselected
-XSN19  pb4 pa3 s19 vss sg13_hv_nmos w=0.5u l=0.45u  $ passes pb4 up; two NMOS gates of 2 um load s19
-XSP19  pb4 pab3 s19 vdd sg13_hv_pmos w=0.5u l=0.4u  $ passes the full vdd to s19
-XSD19  s19 pab3 vss vss sg13_hv_nmos w=0.5u l=0.45u  $ holds s19 low while i is deselected
-XSN20  pbb5 pa0 sb20 vss sg13_hv_nmos w=0.5u l=0.45u  $ passes pbb5 down to sb20
-XSP20  pbb5 pab0 sb20 vdd sg13_hv_pmos w=0.5u l=0.4u  $ two PMOS gates of 4 um load sb20
-XSU20  sb20 pa0 vdd vdd sg13_hv_pmos w=0.5u l=0.4u  $ holds sb20 high while i is deselected
-XSN21  pbb5 pa1 sb21 vss sg13_hv_nmos w=0.5u l=0.45u  $ passes pbb5 down to sb21
-XSP21  pbb5 pab1 sb21 vdd sg13_hv_pmos w=0.5u l=0.4u  $ two PMOS gates of 4 um load sb21
-XSU21  sb21 pa1 vdd vdd sg13_hv_pmos w=0.5u l=0.4u  $ holds sb21 high while i is deselected
-XSN22  pbb5 pa2 sb22 vss sg13_hv_nmos w=0.5u l=0.45u  $ passes pbb5 down to sb22
-XSP22  pbb5 pab2 sb22 vdd sg13_hv_pmos w=0.5u l=0.4u  $ two PMOS gates of 4 um load sb22
-XSU22  sb22 pa2 vdd vdd sg13_hv_pmos w=0.5u l=0.4u  $ holds sb22 high while i is deselected
-XSN23  pbb5 pa3 sb23 vss sg13_hv_nmos w=0.5u l=0.45u  $ passes pbb5 down to sb23
-XSP23  pbb5 pab3 sb23 vdd sg13_hv_pmos w=0.5u l=0.4u  $ two PMOS gates of 4 um load sb23
-XSU23  sb23 pa3 vdd vdd sg13_hv_pmos w=0.5u l=0.4u  $ holds sb23 high while i is deselected
-XSN24  pbb6 pa0 sb24 vss sg13_hv_nmos w=0.5u l=0.45u  $ passes pbb6 down to sb24
-XSP24  pbb6 pab0 sb24 vdd sg13_hv_pmos w=0.5u l=0.4u  $ two PMOS gates of 4 um load sb24
+XSN18  pb6 pa3 s18 vss sg13_hv_nmos w=0.5u l=0.45u  $ passes pb6 up; two NMOS gates of 2 um load s18
+XSP18  pb6 pab3 s18 vdd sg13_hv_pmos w=0.5u l=0.4u  $ passes the full vdd to s18
+XSD18  s18 pab3 vss vss sg13_hv_nmos w=0.5u l=0.45u  $ holds s18 low while i is deselected
+XSN19  pb6 pa2 s19 vss sg13_hv_nmos w=0.5u l=0.45u  $ passes pb6 up; two NMOS gates of 2 um load s19
+XSP19  pb6 pab2 s19 vdd sg13_hv_pmos w=0.5u l=0.4u  $ passes the full vdd to s19
+XSD19  s19 pab2 vss vss sg13_hv_nmos w=0.5u l=0.45u  $ holds s19 low while i is deselected
+XSN20  pbb7 pa2 sb20 vss sg13_hv_nmos w=0.5u l=0.45u  $ passes pbb7 down to sb20
+XSP20  pbb7 pab2 sb20 vdd sg13_hv_pmos w=0.5u l=0.4u  $ two PMOS gates of 4 um load sb20
+XSU20  sb20 pa2 vdd vdd sg13_hv_pmos w=0.5u l=0.4u  $ holds sb20 high while i is deselected
+XSN21  pbb7 pa3 sb21 vss sg13_hv_nmos w=0.5u l=0.45u  $ passes pbb7 down to sb21
+XSP21  pbb7 pab3 sb21 vdd sg13_hv_pmos w=0.5u l=0.4u  $ two PMOS gates of 4 um load sb21
+XSU21  sb21 pa3 vdd vdd sg13_hv_pmos w=0.5u l=0.4u  $ holds sb21 high while i is deselected
+XSN22  pbb7 pa1 sb22 vss sg13_hv_nmos w=0.5u l=0.45u  $ passes pbb7 down to sb22
+XSP22  pbb7 pab1 sb22 vdd sg13_hv_pmos w=0.5u l=0.4u  $ two PMOS gates of 4 um load sb22
+XSU22  sb22 pa1 vdd vdd sg13_hv_pmos w=0.5u l=0.4u  $ holds sb22 high while i is deselected
+XSN23  pbb7 pa0 sb23 vss sg13_hv_nmos w=0.5u l=0.45u  $ passes pbb7 down to sb23
+XSP23  pbb7 pab0 sb23 vdd sg13_hv_pmos w=0.5u l=0.4u  $ two PMOS gates of 4 um load sb23
+XSU23  sb23 pa0 vdd vdd sg13_hv_pmos w=0.5u l=0.4u  $ holds sb23 high while i is deselected
+XSN24  pbb5 pa0 sb24 vss sg13_hv_nmos w=0.5u l=0.45u  $ passes pbb5 down to sb24
+XSP24  pbb5 pab0 sb24 vdd sg13_hv_pmos w=0.5u l=0.4u  $ two PMOS gates of 4 um load sb24
 XSU24  sb24 pa0 vdd vdd sg13_hv_pmos w=0.5u l=0.4u  $ holds sb24 high while i is deselected
-XSN25  pbb6 pa1 sb25 vss sg13_hv_nmos w=0.5u l=0.45u  $ passes pbb6 down to sb25
-XSP25  pbb6 pab1 sb25 vdd sg13_hv_pmos w=0.5u l=0.4u  $ two PMOS gates of 4 um load sb25
+XSN25  pbb5 pa1 sb25 vss sg13_hv_nmos w=0.5u l=0.45u  $ passes pbb5 down to sb25
+XSP25  pbb5 pab1 sb25 vdd sg13_hv_pmos w=0.5u l=0.4u  $ two PMOS gates of 4 um load sb25
 XSU25  sb25 pa1 vdd vdd sg13_hv_pmos w=0.5u l=0.4u  $ holds sb25 high while i is deselected
-XSN26  pbb6 pa2 sb26 vss sg13_hv_nmos w=0.5u l=0.45u  $ passes pbb6 down to sb26
-XSP26  pbb6 pab2 sb26 vdd sg13_hv_pmos w=0.5u l=0.4u  $ two PMOS gates of 4 um load sb26
-XSU26  sb26 pa2 vdd vdd sg13_hv_pmos w=0.5u l=0.4u  $ holds sb26 high while i is deselected
-XSN27  pbb6 pa3 sb27 vss sg13_hv_nmos w=0.5u l=0.45u  $ passes pbb6 down to sb27
-XSP27  pbb6 pab3 sb27 vdd sg13_hv_pmos w=0.5u l=0.4u  $ two PMOS gates of 4 um load sb27
-XSU27  sb27 pa3 vdd vdd sg13_hv_pmos w=0.5u l=0.4u  $ holds sb27 high while i is deselected
-XSN28  pbb7 pa0 sb28 vss sg13_hv_nmos w=0.5u l=0.45u  $ passes pbb7 down to sb28
-XSP28  pbb7 pab0 sb28 vdd sg13_hv_pmos w=0.5u l=0.4u  $ two PMOS gates of 4 um load sb28
-XSU28  sb28 pa0 vdd vdd sg13_hv_pmos w=0.5u l=0.4u  $ holds sb28 high while i is deselected
-XSN29  pbb7 pa1 sb29 vss sg13_hv_nmos w=0.5u l=0.45u  $ passes pbb7 down to sb29
-XSP29  pbb7 pab1 sb29 vdd sg13_hv_pmos w=0.5u l=0.4u  $ two PMOS gates of 4 um load sb29
-XSU29  sb29 pa1 vdd vdd sg13_hv_pmos w=0.5u l=0.4u  $ holds sb29 high while i is deselected
-XSN30  pbb7 pa2 sb30 vss sg13_hv_nmos w=0.5u l=0.45u  $ passes pbb7 down to sb30
-XSP30  pbb7 pab2 sb30 vdd sg13_hv_pmos w=0.5u l=0.4u  $ two PMOS gates of 4 um load sb30
-XSU30  sb30 pa2 vdd vdd sg13_hv_pmos w=0.5u l=0.4u  $ holds sb30 high while i is deselected
-XSN31  pbb7 pa3 sb31 vss sg13_hv_nmos w=0.5u l=0.45u  $ passes pbb7 down to sb31
-XSP31  pbb7 pab3 sb31 vdd sg13_hv_pmos w=0.5u l=0.4u  $ two PMOS gates of 4 um load sb31
-XSU31  sb31 pa3 vdd vdd sg13_hv_pmos w=0.5u l=0.4u  $ holds sb31 high while i is deselected
+XSN26  pbb5 pa3 sb26 vss sg13_hv_nmos w=0.5u l=0.45u  $ passes pbb5 down to sb26
+XSP26  pbb5 pab3 sb26 vdd sg13_hv_pmos w=0.5u l=0.4u  $ two PMOS gates of 4 um load sb26
+XSU26  sb26 pa3 vdd vdd sg13_hv_pmos w=0.5u l=0.4u  $ holds sb26 high while i is deselected
+XSN27  pbb5 pa2 sb27 vss sg13_hv_nmos w=0.5u l=0.45u  $ passes pbb5 down to sb27
+XSP27  pbb5 pab2 sb27 vdd sg13_hv_pmos w=0.5u l=0.4u  $ two PMOS gates of 4 um load sb27
+XSU27  sb27 pa2 vdd vdd sg13_hv_pmos w=0.5u l=0.4u  $ holds sb27 high while i is deselected
+XSN28  pbb4 pa2 sb28 vss sg13_hv_nmos w=0.5u l=0.45u  $ passes pbb4 down to sb28
+XSP28  pbb4 pab2 sb28 vdd sg13_hv_pmos w=0.5u l=0.4u  $ two PMOS gates of 4 um load sb28
+XSU28  sb28 pa2 vdd vdd sg13_hv_pmos w=0.5u l=0.4u  $ holds sb28 high while i is deselected
+XSN29  pbb4 pa3 sb29 vss sg13_hv_nmos w=0.5u l=0.45u  $ passes pbb4 down to sb29
+XSP29  pbb4 pab3 sb29 vdd sg13_hv_pmos w=0.5u l=0.4u  $ two PMOS gates of 4 um load sb29
+XSU29  sb29 pa3 vdd vdd sg13_hv_pmos w=0.5u l=0.4u  $ holds sb29 high while i is deselected
+XSN30  pbb4 pa1 sb30 vss sg13_hv_nmos w=0.5u l=0.45u  $ passes pbb4 down to sb30
+XSP30  pbb4 pab1 sb30 vdd sg13_hv_pmos w=0.5u l=0.4u  $ two PMOS gates of 4 um load sb30
+XSU30  sb30 pa1 vdd vdd sg13_hv_pmos w=0.5u l=0.4u  $ holds sb30 high while i is deselected
+XSN31  pbb4 pa0 sb31 vss sg13_hv_nmos w=0.5u l=0.45u  $ passes pbb4 down to sb31
+XSP31  pbb4 pab0 sb31 vdd sg13_hv_pmos w=0.5u l=0.4u  $ two PMOS gates of 4 um load sb31
+XSU31  sb31 pa0 vdd vdd sg13_hv_pmos w=0.5u l=0.4u  $ holds sb31 high while i is deselected
 * COARSE STRING, N0 = vss to N32 = vref (nodes nc1 to nc31): rppd 3 x 43 um, 3.74 kohm, 119.6 k
 * in all, 22.6 uA at tt (25.2 uA at the cold corners, rppd -10 %); sigma 0.14 % a unit (the
 * kit's mismatch model, 150 units in a scratch run), so that the 30-sample INL, a random walk of
