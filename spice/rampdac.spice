@@ -4,8 +4,8 @@
 * fine node f = d4..d0 (F0 = FB) through a 5-level binary transmission-gate tree; an RC into
 * vctrl. Ports in order: d9 (MSB) ... d0 (LSB), vref, vout, vdd, vss.
 
-* LOGIC CELLS (vdd domain, HV devices, minimum lengths); what each drives is given where it
-* is placed
+* LOGIC CELLS (vdd domain, HV devices, minimum lengths unless noted); what each drives is
+* given where it is placed
 .subckt rampdac_inv a y vdd vss
 XN     y  a  vss vss sg13_hv_nmos w=0.5u l=0.45u   $ least width: about 3 fF on a level shifter
 XP     y  a  vdd vdd sg13_hv_pmos w=1u l=0.4u      $ twice the NMOS: rise like fall
@@ -13,37 +13,40 @@ XP     y  a  vdd vdd sg13_hv_pmos w=1u l=0.4u      $ twice the NMOS: rise like f
 * PREDECODE OF d6 d5 (four lines a polarity, each on 8 pass gates and 3 to 5 pull devices):
 * the NAND2 falls (selects) through its series NMOS, rises (deselects) through one PMOS; the
 * NOR2 rises (selects) through its series PMOS, falls through one NMOS: both select slowly and
-* deselect fast, the first half of the break-before-make
+* deselect fast, the first half of the break-before-make. All four predecode cells have
+* L = 0.8 um: the coarse lines then move about 1 ns after the fine tree's levels, which have
+* settled before the fine string floats (at minimum length, ff_hot: the tree's gate edges
+* landed on the floating fine string and 511 to 512 dipped 21 LSB; see "Design failures")
 .subckt rampdac_nand2 a b y vdd vss
-XNA    y  a  m   vss sg13_hv_nmos w=1u l=0.45u     $ two in series: about one 0.5 um NMOS
-XNB    m  b  vss vss sg13_hv_nmos w=1u l=0.45u     $ as XNA
-XPA    y  a  vdd vdd sg13_hv_pmos w=1u l=0.4u      $ one alone deselects: fast
-XPB    y  b  vdd vdd sg13_hv_pmos w=1u l=0.4u      $ as XPA
+XNA    y  a  m   vss sg13_hv_nmos w=1u l=0.8u      $ two in series: about one 0.5 um NMOS
+XNB    m  b  vss vss sg13_hv_nmos w=1u l=0.8u      $ as XNA
+XPA    y  a  vdd vdd sg13_hv_pmos w=1u l=0.8u      $ one alone deselects: fast
+XPB    y  b  vdd vdd sg13_hv_pmos w=1u l=0.8u      $ as XPA
 .ends rampdac_nand2
 .subckt rampdac_nor2 a b y vdd vss
-XPA    m  a  vdd vdd sg13_hv_pmos w=1u l=0.4u      $ two in series: the slow select
-XPB    y  b  m   vdd sg13_hv_pmos w=1u l=0.4u      $ as XPA
-XNA    y  a  vss vss sg13_hv_nmos w=1u l=0.45u     $ one alone deselects: fast
-XNB    y  b  vss vss sg13_hv_nmos w=1u l=0.45u     $ as XNA
+XPA    m  a  vdd vdd sg13_hv_pmos w=1u l=0.8u      $ two in series: the slow select
+XPB    y  b  m   vdd sg13_hv_pmos w=1u l=0.8u      $ as XPA
+XNA    y  a  vss vss sg13_hv_nmos w=1u l=0.8u      $ one alone deselects: fast
+XNB    y  b  vss vss sg13_hv_nmos w=1u l=0.8u      $ as XNA
 .ends rampdac_nor2
 * PREDECODE OF d9 d8 d7 (one gate a line, each passed to four coarse lines, one at a time):
 * NOR3 active high for the NMOS lines (j = 0 to 4), NAND3 active low for the PMOS lines
 * (j = 5 to 7); both select through their three-device stack, slowly
 .subckt rampdac_nor3 a b c y vdd vss
-XPA    m1 a  vdd vdd sg13_hv_pmos w=1.5u l=0.4u    $ three in series: the slow select
-XPB    m2 b  m1  vdd sg13_hv_pmos w=1.5u l=0.4u    $ as XPA
-XPC    y  c  m2  vdd sg13_hv_pmos w=1.5u l=0.4u    $ as XPA
-XNA    y  a  vss vss sg13_hv_nmos w=0.5u l=0.45u   $ one alone deselects: fast
-XNB    y  b  vss vss sg13_hv_nmos w=0.5u l=0.45u   $ as XNA
-XNC    y  c  vss vss sg13_hv_nmos w=0.5u l=0.45u   $ as XNA
+XPA    m1 a  vdd vdd sg13_hv_pmos w=1.5u l=0.8u    $ three in series: the slow select
+XPB    m2 b  m1  vdd sg13_hv_pmos w=1.5u l=0.8u    $ as XPA
+XPC    y  c  m2  vdd sg13_hv_pmos w=1.5u l=0.8u    $ as XPA
+XNA    y  a  vss vss sg13_hv_nmos w=0.5u l=0.8u    $ one alone deselects: fast
+XNB    y  b  vss vss sg13_hv_nmos w=0.5u l=0.8u    $ as XNA
+XNC    y  c  vss vss sg13_hv_nmos w=0.5u l=0.8u    $ as XNA
 .ends rampdac_nor3
 .subckt rampdac_nand3 a b c y vdd vss
-XNA    y  a  m1  vss sg13_hv_nmos w=1u l=0.45u     $ three in series: the slow select
-XNB    m1 b  m2  vss sg13_hv_nmos w=1u l=0.45u     $ as XNA
-XNC    m2 c  vss vss sg13_hv_nmos w=1u l=0.45u     $ as XNA
-XPA    y  a  vdd vdd sg13_hv_pmos w=0.5u l=0.4u    $ one alone deselects: fast
-XPB    y  b  vdd vdd sg13_hv_pmos w=0.5u l=0.4u    $ as XPA
-XPC    y  c  vdd vdd sg13_hv_pmos w=0.5u l=0.4u    $ as XPA
+XNA    y  a  m1  vss sg13_hv_nmos w=1u l=0.8u      $ three in series: the slow select
+XNB    m1 b  m2  vss sg13_hv_nmos w=1u l=0.8u      $ as XNA
+XNC    m2 c  vss vss sg13_hv_nmos w=1u l=0.8u      $ as XNA
+XPA    y  a  vdd vdd sg13_hv_pmos w=0.5u l=0.8u    $ one alone deselects: fast
+XPB    y  b  vdd vdd sg13_hv_pmos w=0.5u l=0.8u    $ as XPA
+XPC    y  c  vdd vdd sg13_hv_pmos w=0.5u l=0.8u    $ as XPA
 .ends rampdac_nand3
 * TRANSMISSION GATE of the fine tree, on when en is high and enb low. The fine string sits
 * anywhere from 0 to 2.7 V, so every gate passes both ways. Least size everywhere: each
@@ -101,8 +104,11 @@ XPB7  t9 t8 t7 pbb7 vdd vss rampdac_nand3  $ lines 28 to 31
 * a pull device that holds the line off when i is not selected (3 devices a line). Lines 0 to
 * 19 (s<k>, high = on) drive NMOS end switches, lines 20 to 31 (sb<k>, low = on) PMOS ones.
 * Break-before-make: a line turns off when either predecode deselects (one fast device) and
-* on only after both have selected (series stacks), 0.2 ns later at the 50 % points (tt,
-* ff_hot) to 0.6 ns (ss_cold); the fine string floats for about that long
+* on only after both have selected (series stacks): the new line crosses vdd/2 0.32 ns
+* (ff_cold) to 0.69 ns (ss_hot) after the old one, 0.5 to 0.9 ns on the return 1023 to 0; the
+* fine string floats for about that long. Charge passed between two coarse nodes through FB
+* while both switches conduct: at most 0.4 fC (5 fC on the return), against the 12 fC the
+* fine string takes on each coarse step anyway
 XSN0  pb0 pa0 s0 vss sg13_hv_nmos w=0.5u l=0.45u  $ passes pb0 up; two NMOS gates of 2 um load s0
 XSP0  pb0 pab0 s0 vdd sg13_hv_pmos w=0.5u l=0.4u  $ passes the full vdd to s0
 XSD0  s0 pab0 vss vss sg13_hv_nmos w=0.5u l=0.45u  $ holds s0 low while i is deselected
@@ -348,7 +354,7 @@ XRF30  f30 f31 vss rhigh w=0.5u l=4.7u  $ as XRF0
 XRF31  f31 f32 vss rhigh w=0.5u l=4.7u  $ as XRF0
 * FINE TREE, binary: level 0 on d0 (pairs f<2m>, f<2m+1>) up to level 4 on d4 at the root vm.
 * Each level is enabled by n<k> / t<k> straight from the input stage (the leaves' lines carry
-* 32 gates), so the tree turns about when the coarse lines do. Every node always has one child
+* 32 gates), so the tree has turned about 1 ns before the coarse lines move. Every node always has one child
 * on: nothing floats. A Gray-coded tree (one level a step) was not needed: all leaves lie
 * within one coarse unit (84 mV), so an idle branch holds at most 31 LSB against the tap
 XK0_0  f0 c1_0 n0 t0 vdd vss rampdac_tg  $ level 0: 32 gates on n0, t0
