@@ -25,8 +25,8 @@ SystemVerilog (`rtl/tgc_ramp.sv`) through the kit's stock OpenROAD flow (`flow/`
 
  TGC ramp (the control pin's source):
  fire, clk ─┐  tgc_ramp (1.2 V logic)  code[9:0]  lshift ×10     rampdac               vctrl
- reg write ─┴─► start code, 4 segments ──────────► 1.2 V → vdd ──► 1024-unit rsil string ──► ctrl
-               (length, slope), hold, return        (vddl → vdd)   from vref, RC 27 ns
+ reg write ─┴─► start code, 4 segments ──────────► 1.2 V → vdd ──► 32 × 32 two-step string ─► ctrl
+               (length, slope), hold, return        (vddl → vdd)   from vref, RC 30 ns
 ```
 
 `spice/` holds one block a file: the leaf cells `inpair`, `tailmirror`, `tiamirror`,

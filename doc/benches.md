@@ -222,20 +222,26 @@ so that above threshold their whole gate capacitance loads vout. Figures and the
   vdd/2, both edges, worst printed as t_delay_ns; the current of vdd and vddl together averaged
   in each settled state (13 ns windows), worst as i_static_na. No figure unless y sits at its
   rail in each window and both edges were measured.
-- **dac_step:** code 504 to 520 at 100 ns and back at 450 ns through the shifters. Settling
-  time from the edge's midpoint at the shifter's input to the last crossing of the final level
-  ± 1/2 LSB (2.7 V/1024), both bands checked when vout went past them, worse edge printed as
-  t_settle_ns; tau_ns from the rising step's last crossings of 1/e and 1/e^3 of the step. No
-  figure unless the step is 16 ± 0.5 LSB and the return within 0.1 LSB of the start. Writes
-  dac_step_wave.txt (doc/plot_dac.py).
-- **dac_sweep:** codes 341 (operating point), 682, 1023, 511, 512 through the shifters,
-  held 600, 600, 600 and 450 ns. At the end it reads the 1024 taps of the string (every switch
-  and the decoder attached) and prints the worst DNL (dnl_min_lsb) and worst |INL|
-  (inl_max_lsb) against the end-point line of the taps; at each code, settled (last 40 ns),
-  vout against its tap and the 32 group buses against theirs, the worst vout error printed as
-  path_err_lsb; the full-scale error fs_err_pct from vout at 1023 against 1023/1024 of 2.7 V;
-  and i_total_ua, the worst of I(VIDAC) - I(VREF) over the five codes. No figure if vout or a
-  bus misses its tap by more than 0.05 LSB.
-- **dac_taps:** rampdac alone with its inputs at code 0 and vref through 100 ohm; the
-  operating point (source stepping; no latch here) gives the 1024 taps, and dnl_min_lsb and
-  inl_max_lsb as in dac_sweep. Its rows are the 30-sample mismatch rows.
+- **dac_step:** code 504 to 520 at 100 ns, back at 450 ns, and 504 to 528 at 800 ns, through
+  the shifters (all across the coarse boundary 15/16; 528 is fine code 16, the largest tap
+  resistance, at mid-scale). Settling time of the first two edges from the edge's midpoint at
+  the shifter's input to the last crossing of the final level ± 1/2 LSB (2.7 V/1024), both
+  bands checked when vout went past them, worse edge printed as t_settle_ns; tau_ns is the
+  larger of the 504 to 520 and the 504 to 528 steps' (last crossings of 1/e and 1/e^3 of each
+  step). No figure unless the steps are 16 and 24 ± 0.5 LSB and the return within 0.1 LSB of
+  the start. Writes dac_step_wave.txt (doc/plot_dac.py).
+- **dac_sweep:** codes 33k (k = 0 from the operating point, then 1 to 31, one every 400 ns
+  from 200 ns) and the return from 1023 to 0 (held 390 ns), through the shifters: every coarse
+  line and every path of the fine tree once, every bit both ways. In each hold's last 40 ns it
+  reads the fine string's 32 nodes (f0 = FB to f31), so code 32k + f is node f with coarse unit
+  k selected (coarse unit 0 read after the return), and prints the worst DNL (dnl_min_lsb) and
+  worst |INL| (inl_max_lsb) over all 1024 codes against their end-point line; vout against the
+  node of its code (fine code k) in all 33 holds, the worst as path_err_lsb; the full-scale
+  error fs_err_pct from vout at 1023 against 1023/1024 of 2.7 V; and i_total_ua, the worst of
+  I(VIDAC) - I(VREF) over the holds. No figure if the fine string's ends (FB, FT) sit more than
+  1 LSB from their coarse unit's nodes in any hold, or if any level was not measured.
+- **dac_taps:** rampdac alone, vref through 100 ohm, the fine bits at 0 and the coarse code
+  k = d9..d5 from one swept source through five behavioural bit sources (0 or vdd): a DC
+  sweep of k from 0 to 31 gives the fine string's 32 nodes on each coarse unit (all 1024
+  codes), and dnl_min_lsb and inl_max_lsb as in dac_sweep, with the same check of FB and FT
+  against their coarse nodes. Its rows are the 30-sample mismatch rows.

@@ -348,3 +348,54 @@ Scratch decks of 2026-12-23 at the named corner unless an entry names a `signoff
   before it (the DAC switching) and stepped back; the co-simulation cannot go back in time.
 - **Fix:** the clock stays an analog source read by an adc_bridge, so the logic's clock
   edges are analog break points that ngspice never steps back over.
+
+## TGC ramp: rampdac rebuilt as a two-step string (2026-12-24)
+Scratch decks at the named corner unless an entry names a `signoff sim` run.
+
+### The 1024-switch string made the chain bench about 50 minutes a corner
+- **Failed:** the chain bench (logic through d_cosim, ten level shifters, rampdac, the VGA,
+  14.8 us) took about 50 min a corner in ngspice, 97 % of it in the DAC; CI has 30 min for
+  everything, five chain corners in parallel.
+- **Cause:** one switch a tap: 1024 tap switches and 1504 MOS, about 19 ms a Newton iteration
+  for the DAC alone (21 ms against 3.6 ms for the new DAC, shifters included, in the same
+  DAC-only deck of seven code steps).
+- **Fix:** a two-step loaded string (32 coarse units, a 32-unit fine string on one-hot end
+  switches, a binary transmission-gate tree): 404 MOS. `signoff sim signoff/ocova.toml chain`
+  took 7 min 21 s at tt and 7 min 1 s at ss_cold (one ngspice thread, three other runs on
+  the machine).
+
+### The first two-step cut settled in 227 ns
+- **Failed:** rppd fine string of 0.5 Mohm, tree of 0.5/1, 1/2 and 2/4 um gates, 50 kohm and
+  0.19 pF at the output: 504 to 520 settled in 227 ns at tt (limit 200 at every corner).
+- **Cause:** the tree's 31 ON gates (every node keeps one child on) and the rppd units hang
+  about 270 fF on the 0.5 Mohm string; with the output capacitor the worst tap's time constant
+  was about 55 ns, and a coarse step's disturbance of the coarse string recovers as slowly.
+- **Fix:** fine string in rhigh (0.55 fF a unit against 3 fF), least-size gates in the tree,
+  CF 55 fF, RS 25 kohm: 110 ns at tt, 131 ns at ss_hot.
+
+### A fine string of 0.25 Mohm doubled the INL
+- **Failed:** R_f = 0.25 Mohm settled 20 % sooner, but the deterministic INL rose from 0.46 to
+  0.80 LSB at tt (0.87 at ss_hot), before any mismatch.
+- **Cause:** the loading (eps = R/R_f) and the end switches' drop (I_f R_sw) both double; each
+  narrows every coarse unit's fine span.
+- **Fix:** R_f stays at 0.5 Mohm; speed came from the capacitance instead (above).
+
+### The first two-step cut still took 10.7 minutes in the chain
+- **Failed:** with 526 MOS (Gray tree with XOR drivers, one-hot lines from NOR and NAND gates,
+  transmission-gate end switches between 1.43 and 1.94 V) `signoff sim ... chain --corner tt`
+  took 10 min 43 s.
+- **Cause:** each MOS costs about 8 us of every Newton iteration, whether it switches or not,
+  and each separate logic stage adds time points at every code step: in a DAC-only deck the
+  DAC's logic alone added 58 time points a code step to the level shifters' 70.
+- **Fix:** a binary tree enabled straight from the input stage, coarse lines as pass-gate ANDs
+  (3 devices a line), one switch type per line (NMOS to 1.69 V, PMOS above): 404 MOS, 7.3 to
+  7.5 min.
+
+### 511 to 512 dipped 21 LSB at ff_hot
+- **Failed:** with minimum-length predecode gates, vout dipped 21 LSB (area -600 LSB ns) on
+  511 to 512 at ff_hot, against 7 LSB at the other corners; 504 to 520 went 8 LSB the wrong way.
+- **Cause:** at ff_hot the coarse lines moved while the tree's level lines were still
+  switching: their gate edges landed on the fine string while it floated between two coarse
+  units (FB fell to 0.97 V), and the charge went into the coarse string on reconnection.
+- **Fix:** the four predecode cells at L = 0.8 um: the coarse lines move about 1 ns after the
+  tree; the dip is 7.4 to 7.9 LSB at every corner (area -200 to -300 LSB ns).
