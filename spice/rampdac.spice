@@ -32,7 +32,8 @@ XNB    y  b  vss vss sg13_hv_nmos w=1u l=0.8u      $ as XNA
 .ends rampdac_nor2
 * PREDECODE OF d9 d8 d7 (one gate a line, each passed to four coarse lines, one at a time):
 * NOR3 active high for the NMOS lines (j = 0, 1, 3, 2, 6), NAND3 active low for the PMOS lines
-* (j = 7, 5, 4; j is the Gray-coded coarse field's upper three bits); both select through their three-device stack, slowly
+* (j = 7, 5, 4; j is the Gray-coded coarse field's upper three bits); both select through
+* their three-device stack, slowly
 .subckt rampdac_nor3 a b c y vdd vss
 XPA    m1 a  vdd vdd sg13_hv_pmos w=1.5u l=0.8u    $ three in series: the slow select
 XPB    m2 b  m1  vdd sg13_hv_pmos w=1.5u l=0.8u    $ as XPA
