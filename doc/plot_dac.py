@@ -66,7 +66,7 @@ def main():
         ax.axhspan(-0.5, 0.5, color="0.85", zorder=0)
         ax.axvline(200, color="k", lw=0.8, ls="--")
         ax.set_xlim(0, 300)
-        ax.set_ylim(-26, 26)
+        ax.set_ylim(-30, 30)
         ax.set_xlabel("time after the logic edge (ns)", fontsize=8)
         ax.tick_params(labelsize=8)
     axes[0].set_ylabel("vout from its final level (LSB)", fontsize=8)

@@ -247,7 +247,7 @@ XRC31  nc31 vref vss rppd w=3u l=43u  $ as XRC0
 * at 1.69 V (ss_hot 2.7 k, 5.5 k), the PMOS 4.1 k at 1.69 V and 2.4 k at 2.0 V (ss_hot 4.6 k,
 * 2.9 k): at most 0.9 mV (0.35 LSB) of drop, which narrows the fine span (towards monotonic).
 * Smaller switches inject less charge into the coarse nodes on every coarse step, larger ones
-* drop less: 2 um and 4 um keep the deterministic INL at 0.46 LSB (tt) to 0.54 LSB (ss_cold)
+* drop less: 2 um and 4 um keep the deterministic INL at 0.46 LSB (tt) to 0.73 LSB (ss_cold, 3.6 V)
 XSB0  f0 s0 vss vss sg13_hv_nmos w=2u l=0.45u  $ 1.7 k at 1.35 V, 3.6 k at 1.69 V (ss_cold, 3.0 V)
 XST0  f32 s0 nc1 vss sg13_hv_nmos w=2u l=0.45u  $ as XSB0
 XSB1  f0 s1 nc1 vss sg13_hv_nmos w=2u l=0.45u  $ as XSB0
