@@ -14,39 +14,39 @@ XP     y  a  vdd vdd sg13_hv_pmos w=1u l=0.4u      $ twice the NMOS: rise like f
 * the NAND2 falls (selects) through its series NMOS, rises (deselects) through one PMOS; the
 * NOR2 rises (selects) through its series PMOS, falls through one NMOS: both select slowly and
 * deselect fast, the first half of the break-before-make. All four predecode cells have
-* L = 0.8 um: the coarse lines then move about 1 ns after the fine tree's levels, which have
-* settled before the fine string floats (at minimum length, ff_hot: the tree's gate edges
+* L = 0.6 um: the coarse lines then move after the fine tree's levels have settled, before the
+* fine string floats (at minimum length, ff_hot: the tree's gate edges
 * landed on the floating fine string and 511 to 512 dipped 21 LSB; see "Design failures")
 .subckt rampdac_nand2 a b y vdd vss
-XNA    y  a  m   vss sg13_hv_nmos w=1u l=0.8u      $ two in series: about one 0.5 um NMOS
-XNB    m  b  vss vss sg13_hv_nmos w=1u l=0.8u      $ as XNA
-XPA    y  a  vdd vdd sg13_hv_pmos w=1u l=0.8u      $ one alone deselects: fast
-XPB    y  b  vdd vdd sg13_hv_pmos w=1u l=0.8u      $ as XPA
+XNA    y  a  m   vss sg13_hv_nmos w=1u l=0.6u      $ two in series: about one 0.5 um NMOS
+XNB    m  b  vss vss sg13_hv_nmos w=1u l=0.6u      $ as XNA
+XPA    y  a  vdd vdd sg13_hv_pmos w=1u l=0.6u      $ one alone deselects: fast
+XPB    y  b  vdd vdd sg13_hv_pmos w=1u l=0.6u      $ as XPA
 .ends rampdac_nand2
 .subckt rampdac_nor2 a b y vdd vss
-XPA    m  a  vdd vdd sg13_hv_pmos w=1u l=0.8u      $ two in series: the slow select
-XPB    y  b  m   vdd sg13_hv_pmos w=1u l=0.8u      $ as XPA
-XNA    y  a  vss vss sg13_hv_nmos w=1u l=0.8u      $ one alone deselects: fast
-XNB    y  b  vss vss sg13_hv_nmos w=1u l=0.8u      $ as XNA
+XPA    m  a  vdd vdd sg13_hv_pmos w=1u l=0.6u      $ two in series: the slow select
+XPB    y  b  m   vdd sg13_hv_pmos w=1u l=0.6u      $ as XPA
+XNA    y  a  vss vss sg13_hv_nmos w=1u l=0.6u      $ one alone deselects: fast
+XNB    y  b  vss vss sg13_hv_nmos w=1u l=0.6u      $ as XNA
 .ends rampdac_nor2
 * PREDECODE OF d9 d8 d7 (one gate a line, each passed to four coarse lines, one at a time):
 * NOR3 active high for the NMOS lines (j = 0 to 4), NAND3 active low for the PMOS lines
 * (j = 5 to 7); both select through their three-device stack, slowly
 .subckt rampdac_nor3 a b c y vdd vss
-XPA    m1 a  vdd vdd sg13_hv_pmos w=1.5u l=0.8u    $ three in series: the slow select
-XPB    m2 b  m1  vdd sg13_hv_pmos w=1.5u l=0.8u    $ as XPA
-XPC    y  c  m2  vdd sg13_hv_pmos w=1.5u l=0.8u    $ as XPA
-XNA    y  a  vss vss sg13_hv_nmos w=0.5u l=0.8u    $ one alone deselects: fast
-XNB    y  b  vss vss sg13_hv_nmos w=0.5u l=0.8u    $ as XNA
-XNC    y  c  vss vss sg13_hv_nmos w=0.5u l=0.8u    $ as XNA
+XPA    m1 a  vdd vdd sg13_hv_pmos w=1.5u l=0.6u    $ three in series: the slow select
+XPB    m2 b  m1  vdd sg13_hv_pmos w=1.5u l=0.6u    $ as XPA
+XPC    y  c  m2  vdd sg13_hv_pmos w=1.5u l=0.6u    $ as XPA
+XNA    y  a  vss vss sg13_hv_nmos w=0.5u l=0.6u    $ one alone deselects: fast
+XNB    y  b  vss vss sg13_hv_nmos w=0.5u l=0.6u    $ as XNA
+XNC    y  c  vss vss sg13_hv_nmos w=0.5u l=0.6u    $ as XNA
 .ends rampdac_nor3
 .subckt rampdac_nand3 a b c y vdd vss
-XNA    y  a  m1  vss sg13_hv_nmos w=1u l=0.8u      $ three in series: the slow select
-XNB    m1 b  m2  vss sg13_hv_nmos w=1u l=0.8u      $ as XNA
-XNC    m2 c  vss vss sg13_hv_nmos w=1u l=0.8u      $ as XNA
-XPA    y  a  vdd vdd sg13_hv_pmos w=0.5u l=0.8u    $ one alone deselects: fast
-XPB    y  b  vdd vdd sg13_hv_pmos w=0.5u l=0.8u    $ as XPA
-XPC    y  c  vdd vdd sg13_hv_pmos w=0.5u l=0.8u    $ as XPA
+XNA    y  a  m1  vss sg13_hv_nmos w=1u l=0.6u      $ three in series: the slow select
+XNB    m1 b  m2  vss sg13_hv_nmos w=1u l=0.6u      $ as XNA
+XNC    m2 c  vss vss sg13_hv_nmos w=1u l=0.6u      $ as XNA
+XPA    y  a  vdd vdd sg13_hv_pmos w=0.5u l=0.6u    $ one alone deselects: fast
+XPB    y  b  vdd vdd sg13_hv_pmos w=0.5u l=0.6u    $ as XPA
+XPC    y  c  vdd vdd sg13_hv_pmos w=0.5u l=0.6u    $ as XPA
 .ends rampdac_nand3
 * TRANSMISSION GATE of the fine tree, on when en is high and enb low. The fine string sits
 * anywhere from 0 to 2.7 V, so every gate passes both ways. Least size everywhere: each
