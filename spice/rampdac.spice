@@ -104,8 +104,8 @@ XPB7  t9 t8 t7 pbb7 vdd vss rampdac_nand3  $ lines 28 to 31
 * a pull device that holds the line off when i is not selected (3 devices a line). Lines 0 to
 * 19 (s<k>, high = on) drive NMOS end switches, lines 20 to 31 (sb<k>, low = on) PMOS ones.
 * Break-before-make: a line turns off when either predecode deselects (one fast device) and
-* on only after both have selected (series stacks): the new line crosses vdd/2 0.32 ns
-* (ff_cold) to 0.69 ns (ss_hot) after the old one, 0.5 to 0.9 ns on the return 1023 to 0; the
+* on only after both have selected (series stacks): the new line crosses vdd/2 0.23 ns
+* (ff_cold) to 0.50 ns (ss_hot) after the old one, 0.35 to 0.63 ns on the return 1023 to 0; the
 * fine string floats for about that long. Charge passed between two coarse nodes through FB
 * while both switches conduct: at most 0.4 fC (5 fC on the return), against the 12 fC the
 * fine string takes on each coarse step anyway
@@ -354,7 +354,7 @@ XRF30  f30 f31 vss rhigh w=0.5u l=4.7u  $ as XRF0
 XRF31  f31 f32 vss rhigh w=0.5u l=4.7u  $ as XRF0
 * FINE TREE, binary: level 0 on d0 (pairs f<2m>, f<2m+1>) up to level 4 on d4 at the root vm.
 * Each level is enabled by n<k> / t<k> straight from the input stage (the leaves' lines carry
-* 32 gates), so the tree has turned about 1 ns before the coarse lines move. Every node always has one child
+* 32 gates), so the tree has turned before the coarse lines move. Every node always has one child
 * on: nothing floats. A Gray-coded tree (one level a step) was not needed: all leaves lie
 * within one coarse unit (84 mV), so an idle branch holds at most 31 LSB against the tap
 XK0_0  f0 c1_0 n0 t0 vdd vss rampdac_tg  $ level 0: 32 gates on n0, t0

@@ -4,8 +4,9 @@ The TGC ramp's two analog blocks (the architecture, "TGC ramp (phase 4)"): `lshi
 each code bit from the 1.2 V logic to vdd, and `rampdac` turns the ten bits into vctrl.
 Both are hand-written SPICE on sg13_hv devices (spice/lshift.spice, spice/rampdac.spice),
 schematics until phase 6 draws them. The benches are described in "Benches", section "The
-TGC ramp's analog benches"; the failures met on the way are in "Design failures", section
-"TGC ramp: level shifter and ramp DAC".
+TGC ramp's analog benches"; the failures met on the way are in "Design failures", sections
+"TGC ramp: level shifter and ramp DAC" (the first, 1024-unit string) and "TGC ramp: rampdac
+rebuilt as a two-step string".
 
 ## lshift (a y vddl vdd vss)
 
@@ -26,103 +27,157 @@ TGC ramp's analog benches"; the failures met on the way are in "Design failures"
 
 ## rampdac (d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 vref vout vdd vss; d0 is the LSB)
 
+A two-step loaded resistor string (the architecture's change to "TGC ramp (phase 4)"): 404
+MOS, 65 resistors and one MIM capacitor, against 1504 MOS and 1025 resistors in the 1024-unit
+string it replaces.
+
 ```
- vref ─ string of 1024 rsil units (119 ohm, 0.5 x 7.5 um) ─ vss          tap k = k/1024 vref
-          │ 32 groups of 32 taps; each group's taps go to its bus gb<g> through one switch
-          │ (NMOS 0.5 um in groups 0 to 19, below 1.69 V; PMOS 1 um in groups 20 to 31)
- fine:  d4..d0 ─► predecoders (2 + 3 bits) ─► 32 one-hot lines fs<f> / fb<f>, shared by all groups
- groups: d9..d5 ─► Gray bits g<k> = d<k> xor d<k+1> ─► 5-level transmission-gate tree ─► vm
- vm ─ RF 100 k (rppd) ─ vout ─ CF 0.17 pF (MIM) ‖ vctrl's gates
+ vref = N32 ─ coarse string: 32 rppd units R = 3.74 k (3 x 43 um), 119.6 k ─ N0 = vss
+   d9..d5 ─► XI/XT ─► predecode (d6 d5: NAND2 + NOR2; d9 d8 d7: NOR3 j = 0..4, NAND3 j = 5..7,
+             all at L = 0.6 um) ─► 32 one-hot lines, each a pass-gate AND (3 devices)
+   lines 0..19, s_k high: NMOS 2 um    SB_k: N_k -> FB,  ST_k: N_k+1 -> FT
+   lines 20..31, sb_k low: PMOS 4 um   (N20 = 1.69 V is the crossover; no transmission gates)
+ FB = F0 ─ fine string: 32 rhigh units r = 15.5 k (0.5 x 4.7 um), R_f = 0.496 M ─ FT = F32
+   d4..d0 ─► XI (n_k) / XT (t_k) ─► 5-level binary transmission-gate tree (0.5/0.5 um) on F0..F31 ─► vm
+ vm ─ RS 25 k (rppd) ─ vout ─ CF 55 fF (MIM) ‖ vctrl's gates (37 fF)
 ```
 
-- **String.** A plain string: code 0 is vss, the top code is 1023/1024 of vref (2.6974 V).
-  Its load on vref is the string alone, 122 kohm, whatever the code (22 uA at tt, 29 uA at the
-  cold bcs corners where rsil is 0.73 times its typical value): the reference's source
-  impedance is no INL. Unit 0.5 x 7.5 um, 0.77 % sigma (the kit's mismatch model; a hundred
-  units in a scratch run): the INL over 30 samples stays below 0.4 LSB. Monotonic by
-  construction.
-- **Switches.** One switch a tap (1024), the least a string can have; 1504 MOS in all (tree,
-  decoder and drivers 480). The fine switches are as small as the path allows: 6.4 kohm
-  (NMOS 0.5 um at 1.35 V) and 22 kohm (PMOS 1 um at 1.69 V) at ss_cold, since every group bus
-  moves on each fine step and draws its charge from the string. The NMOS/PMOS split at 1.69 V
-  is where the HV NMOS with its gate at 3.0 V passes about 7 kohm um and the PMOS 22 kohm um.
-  The tree's transmission gates grow toward the root (0.5, 1, 1, 2, 2 um of NMOS, PMOS twice).
-- **Gray-coded tree.** Each tree node always has one child on, so nothing floats. With the
-  group bits in Gray code, a step of one group turns one tree level only, and the half it
-  turns to already sits at the mirror of the present code about their boundary, the next
-  group when a ramp crosses it; a binary tree's idle half sat at the far end of the string
-  (group 31 at code 504) and shared that charge with the string on every carry.
-- **Delays.** Group bits pass an input inverter, a true copy, the XOR and two drivers; fine
-  bits an input inverter, a true copy, a predecoder NAND and inverter, the final NAND (fb) and
-  inverter (fs): both reach the switches after four to six stages.
-- **Output RC.** RF is rppd (260 ohm/sq, +-10 %, 170 ppm/K): compact, little capacitance of
-  its own and far steadier over the corners than rsil. The time constant on the 504 to 520 step,
-  the mid-scale tap's own 30 kohm and the switches included, is 27 ns at tt and 36 ns at ss_hot
-  (the architecture wants at most 43 ns at tt).
-- **Load.** vout drives only gates (ctrl's vctrl input), so no DC current flows from the tap:
-  the output equals the tap, checked at every corner (dac_sweep's path figure, under
-  0.006 LSB).
+Code 32k + f is F_f while coarse unit k is selected:
+V = N_k + (f/32)(N_k+1 - N_k), less the loading and the switches' drop.
 
-Devices to draw in phase 6: the 1024 units in one array with dummies at both ends, RF and CF
-beside the tree's root. The project's estimate (`python3 -m ocova.area --top rampdac
---drawn inpair=2051.1,tiamirror=331.5`, 2026-12-23, at 2a64cbd) is 8400 um2 for rampdac
-(string 5350 um2, 2530 devices) and 41 um2 for one lshift, before wiring.
+- **Coarse string.** 119.6 kohm: 22.6 uA at tt, 25.2 uA at the cold corners (rppd -10 %),
+  20.3 uA at the hot ones, from vref alone (the decoder leaks nanoamperes). rppd, 3 x 43 um a
+  unit: 0.135 % sigma in a scratch Monte Carlo of 150 units (the kit's mismatch model; 0.24 %
+  at 2 x 28.5 um, 0.49 % at 1 x 14 um), +170 ppm/K and +-10 % over the corners. rsil would need
+  about 640 um2 a unit for that matching (1.2 % over a square micron, 7 ohm/sq), rhigh about
+  400 um2 (5 %); rppd needs 137 um2. A coarse unit's error e moves the coarse node above it by
+  32 e LSB: the INL is a random walk of 32 such steps (about 181 sigma_e LSB over the middle of
+  the scale), so the worst of 30 samples lands near 0.5 LSB above the deterministic INL; it
+  changes a boundary step only by e itself, since the fine string spans the unit it sits on.
+- **Fine string, R_f = 0.5 Mohm.** The loading, eps = R/(R + R_f + 2 R_sw) = 0.0074, shrinks
+  each fine step by 0.7 % and grows each boundary step by about 32 eps: monotonic by
+  construction, at most 0.24 LSB of INL. The fine string carries I_f = 0.17 uA; each end switch
+  drops I_f R_sw (0.3 to 0.9 mV, 0.1 to 0.35 LSB), narrowing the fine span the same way. With
+  R_f = 0.25 Mohm the deterministic INL doubled (0.80 LSB at tt), with 1 Mohm the tap's own
+  resistance (R_f/4 at f = 16) would set tau alone. rhigh rather than rppd: 0.55 fF a unit
+  against 3 fF, so the charge the fine string takes on each coarse step is smaller (504 to 520
+  settled 20 ns sooner at tt in a scratch run); its 3 % unit mismatch acts on 1 LSB steps
+  (0.03 LSB sigma), and its -2300 ppm/K against rppd's +170 moves eps by 13 % over -20 to 85 C
+  (0.03 LSB).
+- **End switches, one type a line.** At ss_cold and vdd 3.0 V the HV NMOS (gate at vdd) has
+  1.7 k at 1.35 V and 3.6 k at 1.69 V for 2 um (ss_hot 2.7 k, 5.5 k), the HV PMOS (gate at 0,
+  well at vdd) 4.1 k at 1.69 V and 2.4 k at 2.0 V for 4 um (ss_hot 4.6 k, 2.9 k): the two cross
+  at N20 = 1.69 V, where neither exceeds 5.5 k, so no line needs both polarities and no
+  transmission gate is used. At vdd 3.6 V the PMOS well's body effect raises its resistance
+  (6.4 k at 1.69 V, ss_cold), which is why the INL is worst at ss_cold, 3.6 V (0.73 LSB).
+  Larger switches drop less but inject more charge into the coarse nodes on each coarse step.
+- **Decoder, break-before-make.** A coarse line k = 4j + i is the j predecode passed by a
+  transmission gate that i enables, with a pull device that holds it off while i is not
+  selected. Every predecode gate deselects through one device and selects through a stack, so
+  a line turns off fast and on slowly: in scratch runs (511 to 512, 639 to 640 across the
+  NMOS/PMOS crossover, 1023 to 0) the new line crosses vdd/2 0.23 ns (ff_cold) to 0.50 ns
+  (ss_hot) after the old one, 0.35 to 0.63 ns on the return. The fine string floats that long,
+  held by its own capacitance. The overlap that remains (below vdd/2 both switches still pass a
+  little) moved at most 0.42 fC between two coarse nodes through FB (5.0 fC on the return),
+  against the 12 fC the fine string takes from the coarse string on every coarse step anyway:
+  harmless. The predecode gates have L = 0.6 um so the coarse lines move after the tree's
+  levels have turned: at minimum length, at ff_hot, 511 to 512 dipped 21 LSB (see "Design
+  failures"); 0.8 um fixed it too but cost the chain bench 4 % more iterations.
+- **Fine tree, binary.** Driven straight from the input stage (n_k from XI, t_k from XT; the
+  leaves' lines carry 32 gates), the least transmission gate everywhere (about 10 k a level at
+  1.35 V, ss_hot): each of the tree's 31 ON gates hangs about 2 fF on the fine string. A Gray
+  tree (one level a step) would need XOR drivers, 32 more MOS and two more logic stages, which
+  cost time points in the chain bench; all leaves lie within one coarse unit (84 mV), so an
+  idle branch holds at most 31 LSB against the new tap.
+- **Output RC.** The RC's resistor is the tap's own (R_f f(32 - f)/1024, 124 k at f = 16, plus
+  up to 30 k of coarse string) with the tree; CF 55 fF with vctrl's gates (37 fF at 1.35 V).
+  RS (25 k, rppd) only keeps the tree's gate-edge spikes (up to 50 LSB at vm for a fraction of a
+  nanosecond) off vctrl: RS times the output capacitance is 2.3 ns. tau on the worst tap (504
+  to 528) is 30.4 ns at tt, 35.9 ns at ss_hot; the architecture allows 43 ns at tt.
+- **Glitches** (scratch runs of the final netlist through the level shifters, five corners).
+  511 to 512: the tree turns from F31 to F0 before the fine string moves up a unit,
+  and the fine string's charge (about 12 fC) comes from the coarse nodes, which dip and recover
+  through the string: vout dips 7.0 to 7.3 LSB, -194 to -281 LSB ns, and settles to 1/2 LSB of
+  the new code in 51 to 79 ns. 504 to 520 first goes 3.8 to 4.1 LSB the wrong way, then settles
+  as in the table below. The return 1023 to 0 (the fine string moves from unit 31 to unit 0,
+  vout falls 2.7 V) settles to 1/2 LSB in 18 to 31 ns: the tap is F0 = vss through SB_0, and
+  the chain bench's second fire, 3.5 us later, sees the start code's gain within 0.04 dB (tt).
+- **Load on vref.** 31 R + R ‖ (R_f + 2 R_sw) moves with the code only through the end
+  switches' resistance: measured, the current from vref spreads by 13 to 23 ppm (0.3 to 0.5 nA)
+  over the codes (dac_sweep's log, five corners); the first-order (R/R_f)^2 dR_sw gives about
+  4 ppm, the rest was not traced. The drop in vref's 100 ohm stays 2.0 to 2.5 mV.
+
+### Error budget (LSB = 2.7 V/1024 = 2.64 mV, end-point line)
+
+| source | DNL | INL | how it is held |
+|---|---|---|---|
+| loading of unit k by the fine string (eps = 0.0074) | -0.007 a fine step, +0.24 at a boundary | 0.24 | R_f/R = 133 |
+| end switches' drop, I_f R_sw | about -0.01 a fine step, +0.2 to +0.8 at a boundary | 0.1 to 0.35 | 2 um NMOS, 4 um PMOS, crossover at 1.69 V |
+| both, simulated (dac_sweep, 15 corner and supply points) | -0.020 to -0.037 | 0.38 to 0.73 | |
+| coarse unit mismatch (0.135 % sigma) | about e (0.001) | 30-sample worst 0.92 with the above | rppd 3 x 43 um |
+| fine unit mismatch (about 3 % sigma) | 30-sample worst -0.13 with the above | below 0.1 | rhigh 0.5 x 4.7 um |
+| full scale: vref's 100 ohm and the top code | | | -0.08 to -0.11 % of vref |
+
+The simulated DNL stays within -0.04 LSB at every corner and supply and -0.13 LSB over 30
+samples, the INL within 0.73 LSB and 0.92 LSB: both far from their limits (-1, 2).
+
+Devices to draw in phase 6: the 32 coarse units in one array with dummies at both ends and the
+fine string beside it, the end switches along the array, RF and CF beside the tree's root. The
+project's estimate (`python3 -m ocova.area --top rampdac --drawn inpair=2051.1,tiamirror=331.5`,
+2026-12-24, at 8d498d7) is 5491 um2 for rampdac (resistors 4511 um2, of which the coarse string
+4376 um2; 470 devices), against 8400 um2 for the 1024-unit string; one lshift stays 41 um2.
 
 ## Figures
 
-All on the schematics. Runs: `signoff sim signoff/ocova.toml BENCH -j 3` for lshift, dac_step
-and dac_sweep (five corners), `signoff sim signoff/ocova.toml dac_taps --corner tt -j 3` (30
-fixed-seed mismatch samples), 2026-12-23, at cd9f5e0; the supply ends with `--at vdd=3.0` and
-`--at vdd=3.6` at every corner, 2026-12-23, at 2717cd5 (the same circuits and benches, before
-dac_step's waveform line and a comment in rampdac). At 2a64cbd (rampdac's cells with fixed
-sizes in place of width parameters, the same devices) dac_step and dac_sweep at tt and the 30
-samples of dac_taps gave the same figures to the last digit printed.
+All on the schematics, `signoff sim signoff/ocova.toml BENCH -j 2` for lshift, dac_step and
+dac_sweep (five corners), with `--at vdd=3.0` and `--at vdd=3.6` (five corners each), and
+`signoff sim signoff/ocova.toml dac_taps --samples 30 -j 2` (tt, 30 fixed-seed mismatch
+samples), 2026-12-24, at 8d498d7. The worst of vdd 3.0 and 3.6 V is over the five corners.
 
 | row (figure) | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | vdd 3.0 V, worst | vdd 3.6 V, worst |
 |---|---|---|---|---|---|---|---|---|
 | lshift_delay (lshift.t_delay_ns) | <= 10 ns | 0.87 | 1.33 | 1.29 | 0.64 | 0.83 | 1.33 (ss_cold) | 1.44 (ss_cold) |
 | lshift_static (lshift.i_static_na) | <= 10 nA | 0.10 | 0.092 | 0.099 | 0.12 | 0.31 | 0.25 (ff_hot) | 0.31 (ff_hot) |
-| dac_settle (dac_step.t_settle_ns) | <= 200 ns | 91.5 | 105.7 | 120.4 | 80.2 | 108.0 | 130.7 (ff_hot) | 112.0 (ss_hot) |
-| dac_tau (dac_step.tau_ns) | <= 43 ns at tt | 27.1 | 32.3 | 35.7 | 24.0 | 23.0 | 28.1 (tt) | 26.8 (tt) |
-| dac_dnl (dac_sweep.dnl_min_lsb) | >= -1 LSB | -6.7e-5 | -5.2e-5 | -8.3e-5 | -5.1e-5 | -8.3e-5 | -8.9e-5 (ff_hot) | -8.3e-5 (ss_hot) |
-| dac_inl (dac_sweep.inl_max_lsb) | <= 2 LSB | 0.026 | 0.020 | 0.032 | 0.020 | 0.031 | 0.033 (ff_hot) | 0.032 (ss_hot) |
-| dac_fs (dac_sweep.fs_err_pct) | +-1 % | -0.082 | -0.109 | -0.062 | -0.109 | -0.062 | -0.109 (ss_cold) | -0.109 (ss_cold) |
-| dac_current (dac_sweep.i_total_ua) | <= 40 uA | 22.2 | 29.4 | 16.8 | 29.4 | 16.8 | 29.4 (ff_cold) | 29.4 (ff_cold) |
-| dac_path (dac_sweep.path_err_lsb) | <= 0.05 LSB | 0.0008 | 0.0008 | 0.0057 | 0.0008 | 0.0011 | 0.0057 (ss_hot) | 0.0038 (ss_hot) |
-| dac_dnl_mm (dac_taps.dnl_min_lsb, 30 samples) | >= -1 LSB | -0.035 worst (-0.021 best) | | | | | | |
-| dac_inl_mm (dac_taps.inl_max_lsb, 30 samples) | <= 2 LSB | 0.363 worst (0.143 best, sigma 0.061) | | | | | | |
+| dac_settle (dac_step.t_settle_ns) | <= 200 ns | 110.8 | 102.2 | 132.8 | 91.5 | 118.2 | 132.8 (ss_hot) | 121.9 (ss_hot) |
+| dac_tau (dac_step.tau_ns) | <= 43 ns at tt | 30.4 | 27.6 | 35.9 | 25.0 | 32.2 | 31.1 (tt) | 29.7 (tt) |
+| dac_dnl (dac_sweep.dnl_min_lsb) | >= -1 LSB | -0.024 | -0.027 | -0.024 | -0.026 | -0.023 | -0.027 (ss_cold) | -0.037 (ss_cold) |
+| dac_inl (dac_sweep.inl_max_lsb) | <= 2 LSB | 0.46 | 0.54 | 0.47 | 0.50 | 0.44 | 0.54 (ss_cold) | 0.73 (ss_cold) |
+| dac_fs (dac_sweep.fs_err_pct) | +-1 % | -0.092 | -0.104 | -0.085 | -0.101 | -0.083 | -0.104 (ss_cold) | -0.105 (ss_cold) |
+| dac_current (dac_sweep.i_total_ua) | <= 40 uA | 22.6 | 25.2 | 20.3 | 25.2 | 20.3 | 25.2 (ss_cold) | 25.2 (ss_cold) |
+| dac_path (dac_sweep.path_err_lsb) | <= 0.05 LSB | 0.0008 | 0.0008 | 0.0011 | 0.0008 | 0.0008 | 0.0011 (ss_hot) | 0.0008 (all) |
+| dac_dnl_mm (dac_taps.dnl_min_lsb, 30 samples) | >= -1 LSB | -0.128 worst (-0.069 best) | | | | | | |
+| dac_inl_mm (dac_taps.inl_max_lsb, 30 samples) | <= 2 LSB | 0.918 worst (0.396 best) | | | | | | |
 
-tau at the corners other than tt is printed by the same run; its row holds at tt only. The
-full-scale error is the 100 ohm source's drop (22 to 29 uA, 0.06 to 0.08 % of vref) and the
-string's top tap; the current is the string's (the decoder leaks 10 to 18 nA).
+tau at the corners other than tt is printed by the same run (the worst-tap step; the 504 to
+520 step gives 22.2 to 31.8 ns); its row holds at tt only. The full-scale error is the 100 ohm
+source's drop and the top code's loading; the current is the coarse string's.
 
-doc/dac_step.png (doc/plot_dac.py, from the dac_step run above) shows vout after each edge of
-the 504 to 520 step at the five corners: the rising step settles like one pole; on the falling
-one ff_hot undershoots by about 1 LSB (the string's own recovery) and is the slowest after
-ss_hot.
+doc/dac_step.png (doc/plot_dac.py, from the dac_step run above) shows vout after each edge at
+the five corners: both edges of 504 to 520 first go about 4 LSB the wrong way (the coarse
+string gives the fine string its charge) and then settle like one pole; 504 to 528 lands on the
+worst tap.
 
-![vout after the code steps 504 to 520 and back, five corners](dac_step.png)
+![vout after the code steps 504 to 520, back, and 504 to 528, five corners](dac_step.png)
+
+The chain bench (`signoff sim signoff/ocova.toml chain --corner tt`, then `--corner ss_cold`,
+one ngspice thread each, 2026-12-24, at 8d498d7, with two or three other simulations on the
+machine): tt 7 min 47 s wall, 7 min 43 s CPU; gain_low_db -20.51, gain_high_db 28.35,
+fire2_err_db 0.040. ss_cold: CHAIN_SS. The other three corners were not run for this change.
 
 ## What the benches cost, and what they leave out
 
-Wall time of one run (`signoff sim ... -j 3`, three runs at once, 2026-12-23, at cd9f5e0):
-lshift 1 s a corner; dac_step 91 to 95 s; dac_sweep 129 to 151 s; dac_taps 12.8 s a sample
-on average (19 s the longest), 2 min 14 s for the 30 samples at three at a time. Alone, one run
-takes about 60 s (dac_step), 90 s (dac_sweep) and 10 s (a dac_taps sample). In all: about
-26 CPU-minutes, about 3.2 minutes of wall time on 8 cores if signoff keeps them busy; the
-longest single run is dac_sweep's at about 2.5 minutes. Each DAC run starts with a 20 to 27 s
-operating point (dynamic gmin stepping; see "Design failures").
+Wall time of one run at -j 2 (2026-12-24, at 8d498d7): lshift 2 s for five corners; dac_step
+about 25 s for five corners; dac_sweep about 65 s a corner; dac_taps about 11 s a sample,
+2 min 51 s for the 30 samples at two at a time. The DAC with the ten shifters is about 3.6 ms a Newton
+iteration, against 21 ms for the 1024-unit string (the same DAC-only deck of seven code steps).
 
-The DAC is about 17 500 equations to ngspice (PSP and rsil bring internal nodes), 18 to
-30 ms a Newton iteration, and each code change costs about 100 timepoints in the two
-nanoseconds after the edge. A walk through all 1024 codes would take one to three hours a
-corner (a DC sweep fails to converge at almost every code), so no bench runs it: dac_sweep
-reads the DNL and INL from the string's 1024 taps with the decoder and every switch
-attached, and proves the decoding at five codes that turn every bit both ways (vout and all
-32 group buses on their taps within 0.05 LSB). The fine select lines are exercised at fine
-codes 21, 10, 31 and 0 only, and the groups 10, 21, 31, 15 and 16; a wrong line among the
-others would go unseen by CI. The check does fail when a line is wrong: with the final NAND
-gates of fine codes 10 and 11 given each other's predecoder input (a scratch edit of
-spice/rampdac.spice, reverted, `signoff sim signoff/ocova.toml dac_sweep --corner tt`,
-2026-12-23), code 682 came out 0.999 LSB off its tap and every group bus one tap off, and the
-bench printed no figure.
+dac_sweep reads every code from the fine string's nodes, not through the tree: vout is checked
+against the node of its code in 33 holds, which turn every coarse line and every tree path once,
+so a wrong tree path shows as a path error and a wrong coarse line as a fine string off its
+unit. Both checks fail when they should (scratch edits of spice/rampdac.spice, reverted,
+`signoff sim signoff/ocova.toml dac_sweep --corner tt`, 2026-12-24): with coarse line 5 enabled
+by predecode line i = 2 instead of 1, the fine string sat 66 LSB from its coarse node at code
+165 and the bench printed no figure; with leaves 9 and 10 swapped, vout was 0.99 LSB from its
+tap at codes 297 and 330 and dac_path failed at 0.988 LSB. The decoding of fine codes other
+than 33k mod 32 on a given coarse unit is not exercised with vout (every tree path is, on some
+unit), and the glitch figures above come from scratch runs, not from a bench.

@@ -397,5 +397,7 @@ Scratch decks at the named corner unless an entry names a `signoff sim` run.
 - **Cause:** at ff_hot the coarse lines moved while the tree's level lines were still
   switching: their gate edges landed on the fine string while it floated between two coarse
   units (FB fell to 0.97 V), and the charge went into the coarse string on reconnection.
-- **Fix:** the four predecode cells at L = 0.8 um: the coarse lines move about 1 ns after the
-  tree; the dip is 7.4 to 7.9 LSB at every corner (area -200 to -300 LSB ns).
+- **Fix:** the four predecode cells at L = 0.6 um: the coarse lines move after the tree has
+  turned; the dip is 7.0 to 7.3 LSB at every corner (area -194 to -281 LSB ns). L = 0.8 um
+  fixed it as well, but the chain bench then took 4 % more iterations and 8 min 27 s of CPU at
+  ss_cold.
