@@ -354,8 +354,8 @@ XRF30  f30 f31 vss rhigh w=0.5u l=4.7u  $ as XRF0
 XRF31  f31 f32 vss rhigh w=0.5u l=4.7u  $ as XRF0
 * FINE TREE, binary: level 0 on d0 (pairs f<2m>, f<2m+1>) up to level 4 on d4 at the root vm.
 * Each level is enabled by n<k> / t<k> straight from the input stage (the leaves' lines carry
-* 32 gates), so the tree has turned before the coarse lines move. Every node always has one child
-* on: nothing floats. A Gray-coded tree (one level a step) was not needed: all leaves lie
+* 32 gates), so the tree has turned before the coarse lines move. Every node always has one
+* child on: nothing floats. A Gray-coded tree (one level a step) was not needed: all leaves lie
 * within one coarse unit (84 mV), so an idle branch holds at most 31 LSB against the tap
 XK0_0  f0 c1_0 n0 t0 vdd vss rampdac_tg  $ level 0: 32 gates on n0, t0
 XK0_1  f1 c1_0 t0 n0 vdd vss rampdac_tg  $ as XK0_0
