@@ -18,16 +18,20 @@ ARAMP  [dclk drst dfire dwen da3 da2 da1 da0 dd15 dd14 dd13 dd12 dd11 dd10 dd9 d
 +       dd5 dd4 dd3 dd2 dd1 dd0]
 +      [dc9 dc8 dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0 dramp] ramp_rtl
 
-* CLOCK: 20 MHz at vddl, 0.3 ns edges, rising edges at 10 ns + k 50 ns. An analog clock: a
+* CLOCK: 20 MHz at vddl, rising edges (vddl/2) at 10 ns + k 50 ns. An analog clock: a
 * digital oscillator straight into d_cosim stopped the run with "time reversal in Icarus Shim
-* VPI" when ngspice rejected a time point after a clock edge (Design failures)
-VCLK   clk 0 pulse(0 {vddl} 9.85n 0.3n 0.3n 24.7n 50n)
+* VPI" when ngspice rejected a time point after a clock edge (Design failures). It drives
+* only the bridge into the logic, so its edges take 2 ns: with 0.3 ns edges the solver spent
+* about 20 time points a clock on them, the idle run's largest cost
+VCLK   clk 0 pulse(0 {vddl} 9n 2n 2n 23n 50n)
 * WRITE PORT, FIRE AND RESET: the stimulus (benches/chain.vec, made by ocova/chain.py) as
-* real edges at vddl (0.3 ns, 500 ohm of drive, like a standard cell), read back by bridges
+* real edges at vddl (0.3 ns, 500 ohm of drive, like a standard cell), read back by bridges;
+* an unknown bit (before the logic has run, at the operating point) drives 0 V, not vddl/2,
+* so the level shifters start from a settled state
 .model stim d_source input_file="$ROOT/benches/chain.vec"
 ASTIM  [srst sfire swen sa3 sa2 sa1 sa0 sd15 sd14 sd13 sd12 sd11 sd10 sd9 sd8 sd7 sd6 sd5
 +       sd4 sd3 sd2 sd1 sd0] stim
-.model to_vddl dac_bridge out_low=0 out_high={vddl} t_rise=0.3n t_fall=0.3n
+.model to_vddl dac_bridge out_low=0 out_high={vddl} out_undef=0 t_rise=0.3n t_fall=0.3n
 .model from_vddl adc_bridge in_low={0.5*vddl} in_high={0.5*vddl} rise_delay=10p fall_delay=10p
 AWD    [srst sfire swen sa3 sa2 sa1 sa0 sd15 sd14 sd13 sd12 sd11 sd10 sd9 sd8 sd7 sd6 sd5
 +       sd4 sd3 sd2 sd1 sd0]
@@ -91,11 +95,17 @@ XLS0   c0 y0 vddl vdd 0 lshift
 XDAC   y9 y8 y7 y6 y5 y4 y3 y2 y1 y0 vref vctrl vdd 0 rampdac
 XDUT   inp inn outp outn vctrl ibias vdd 0 vga
 
+* OPERATING POINT: gmin 1e-15 S. At ff_hot, with the DAC's 0.5 Mohm fine string on vctrl and
+* ctrl's nanoampere branches at code 0, gmin stepping and source stepping failed at the
+* default 1e-12 S and the transient operating point that ngspice fell back on left the logic
+* idle for the whole run (no fire; a CI run of this bench, 2026-12-24); at 1e-15 S the
+* operating point converges directly
+.option gmin=1e-15
 .control
 set num_threads=1
 shell iverilog -g2012 -o tgc_ramp.vvp $ROOT/rtl/tgc_ramp.sv
-* 12.76 us: reset, writes, code 0, fire, ramp, hold at 1023, return, second fire
-tran 2n 12.76u 0 10n
+* 11.46 us: reset, writes, code 0, fire, ramp, hold at 1023, return, second fire
+tran 2n 11.46u 0 10n
 let vod = v(outp) - v(outn)
 let vin_d = v(vin)
 let vramp = v(ramping)

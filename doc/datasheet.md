@@ -5,7 +5,8 @@ it, and what it does over corners, supply and mismatch, each figure with the run
 it. It is a design in IHP SG13G2 `sg13_hv` devices (3.3 V MOS, rsil, MIM); the input pair
 with its degeneration (`inpair`) and the TIA mirrors (`tiamirror`) are drawn and every figure
 below simulates their extracted netlists (capacitance only); `tailmirror`, `cmfb` and `ctrl`
-are schematics.
+are schematics, as are the TGC ramp's level shifters (`lshift`) and DAC (`rampdac`); the
+ramp's logic (`tgc_ramp`) is routed by the kit's OpenROAD flow (section 9).
 
 ## 1. The design
 
@@ -20,8 +21,8 @@ current-mirror transimpedance stages. The gain is
     1/Z_deg  = G_N(vn) + G_P(vp) + 1/(2 r_tail) + j w C_s/2
 
 (the architecture, "Signal path"). gm1 = 1.34 mS at 90 uA a side (tt), Z_T about 22 kohm
-(the TIA's Rf of 29 kohm with a 1:8 mirror), both from the model bench of the CI run at
-871eb27. The control conditioner `ctrl` maps the pin
+(the TIA's Rf of 29 kohm with a 1:8 mirror), both from the model bench of __RUN__.
+The control conditioner `ctrl` maps the pin
 vctrl (0 to 3.3 V) onto vp, which falls from about 1.1 V and takes MP through weak inversion
 (the exponential part of the law), and vn, which goes to the rail near the top of the range
 so that MN completes full drive. Every level of the law is referenced to replicas of the
@@ -41,7 +42,7 @@ review table and the design failures record what was found and changed on the wa
 | pin | direction | what it is |
 |---|---|---|
 | inp, inn | in | differential input; common mode 0.8 V (the only one simulated), fed by the LNA through 200 ohm a side; gates of the input pair and of ctrl's replicas, no DC current |
-| outp, outn | out | differential output; outp = ya is in phase with inp; common mode held by the CMFB at the TIA input level (0.688 V at tt, overload log of the CI run at 871eb27); characterised into 1 pF differential |
+| outp, outn | out | differential output; outp = ya is in phase with inp; common mode held by the CMFB at the TIA input level (0.688 V at tt, start-up log of __RUN__); characterised into 1 pF differential |
 | vctrl | in | gain control, 0 to 3.3 V, gain rises with vctrl; a gate-only input (no DC current); characterised from a 10 kohm source |
 | ibias | in | 10 uA reference current into the pin (an NMOS diode to vss, about 0.85 V); characterised from a source of 1 Mohm ‖ 1 pF |
 | vdd, vss | supply | 3.0 to 3.6 V; vss is the substrate |
@@ -54,10 +55,13 @@ review table and the design failures record what was found and changed on the wa
 | load | | 1 pF differential | | |
 | bias current | | 10 uA | | every ratio is set for 10 uA through 1 Mohm ‖ 1 pF |
 | vctrl | 0 V | | 3.3 V | 3.3 V is full gain at every supply |
+| vddl (TGC ramp logic and level shifters' inputs) | 1.08 V | 1.2 V | 1.32 V | the ramp's pins are in section 9 |
+| vref (ramp DAC) | | 2.7 V | | from a buffered reference; the DAC draws 20 to 25 uA from it |
 
 Corners (the specification's, each MOS corner with the rsil and capacitor corner worst for
 its rows): tt (3.3 V, 27 C); ss_cold (ss, 3.0 V, -20 C, rsil bcs); ss_hot (ss, 3.0 V, 85 C,
-rsil wcs); ff_cold (ff, 3.6 V, -20 C, rsil bcs); ff_hot (ff, 3.6 V, 85 C, rsil wcs).
+rsil wcs); ff_cold (ff, 3.6 V, -20 C, rsil bcs); ff_hot (ff, 3.6 V, 85 C, rsil wcs); vddl
+1.08 V at the slow corners and 1.32 V at the fast ones.
 
 ## 3. Bias and control interfaces
 
@@ -68,33 +72,35 @@ about 9.5 uA. A source with a different shunt resistance moves every current by 
 ratio; a stiffer reference (no 1 Mohm) gives about 9 % more current everywhere.
 
 **Control.** `vctrl` is a gate-only input (the law's input device and the push stage's),
-so it draws no DC current; the characterisation drives it from a 10 kohm source. 0 V is
-minimum gain and 3.3 V is maximum gain at every supply from 3.0 to 3.6 V (the push stage is
+so it draws no DC current; the characterisation drives it from a 10 kohm source, and in the
+TGC chain the ramp DAC drives it (section 9). 0 V is minimum gain; the gain reaches +24 dB by
+vctrl = 2.6 V at every corner, at vdd 3.0, 3.3 and 3.6 V and over the 30 mismatch samples
+(the project's rows gain_2v6 and gain_2v6_mm: 26.23 dB worst at ss_cold, 3.0 V, and 28.24 dB
+worst of the samples), within the DAC's top code of 2.697 V less its tolerances (design
+review R21, R24); 3.3 V is maximum gain at every supply from 3.0 to 3.6 V (the push stage is
 referenced to the input pair's source level, not to vdd: design review R13). vn rises from
-about 0 V to 3.22 V and vp falls from 1.08 V to 0.54 V over 0 to 3.3 V (tt, ctrl_dc log of the
-CI run at 871eb27). The law is not a straight line over the whole pin range: the
-dB-linear part spans from about 0.5 V to 2.2 to 2.9 V depending on the corner (section 5),
-and about 13 dB of the top of the range come within 0.3 V (2.8 to 3.1 V at tt), where the
-push stage completes MN's drive.
+about 0 V to 3.25 V and vp falls from 1.08 V to 0.12 V over 0 to 3.3 V (tt, ctrl_dc log of
+__RUN__). The law is dB-linear over 34.9 to 36.9 dB of gain (section 5); the gain above
+that span, up to maximum gain, comes where the push stage completes MN's drive (from +24 to
+-12 dB the law is within 1.6 to 2.7 dB of one line: the stretch row lin_full).
 
 Bandwidth from the pin (through its 10 kohm) into vn and vp, from the ctrl_ac bench (the
-stretch row ctrl_bw, CI run at 871eb27): over vctrl 0.6 to 2.7 V, where the law is
-dB-linear, vp's -3 dB bandwidth is 1.2 to 11.7 MHz at tt with +3.6 to +10.4 dB of peaking;
-where the push acts (vctrl 2.9 to 3.1 V) it falls to 0.63 MHz at tt, 0.42 MHz at ss_hot and
-0.40 MHz at ff_hot (1.77 MHz at ss_cold, 1.24 MHz at ff_cold). The architecture's budget of
-1 MHz is therefore missed at three corners at the top of the range; a TGC ramp of 100 us is
-far slower than either figure. Drive vctrl with a slewed or filtered ramp: a 10 ns step of
-the pin puts a common-mode spike of 112 to 182 mV, about 20 ns long, on the outputs (section
-8).
+stretch row ctrl_bw, __RUN__): over vctrl 0.9 to 2.1 V vp's -3 dB bandwidth is 2.1 to
+5.3 MHz at tt with +3.1 to +3.6 dB of peaking (0.70 MHz at 0.6 V); where the push takes
+over (vctrl 2.4 to 2.7 V) it falls to 0.23 MHz at tt, 0.16 to 0.39 MHz over the corners.
+The architecture's budget of 1 MHz is therefore missed at every corner at that point of the
+range; a TGC ramp of 100 us is far slower, and the DAC's own steps are smoothed by its RC.
+A 10 ns step of the pin from 0 to 3.3 V puts a spike of 61 to 105 mV, about 20 ns long, on
+the outputs (section 8); the DAC moves vctrl by one code (2.6 mV) a step.
 
 One ctrl serves several channels in principle (its outputs drive gates only); that use is
 not characterised here.
 
 ## 4. Specification rows at each corner
 
-Every row of the specification and the project's own rows, at each corner, from the CI run
-at 871eb27 (`.ci/run` in a fresh clone of main with an empty HOME, 2026-12-23; the drawn
-core extracted). Rows marked "worst of vdd" hold at 3.0, 3.3 and 3.6 V at each corner and
+Every row of the specification and the project's own rows, at each corner, from __RUN__
+(`.ci/run` in a fresh clone of main with an empty HOME, 2026-12-24; the drawn core
+extracted). Rows marked "worst of vdd" hold at 3.0, 3.3 and 3.6 V at each corner and
 show the worst; "_mm" rows and the rows marked with mismatch samples show the worst of the 30
 fixed-seed samples at tt. Generated by `doc/results_table.py` (`make readme`).
 
@@ -166,143 +172,241 @@ the CI run): worst over the five corners and both supplies,
 
 ### Mismatch spread
 
-Over the 30 fixed-seed mismatch samples at tt (CI run at 871eb27 for the _mm rows and the
-psrr and vos_out_sigma rows; per-sample tables in [doc/sweeps/mm.md](sweeps/mm.md),
-`make sweep-mm`, commit 29e1dd6, whose figures equal the CI run's): maximum gain 28.50 dB
-mean, sigma 0.11 dB, worst 28.22 dB; minimum gain -25.81 dB mean, sigma 0.62 dB, worst
--24.51 dB; linear span 36.31 dB mean, sigma 0.54 dB, worst 35.28 dB; PSRR worst 79.3 dB; THD
-at maximum gain worst -72.1 dBc. The TIA mirror current I3 over the same samples (psrr bench
-logs, both sides): 7.55 uA mean, sigma 6.7 %, 6.45 to 8.89 uA (design review R6).
+Over the 30 fixed-seed mismatch samples at tt (__RUN__, the _mm rows and the psrr and
+vos_out_sigma rows): maximum gain 28.71 dB mean, sigma 0.11 dB, worst 28.43 dB; gain at
+vctrl 2.6 V 28.57 dB mean, worst 28.24 dB; minimum gain -25.79 dB mean, sigma 0.61 dB, worst
+-24.49 dB; linear span 36.5 dB mean, worst 34.54 dB; PSRR worst 79.9 dB; THD at maximum gain
+worst -72.0 dBc. The per-sample tables of [doc/sweeps/mm.md](sweeps/mm.md) (`make sweep-mm`,
+commit 29e1dd6) are from before ctrl's rework for R21 and were not repeated; the TIA mirror
+current I3 there (7.55 uA mean, sigma 6.7 %, design review R6) does not depend on ctrl.
 
 ## 5. Curves
 
 ![gain law, model and transistors](gain_model.png)
 
 Gain at 1 MHz against vctrl at the five corners: the model in 1 mV steps (lines) and the
-transistors in 50 mV steps (points), from the CI run at 871eb27 (`doc/plot_model.py`). The
-model is the specification's: A = 2 Z_T/(2/gm1 + Z_deg), every parameter from block runs of
-ctrl, inpair with the tail mirror, and the TIA level at the same corner on the same extracted
-netlist (`ocova/model.py`). Model against transistors at vctrl 0, 0.825, 1.65, 2.475 and
-3.3 V (the row model_gain, at most 0.5 dB): 0.057 dB at tt, 0.047 ss_cold, 0.059 ss_hot,
-0.054 ff_cold, 0.067 ff_hot; at 5 MHz 0.060 to 0.073 dB. Its parameters at tt: gm1 1.34 mS,
-r_tail 0.45 Mohm, C_s 121 fF, Z_T 22.0 kohm at 1 MHz and 21.2 kohm at 5 MHz.
+transistors in 50 mV steps (points), from __RUN__ (`doc/plot_model.py`). The model is the
+specification's: A = 2 Z_T/(2/gm1 + Z_deg), every parameter from block runs of ctrl, inpair
+with the tail mirror, and the TIA level at the same corner on the same extracted netlist
+(`ocova/model.py`). Model against transistors at vctrl 0, 0.825, 1.65, 2.475 and 3.3 V (the
+row model_gain, at most 0.5 dB): 0.058 dB at tt, 0.050 ss_cold, 0.064 ss_hot, 0.054 ff_cold,
+0.068 ff_hot; at 5 MHz 0.060 to 0.074 dB. Its parameters at tt: gm1 1.34 mS, r_tail
+0.45 Mohm, C_s 121 fF, Z_T 22.0 kohm at 1 MHz and 21.2 kohm at 5 MHz.
 
 ![linearity error](lin_err.png)
 
 Error from the model's best-fit line over its widest 1 dB span, same run: the model's
-full-resolution linear span is 36.6 dB at tt, 36.1 ss_cold, 36.4 ss_hot, 35.9 ff_cold,
-34.9 ff_hot (the project's row model_lin_span, at least 30 dB, design review R19), with a
-slope of 15.4 (ss_hot) to 22.6 dB/V (ff_cold). The span runs from about -25 dB to about
-+8 to +13 dB of gain (vctrl from about 0.5 V to 2.2 to 2.9 V); the last 16 to 18 dB up to
-maximum gain lie above it, about 13 dB of them within 0.3 V where the push stage drives MN
-(2.8 to 3.1 V at tt, gain table of the same run), so the error over the whole span from -12
-to +24 dB (the stretch row lin_full) is 2.4 to 6.2 dB. For a TGC ramp this means: use the linear part for
-the ramp and set the top of the range as a fixed step.
+full-resolution linear span is 36.5 dB at tt, 36.0 ss_cold, 36.9 ss_hot, 35.8 ff_cold,
+37.0 ff_hot (the project's row model_lin_span, at least 30 dB, design review R19), with a
+slope of 24.2 (ss_hot) to 36.0 dB/V (ff_cold). The span runs from about -27 to -22 dB up to
++9 to +15 dB of gain, over vctrl from about 0.44 to 0.64 V up to 1.58 to 2.15 V (the model
+bench's log); above it the push stage takes the gain to +24 dB by 2.6 V at every corner, so
+the error over the whole span from -12 to +24 dB (the stretch row lin_full) is 1.6 to 2.7 dB.
+For a TGC ramp this means: the profile's four segments bend where the law does (section 9).
+At 5 MHz the linear span is 30.8 to 33.1 dB (the project's stretch row lin_span_5m, met at
+every corner).
 
 The full-linearity record on the transistors in 1 mV steps at tt, against the model, is
-`make sweep-law-fine` ([doc/sweeps/law_fine.md](sweeps/law_fine.md), 2026-12-23, commit 59acc6c):
-lin_span 36.59 dB on the transistors in 1 mV steps against 36.61 dB by the model, and the
-largest model-against-transistor difference over the 3301 points 0.057 dB (at vctrl 3.298 V).
+`make sweep-law-fine` ([doc/sweeps/law_fine.md](sweeps/law_fine.md), 2026-12-23, commit
+59acc6c, before ctrl's rework for R21; not repeated since): lin_span 36.59 dB on the
+transistors in 1 mV steps against 36.61 dB by the model, and the largest
+model-against-transistor difference over the 3301 points 0.057 dB.
 
 ![THD against vctrl](thd_vctrl.png)
 
 THD at 400 mVppd out, 2 MHz, against vctrl at the five corners (`make sweep-thd`,
-[doc/sweeps/thd.md](sweeps/thd.md), 2026-12-23, commit 09f65f3, `doc/plot_thd.py`): at or below
--40 dBc at every corner only from vctrl 2.7 V up (-40.1 dBc at ss_hot, 2.7 V); worst -8.8 dBc at
-ss_cold, vctrl 0. At maximum gain THD is -72 dBc or
-better at every corner, supply and mismatch sample; at mid gain, where MP works in weak
-inversion with about ±190 mV across it, THD is -15.3 dBc at vctrl 1.5 V and -30.1 dBc at
-2.2 V (tt, the stretch row thd_vctrl, CI run at 871eb27). This is the architecture's weak
+[doc/sweeps/thd.md](sweeps/thd.md), 2026-12-23, commit 09f65f3, `doc/plot_thd.py`; before
+ctrl's rework for R21, not repeated since, so the vctrl axis of that sweep is the old law's):
+at mid gain, where MP works in weak inversion with a large swing across it, THD was far above
+-40 dBc. From __RUN__ at tt (the stretch row thd_vctrl): -26.0 dBc at vctrl 1.5 V, -76.8 dBc
+at 2.2 V and -76.5 dBc at 2.9 V; at maximum gain THD is -72.1 dBc or better at every corner
+and supply and -72.0 dBc or better over the mismatch samples. This is the architecture's weak
 point (design review R10): keep the signal small at mid gain.
 
 ![input-referred noise](noise.png)
 
 Input-referred noise density against frequency at maximum gain, tt, from the noise bench of
-the CI run at 871eb27 (`doc/plot_noise.py`): 6.09 nV/rtHz at 1 MHz (5.17 ff_cold to 7.57
-ss_hot).
+__RUN__ (`doc/plot_noise.py`): 5.99 nV/rtHz at 1 MHz (5.13 ff_cold to 7.16 ss_hot).
 
 ![TGC replay](tgc.png)
 
-The TGC replay at tt (the tgc bench of the CI run at 871eb27, `ocova/tgc.py`,
-`doc/plot_tgc.py`): a synthetic record of 40 equal point scatterers over 100 us of round trip
-(7.7 cm at 1540 m/s), a 5 MHz three-cycle pulse and 0.5 dB/cm/MHz of tissue attenuation, so
-the echo envelope falls 37.1 dB (38.5 dB at 5 MHz; the spectrum slides down with depth);
-vctrl rises linearly over 100 us along the model's 5 MHz line. The spread of the compensated
-echo peaks by the model is 3.1 dB at tt, 3.1 ss_cold and 2.9 ff_cold; 11.5 dB at ss_hot and
-12.4 dB at ff_hot, where the linear span at 5 MHz is only 25 to 26 dB (the stretch row
-lin_span_5m) and the 37 dB ramp runs into the push. Three echoes after 50 us also run on the
-transistors: they read 0.51 to 1.53 dB above the model (the project's row tgc_agree, at most
-0.5 dB, missed at every corner): the model is small-signal, and at 100 mVppd out the gain
-expands with level at mid gain (R10), while ctrl's vp leads its DC law on the ramp by about
-1 mV (section 3).
+The TGC replay at tt (the tgc bench of __RUN__, `ocova/tgc.py`, `doc/plot_tgc.py`): a
+synthetic record of 40 equal point scatterers over 100 us of round trip (7.7 cm at
+1540 m/s), a 5 MHz three-cycle pulse and 0.5 dB/cm/MHz of tissue attenuation; the raw echoes
+spread 36.2 dB; vctrl rises linearly over 100 us along the model's 5 MHz line. The spread of
+the compensated echo peaks by the model is 3.0 dB at tt, 3.1 ss_cold, 2.6 ss_hot, 2.8
+ff_cold, 2.2 ff_hot (the stretch row tgc_spread). Three echoes after 50 us also run on the
+transistors: they read 0.25 to 1.43 dB above the model (the project's row tgc_agree, at most
+0.5 dB: 0.55 tt, 1.30 ss_cold, 1.43 ff_cold missed, 0.28 ss_hot and 0.25 ff_hot met): the
+model is small-signal, and at 100 mVppd out the gain expands with level at mid gain (R10).
 
 ## 6. Area
 
 | cell | area | source |
 |---|---|---|
-| inpair (drawn) | 2051 um^2 | `signoff run signoff/core.toml`, CI run at 871eb27 |
+| inpair (drawn) | 2051 um^2 | `signoff run signoff/core.toml`, __RUN__ |
 | tiamirror (drawn) | 331 um^2 | same |
 | tailmirror | about 1670 um^2 | estimate |
 | tia level (Rf, Cf, loads, bleeds) | about 5600 um^2 | estimate |
 | cmfb | about 1290 um^2 | estimate |
-| ctrl | about 72800 um^2, of which 67100 um^2 is its 98.7 mm of 0.5 um rsil | estimate |
-| **whole VGA** | **about 83750 um^2 (0.084 mm^2)** | estimate, wiring between blocks, pads and guard rings not counted |
+| ctrl | about 91700 um^2, of which 86000 um^2 is its 126.5 mm of 0.5 um rsil | estimate |
+| **whole VGA** | **about 102700 um^2 (0.103 mm^2)** | estimate, wiring between blocks, pads and guard rings not counted |
+| rampdac | about 5550 um^2 (470 devices; its resistors 4510 um^2) | estimate |
+| lshift | about 41 um^2 each, ten of them | estimate |
+| tgc_ramp (routed) | 28,764 um^2 of cells, a die of 289.1 x 289.1 um | the ramp_flow run of __RUN__ |
 
-The estimate is `python3 -m ocova.area` on the block files (2026-12-23): each MOS device's
-active fingers as `layout/core.py` draws them, times an overhead factor fitted to the two
-drawn cells (NMOS 1.76, PMOS 2.50); each rsil resistor at its length times W + 0.18 um; each
-MIM capacitor with 0.6 um of enclosure. ctrl's resistors are 80 % of the area: where several
-channels share one ctrl, its area is paid once.
+The estimate is `python3 -m ocova.area --top CELL` on the block files (2026-12-24, with the
+drawn areas of that run): each MOS device's active fingers as `layout/core.py` draws them,
+times an overhead factor fitted to the two drawn cells (NMOS 1.76, PMOS 2.50); each rsil,
+rppd or rhigh resistor at its length times W + 0.18 um; each MIM capacitor with 0.6 um of
+enclosure. ctrl's resistors are 84 % of the VGA's area: where several channels share one
+ctrl, its area is paid once.
 
 ## 7. Output offset (untrimmed)
 
 There is no trim. Without mismatch the DC output offset outp - outn at maximum gain is zero
 by symmetry at every corner (the project's row vos_out, at most ±10 mV; below 1e-8 mV in the
-CI run at 871eb27). Over the 30 fixed-seed mismatch samples at tt (vctrl = 3.3 V): sigma
-22.1 mV (the stretch row vos_out_sigma, same run), mean -9.0 mV, worst 51.4 mV (sample 1;
-per-sample table in [doc/sweeps/mm.md](sweeps/mm.md)). Referred to the input at 28.5 dB
-that is a sigma of 0.83 mV. A systematic slip in the signal path, such as one bleed
+__RUN__). Over the 30 fixed-seed mismatch samples at tt (vctrl = 3.3 V): sigma 22.4 mV
+(the stretch row vos_out_sigma, same run), mean -9.0 mV, worst 52.9 mV (sample 1; the psrr
+bench's sample logs). Referred to the input at 28.7 dB that is a sigma of 0.82 mV. A systematic slip in the signal path, such as one bleed
 resistor's length with two digits transposed, moves it by about 96 mV at tt (the planted fault
 caught by vos_out, design review R18).
 
 ## 8. Start-up, control steps and overload
 
-Figures of the CI run at 871eb27, every corner (stretch rows without bound, gate nothing):
+Figures of __RUN__, every corner (stretch rows without bound, gate nothing):
 
 | figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
 | start-up after a 1 us supply ramp, outputs within 20 mV (row startup, at most 5 us) | 0.14 us | 0.26 us | 0.33 us | 0.006 us | 0.11 us |
-| vctrl 0 to 3.3 V, 5 MHz tone's envelope within 1 dB (step_up) | 0.083 us | 0.075 us | 0.087 us | 0.077 us | 0.087 us |
-| vctrl 3.3 to 0 V, envelope within 1 dB (step_down) | 0.83 us | 0.57 us | 0.96 us | 0.64 us | 1.06 us |
-| output excursion during a 10 ns vctrl step (step_glitch) | 151 mV | 112 mV | 117 mV | 173 mV | 182 mV |
+| vctrl 0 to 3.3 V, 5 MHz tone's envelope within 1 dB (step_up) | 0.087 us | 0.085 us | 0.135 us | 0.079 us | 0.093 us |
+| vctrl 3.3 to 0 V, envelope within 1 dB (step_down) | 2.17 us | 1.57 us | 2.73 us | 1.74 us | 2.85 us |
+| output excursion during a 10 ns vctrl step (step_glitch) | 85 mV | 65 mV | 61 mV | 105 mV | 99 mV |
 | overload recovery at maximum gain (overload_recovery) | 0.13 us | 0.19 us | 0.15 us | 0.14 us | 0.14 us |
 
+The step down is slower than before ctrl's rework for R21 (0.57 to 1.06 us in the CI run at
+871eb27): the law's resistors are larger. The ramp logic returns to the start code a
+programmable hold after the last segment, so a line leaves at least this long between the
+return and the next fire (design review R23; the chain bench leaves 3.5 us, section 9).
+
 The step bench drives vctrl through its 10 kohm with a 10 ns edge; the one-period envelope
-window limits the step and recovery times' resolution to about 0.1 us. At tt vn settles to
-within 2 mV 0.60 us after the up step and 2.3 us after the down step, vp 1.4 us and 1.1 us
-(step log), while the gain is within 1 dB much sooner because vn drives MN to full at once.
+window limits the step and recovery times' resolution to about 0.1 us. Before ctrl's rework
+for R21 (step log of the CI run at 871eb27, tt, not repeated since) vn settled to within
+2 mV 0.60 us after the up step and 2.3 us after the down step, vp 1.4 us and 1.1 us, while the gain is within 1 dB much sooner because vn drives MN to full at once.
 The step glitch is a common-mode spike of about 20 ns while vp falls fast; it scales with the
 edge (151 mV at 10 ns, 33 mV at 100 ns, 3 mV at 1 us at tt, scratch runs of the step bench,
-2026-12-23), so a vctrl edge of 1 us or slower over the full 3.3 V (3.3 V/us) keeps it near 3 mV. The
+2026-12-23, before the rework; 85 mV at 10 ns now), so a vctrl edge of 1 us or slower over the full 3.3 V (3.3 V/us) keeps it near 3 mV. The
 overload burst at maximum gain is 15 periods of 5 MHz at ten times the input for 400 mVppd
 out (77.6 mV peak differential at tt, 3.24 Vppd out with the outputs clipping at 0.06 and
 1.73 V); the output is back within 1 dB and 20 mV of its small-signal response 0.13 us after
 the burst.
 
-## 9. What is not met
+## 9. The TGC ramp: logic, level shifters and DAC
 
-Plainly, with the best figure of the CI run at 871eb27 (every item is on `signoff/pending`):
-- **lin_full** (stretch, at most 1 dB from +24 to -12 dB): 2.4 to 6.2 dB. The law is
-  dB-linear over 35 to 37 dB (lin_span, met) but its top 16 to 18 dB lie above that span,
-  most of them within 0.3 V of vctrl where the push stage acts.
-- **lin_span_5m** (project stretch row, design review R17): 25.1 dB at ff_hot and 26.4 dB at
-  ss_hot at 5 MHz (30.8 to 31.3 dB elsewhere): C_s's floor rises with frequency and the hot
-  laws are the flattest.
-- **thd_vctrl** (project stretch row, R10): -15.3 dBc at vctrl 1.5 V and -30.1 dBc at 2.2 V at
-  400 mVppd out; met at 2.9 V (-83.6 dBc) and at maximum gain.
-- **tgc_agree** (project row, at most 0.5 dB): 0.51 to 1.53 dB, transistors above the
-  small-signal model on the TGC stretch at 100 mVppd out (section 5).
-- **ctrl_bw** (stretch, the architecture's 1 MHz budget): 0.40 to 0.63 MHz at three corners
-  where the push acts (section 3).
-- tailmirror, cmfb and ctrl are not drawn: their figures are schematic, with no wiring
-  capacitance of their own.
+```
+ fire, clk ─┐  tgc_ramp (1.2 V logic)   code[9:0]   lshift x10      rampdac           vctrl
+ reg write ─┴► start code, 4 segments ─────────────► 1.2 V → vdd ──► 10-bit, 0..vref ──► vga
+```
+
+Each line's gain profile comes from logic: `tgc_ramp` (synthesisable SystemVerilog on the
+kit's 1.2 V standard cells, 20 MHz) computes a 10-bit code every clock, ten level shifters
+(`lshift`) take it from the 1.2 V supply `vddl` to vdd, and `rampdac` turns it into vctrl.
+The block notes are "TGC ramp: the logic" and "The ramp DAC and the level shifter".
+
+**Pins.** `clk` (20 MHz), `rst_n` (asynchronous assert, synchronous release: code 0, idle),
+`fire` (a line starts at the clock edge that samples it high; a fire during a ramp restarts
+it), `wr_en`, `wr_addr[3:0]`, `wr_data[15:0]` (one write a clock), `ramping` (high from the
+fire to the return), `vddl` (1.2 V; 1.08 V at the slow corners, 1.32 V at the fast ones),
+`vref` (2.7 V from a buffered reference; the DAC's load on it is independent of the code).
+
+**Register map.** A write goes to a staging bank; address 15 arms the copy into the active
+bank at the next fire (at once when idle), so a profile written across a fire never runs
+half old and half new (design review R26).
+
+| addr | register | bits of wr_data | unit |
+|---|---|---|---|
+| 0 | start code | [9:0] | code |
+| 1, 3, 5, 7 | length of segment 0, 1, 2, 3 (0: skipped) | [11:0] | clocks (up to 205 us) |
+| 2, 4, 6, 8 | slope of segment 0, 1, 2, 3 (unsigned) | [11:0] | 1/256 code a clock (up to 16 codes a clock) |
+| 9 | hold after the last segment | [15:0] | clocks (up to 3.3 ms) |
+| 10 to 14 | reserved; writes ignored | | |
+| 15 | commit: arms the copy staging -> active (data ignored) | | |
+
+**From fire to the return.** With the fire sampled at edge 0: the code is the start code
+from that clock on; at edges 1 to L0 the accumulator (the code with 8 fractional bits) adds
+S0, then S1 for L1 edges, and so on (a segment of length 0 takes no clock; the code
+saturates at 1023); then H edges of hold; at edge T + H + 1 (T = L0 + L1 + L2 + L3)
+`ramping` falls and the code returns to the start code (design review R23), so the gain has
+settled at the start code before the next fire. Idle, the code sits at the start code.
+`code[9:5]` carries the coarse field in Gray code (`code[4:0]` binary), so a ramp's clock
+moves the DAC's coarse selection to a neighbouring unit only.
+
+A fire during a ramp or a hold restarts the line from the start code. Reset gives code 0
+(minimum gain) and idle; the first two clock edges after its release still act as reset.
+
+**Logic.** 20 MHz on the kit's 1.2 V standard cells through its stock OpenROAD flow
+(`flow/run.sh`, a 5 % derate at the slow 1.08 V, 125 C and fast 1.32 V, -40 C Liberty
+corners): 1367 cells (289 flip-flops), 28,764 um^2 of cells in a 289.1 um square die; worst setup slack 35.54 ns (slow) and 38.12 ns (fast), worst hold slack 0.391 ns (slow) and 0.131 ns (fast, the binding one); no DRC or antenna violation after routing (ramp_flow). The self-checking bench compares every clock's code and `ramping` with the
+ramp's model (`ocova/ramp.py`) over 150,101 clocks of seeded random profiles, writes,
+commits, fires and resets, among them design review R26's own case: 0 mismatches;
+after reset no output bit is unknown (x_outputs = 0). Figures: __RUN__.
+
+**Level shifter** (`lshift`, one a bit): a cross-coupled pair of HV devices with a vddl input
+inverter; no static path. Worst delay 1.33 ns (ss_cold, vddl 1.08 V) (row lshift_delay, at most 10 ns), worst static
+current 0.31 nA (ff_hot) (row lshift_static, leakage only).
+
+**DAC** (`rampdac`): a two-step loaded resistor string. 32 rppd coarse units (3.74 kohm each,
+119.6 kohm in all) from vss to vref; a fine string of 32 rhigh units (R_f = 0.5 Mohm) switched
+across coarse unit k by two one-hot end switches; the fine tap through a 5-level
+transmission-gate tree, 25 kohm and 55 fF into vctrl. Code 0 is 0 V and code 1023 is 1023/1024
+of vref (2.6974 V at 2.7 V). 470 devices, about 5550 um^2 (estimate, section 6). Its load on
+vref is the string alone, whatever the code. Worst figures over the corners (and vdd 3.0 and
+3.6 V where the rows run there) in __RUN__:
+
+| figure | worst | where | row and limit |
+|---|---|---|---|
+| settling of the 504 to 520 step and back to 1/2 LSB | 132 ns | ss_hot | dac_settle, at most 200 ns (R25) |
+| output time constant, worst tap | 30.4 ns | tt | dac_tau, at most 43 ns at tt |
+| DNL (monotonic) | -0.027 LSB | ss_cold | dac_dnl, at least -1 LSB |
+| INL, end-point | 0.54 LSB | ss_cold | dac_inl, at most 2 LSB |
+| INL at vdd 3.0 and 3.6 V | 0.73 LSB | ss_cold, 3.6 V | dac_inl (signoff sim dac_sweep --at vdd=3.0,3.6, 2026-12-24) |
+| full-scale error | -0.104 % of vref | ss_cold | dac_fs, within 1 % |
+| current from vdd and vref | 25.2 uA | ff_cold | dac_current, at most 40 uA |
+| vout against its tap (decoding, output path) | 0.0011 LSB | ss_hot | dac_path, at most 0.05 LSB |
+| DNL over 30 mismatch samples | -0.128 LSB | tt, sample 15 | dac_dnl_mm, at least -1 LSB |
+| INL over 30 mismatch samples | 0.92 LSB | tt, sample 25 | dac_inl_mm, at most 2 LSB |
+
+Monotonic by construction (every fine step shrinks and every coarse boundary step grows by
+the fine string's loading); the DNL and INL are read over all 1024 codes from the fine
+string's nodes on each coarse unit with the decoder and every switch in place, and vout is
+held against its tap at 33 codes (dac_path). A carry into the coarse field turns one coarse
+bit only (Gray code): on 511 to 512 vout dips 7.4 to 7.9 LSB and settles to 1/2 LSB in 52 to
+77 ns (scratch runs of the final netlist through the level shifters, five corners; "The ramp
+DAC and the level shifter").
+
+**The whole chain** (`benches/chain.sp`: the RTL in Icarus through d_cosim with a 20 MHz clock
+and the write port driven with real edges, ten level shifters, rampdac and the VGA, all
+transistors, a 5 MHz tone): code 0, a ramp of 16 codes a clock to 1023, a hold there, the
+return to the start code and a second fire 3.5 us later. __CHAIN__
+
+**Gain per code.** Over the model's 1 mV law at 1 MHz (the model bench of __RUN__,
+`doc/code_step.py`), the codes at k vref/1024:
+
+__CODESTEP__
+
+## 10. What is not met
+
+Plainly, with the figures of __RUN__ (every item is on `signoff/pending`):
+- **lin_full** (stretch, at most 1 dB from +24 to -12 dB): 1.6 to 2.7 dB (ss_hot, 3.0 V worst).
+  The law is dB-linear over 34.9 to 36.9 dB (lin_span, met) but its top lies above that span,
+  where the push stage completes MN's drive.
+- **thd_vctrl** (project stretch row, R10): -26.0 dBc at vctrl 1.5 V at 400 mVppd out (tt);
+  met at 2.2 V (-76.8 dBc) and 2.9 V (-76.5 dBc). At mid gain MP works in weak inversion with
+  a large swing across it: keep the signal small there.
+- **tgc_agree** (project row, at most 0.5 dB): 0.25 to 1.43 dB, missed at tt (0.55),
+  ss_cold (1.30) and ff_cold (1.43); the transistors read above the small-signal model on the
+  TGC stretch at 100 mVppd out (section 5); the next issue gives the model its level term.
+- **ctrl_bw** (stretch, the architecture's 1 MHz budget): 0.16 to 0.39 MHz at every corner
+  where the push takes over (vctrl about 2.4 V at tt; section 3).
+- tailmirror, cmfb, ctrl, lshift and rampdac are not drawn: their figures are schematic, with
+  no wiring capacitance of their own.

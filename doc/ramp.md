@@ -176,17 +176,20 @@ The metal and active fill belongs to the chip's top level; it is no row here.
 `doc/ramp_layout.png` (`doc/plot_ramp_layout.py` with `-rd gds=` the ramp_flow run's GDS): Activ,
 poly, Metal1 to Metal5 and the TopMetal power ring of the routed block.
 
+## The chain
+
+The chain bench (`benches/chain.sp`: this RTL through d_cosim in Icarus, the ten level
+shifters, rampdac and the VGA as transistors, at every corner; rows chain_gain_low,
+chain_gain_high, chain_fire2) is described in "Benches". Its post script decodes the Gray
+coarse field of the shifted bits (1023 is 10000 11111). With a binary DAC the same bits read
+as code 543: on branch gray at 8dfdcfc (`signoff sim signoff/ocova.toml chain --corner tt`,
+2026-12-24, about 50 minutes) gain_high_db was 0.84 dB with vctrl at 1.430 V; the two-step
+DAC that decodes d9..d5 as Gray code landed with this change. With it: gain_low_db = -20.51,
+gain_high_db = 28.35, fire2_err_db = 0.040 at tt, and -23.02, 26.09, 0.004 at ss_cold
+(`signoff sim signoff/ocova.toml chain --corner tt` and `--corner ss_cold` on branch dac3,
+2026-12-24); every corner is in the CI run that the datasheet names.
+
 ## Not here
 
-The chain bench (logic through d_cosim, level shifters, DAC and VGA at each corner; rows
-chain_gain_low, chain_gain_high, chain_fire2) is another block's work. Its post script now
-decodes the Gray coarse field of the shifted bits (1023 is 10000 11111). On this branch the
-DAC is still the binary one, which reads those bits as code 543: `signoff sim
-signoff/ocova.toml chain --corner tt` at 8dfdcfc, 2026-12-24 (about 50 minutes) gave
-gain_low_db = -20.51 (met), gain_high_db = 0.84 (missed, at least 24), fire2_err_db = 0.022
-(met), with vctrl at 1.430 V in the high window (543/1024 of 2.7 V) while the post script
-read code 1023 there from the bits. chain_gain_high is met again only with the two-step DAC
-that decodes d9..d5 as Gray code; the two changes must land together. The other corners
-were not run.
 The reset test runs on the RTL only, as the specification asks; no gate-level simulation of
 the routed netlist is made.
