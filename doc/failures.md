@@ -427,3 +427,27 @@ Scratch decks at the named corner unless an entry names a `signoff sim` run.
   turned; the dip is 7.0 to 7.3 LSB at every corner (area -194 to -281 LSB ns). L = 0.8 um
   fixed it as well, but the chain bench then took 4 % more iterations and 8 min 27 s of CPU at
   ss_cold.
+
+## Chain bench: no fire at ff_hot after a transient operating point (CI run of the two-step DAC, 2026-12-24)
+- **What failed:** in a CI run (`.ci/run` in a fresh clone at fb8ebf0) the chain bench gave no
+  figure at ff_hot: `ramping` never rose, the code stayed 0 for the whole 12.76 us, and the
+  post script refused the run ("fires at [] us"). The other four corners ran as before.
+- **Cause:** at ff_hot the operating point did not converge (dynamic and true gmin stepping
+  and source stepping all failed) with the DAC's 0.5 Mohm fine string on vctrl and ctrl's
+  nanoampere branches at code 0, and ngspice fell back on its transient operating point;
+  after it the co-simulated logic saw no fire. The same deck with vctrl held at 0 V by a
+  source, or with the DAC alone, converged at once (scratch runs of the failed deck).
+- **Fix:** the chain deck sets gmin to 1e-15 S; its operating point then converges by the
+  first method at ff_hot. The bridges also drive 0 V, not vddl/2, for an unknown bit, so the
+  level shifters never start half-way.
+
+## Chain bench: the clock's edges cost a third of the run (CI run at fb8ebf0, 2026-12-24)
+- **What failed:** the chain bench took about 13.5 minutes a corner in CI, the longest run of
+  the suite, and the whole CI about 29 minutes, near its 30-minute bound.
+- **Cause:** the 20 MHz clock, an analog pulse with 0.3 ns edges read by a bridge, cost about
+  20 time points a clock even with the logic idle (300 points every 0.5 us against the tone's
+  50); the code-0 window and the hold at the top were longer than their measurements need.
+- **Fix:** 2 ns clock edges (the clock drives only the bridge into the logic; its crossings
+  stay at 10 ns + k 50 ns), the first fire at clock 26 instead of 42 (the writes end at
+  0.81 us, the code-0 window is the 1 us before the fire) and a hold of 50 clocks instead of
+  100 (the high window is its last 2 us): 11.46 us in all instead of 14.76.
