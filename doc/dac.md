@@ -129,17 +129,18 @@ project's estimate (`python3 -m ocova.area --top rampdac --drawn inpair=2051.1,t
 
 ## Figures
 
-All on the schematics, `signoff sim signoff/ocova.toml BENCH -j 2` for lshift, dac_step and
+All on the schematics, `signoff sim signoff/ocova.toml BENCH -j 3` for lshift, dac_step and
 dac_sweep (five corners), with `--at vdd=3.0` and `--at vdd=3.6` (five corners each), and
-`signoff sim signoff/ocova.toml dac_taps --samples 30 -j 2` (tt, 30 fixed-seed mismatch
-samples), 2026-12-24, at 8d498d7. The worst of vdd 3.0 and 3.6 V is over the five corners.
+`signoff sim signoff/ocova.toml dac_taps --samples 30 -j 3` (tt, 30 fixed-seed mismatch
+samples), 2026-12-24, at 659934c (the commits after it up to this document's change comments
+only). The worst of vdd 3.0 and 3.6 V is over the five corners.
 
 | row (figure) | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | vdd 3.0 V, worst | vdd 3.6 V, worst |
 |---|---|---|---|---|---|---|---|---|
 | lshift_delay (lshift.t_delay_ns) | <= 10 ns | 0.87 | 1.33 | 1.29 | 0.64 | 0.83 | 1.33 (ss_cold) | 1.44 (ss_cold) |
 | lshift_static (lshift.i_static_na) | <= 10 nA | 0.10 | 0.092 | 0.099 | 0.12 | 0.31 | 0.25 (ff_hot) | 0.31 (ff_hot) |
-| dac_settle (dac_step.t_settle_ns) | <= 200 ns | 110.8 | 102.2 | 132.8 | 91.5 | 118.2 | 132.8 (ss_hot) | 121.9 (ss_hot) |
-| dac_tau (dac_step.tau_ns) | <= 43 ns at tt | 30.4 | 27.6 | 35.9 | 25.0 | 32.2 | 31.1 (tt) | 29.7 (tt) |
+| dac_settle (dac_step.t_settle_ns) | <= 200 ns | 110.4 | 101.7 | 132.1 | 91.3 | 117.7 | 132.1 (ss_hot) | 121.3 (ss_hot) |
+| dac_tau (dac_step.tau_ns) | <= 43 ns at tt | 30.4 | 27.6 | 35.9 | 25.0 | 32.2 | 31.2 (tt) | 29.7 (tt) |
 | dac_dnl (dac_sweep.dnl_min_lsb) | >= -1 LSB | -0.024 | -0.027 | -0.024 | -0.026 | -0.023 | -0.027 (ss_cold) | -0.037 (ss_cold) |
 | dac_inl (dac_sweep.inl_max_lsb) | <= 2 LSB | 0.46 | 0.54 | 0.47 | 0.50 | 0.44 | 0.54 (ss_cold) | 0.73 (ss_cold) |
 | dac_fs (dac_sweep.fs_err_pct) | +-1 % | -0.092 | -0.104 | -0.085 | -0.101 | -0.083 | -0.104 (ss_cold) | -0.105 (ss_cold) |
@@ -160,15 +161,28 @@ worst tap.
 ![vout after the code steps 504 to 520, back, and 504 to 528, five corners](dac_step.png)
 
 The chain bench (`signoff sim signoff/ocova.toml chain --corner tt`, then `--corner ss_cold`,
-one ngspice thread each, 2026-12-24, at 8d498d7, with two or three other simulations on the
-machine): tt 7 min 47 s wall, 7 min 43 s CPU; gain_low_db -20.51, gain_high_db 28.35,
-fire2_err_db 0.040. ss_cold: CHAIN_SS. The other three corners were not run for this change.
+one ngspice thread, 2026-12-24, at 659934c), on a machine shared with other runs (load average
+4 to 9 on 8 cores):
+
+| corner | wall | CPU | gain_low_db | gain_high_db | fire2_err_db |
+|---|---|---|---|---|---|
+| tt, first run (load about 9) | 9 min 5 s | 8 min 14 s | -20.51 | 28.35 | 0.040 |
+| tt, second run (load 4 to 9) | 8 min 4 s | 8 min 0 s | -20.51 | 28.35 | 0.040 |
+| ss_cold | 8 min 10 s | 7 min 36 s | -23.02 | 26.09 | 0.0035 |
+
+The goal of at most 8 CPU-minutes a corner is met at ss_cold and only just at tt (8 min 0 s
+to 8 min 14 s, depending on the machine's load); the 1024-unit string took about 50 min. The
+other three corners were not run for this change. Where the time goes (scratch copy of the deck
+to 6 us, ss_cold): the DAC adds about 3.9 ms to each Newton iteration (2.9 ms of device
+evaluation, 404 MOS at about 7 us each, and 0.7 ms of factorisation) to the rest's 1.5 ms, and
+its logic adds about 35 % more iterations than an ideal DAC; of those, the predecoders (their
+inputs arrive one inverter apart, so they glitch) cause the most.
 
 ## What the benches cost, and what they leave out
 
-Wall time of one run at -j 2 (2026-12-24, at 8d498d7): lshift 2 s for five corners; dac_step
-about 25 s for five corners; dac_sweep about 65 s a corner; dac_taps about 11 s a sample,
-2 min 51 s for the 30 samples at two at a time. The DAC with the ten shifters is about 3.6 ms a Newton
+Wall time at -j 3 (2026-12-24, at 659934c): lshift 2 s for five corners; dac_step about 20 s
+for five corners; dac_sweep 2 to 3 min for five corners (about 65 s a corner); dac_taps about
+11 s a sample, 1 min 58 s for the 30 samples at three at a time. The DAC with the ten shifters is about 3.6 ms a Newton
 iteration, against 21 ms for the 1024-unit string (the same DAC-only deck of seven code steps).
 
 dac_sweep reads every code from the fine string's nodes, not through the tree: vout is checked

@@ -361,8 +361,8 @@ Scratch decks at the named corner unless an entry names a `signoff sim` run.
   DAC-only deck of seven code steps).
 - **Fix:** a two-step loaded string (32 coarse units, a 32-unit fine string on one-hot end
   switches, a binary transmission-gate tree): 404 MOS. `signoff sim signoff/ocova.toml chain`
-  took 7 min 21 s at tt and 7 min 1 s at ss_cold (one ngspice thread, three other runs on
-  the machine).
+  took 8 min 0 s to 8 min 14 s of CPU at tt and 7 min 36 s at ss_cold (one ngspice thread, the
+  machine shared with other runs): the 8-minute goal is met only just at tt.
 
 ### The first two-step cut settled in 227 ns
 - **Failed:** rppd fine string of 0.5 Mohm, tree of 0.5/1, 1/2 and 2/4 um gates, 50 kohm and
@@ -388,8 +388,8 @@ Scratch decks at the named corner unless an entry names a `signoff sim` run.
   and each separate logic stage adds time points at every code step: in a DAC-only deck the
   DAC's logic alone added 58 time points a code step to the level shifters' 70.
 - **Fix:** a binary tree enabled straight from the input stage, coarse lines as pass-gate ANDs
-  (3 devices a line), one switch type per line (NMOS to 1.69 V, PMOS above): 404 MOS, 7.3 to
-  7.5 min.
+  (3 devices a line), one switch type per line (NMOS to 1.69 V, PMOS above): 404 MOS, 7.5 min
+  at tt in a scratch copy of the deck; 8.0 to 8.2 CPU-minutes with the final predecode (below).
 
 ### 511 to 512 dipped 21 LSB at ff_hot
 - **Failed:** with minimum-length predecode gates, vout dipped 21 LSB (area -600 LSB ns) on
