@@ -172,11 +172,12 @@ one ngspice thread, 2026-12-24, at 659934c), on a machine shared with other runs
 
 The goal of at most 8 CPU-minutes a corner is met at ss_cold and only just at tt (8 min 0 s
 to 8 min 14 s, depending on the machine's load); the 1024-unit string took about 50 min. The
-other three corners were not run for this change. Where the time goes (scratch copy of the deck
-to 6 us, ss_cold): the DAC adds about 3.9 ms to each Newton iteration (2.9 ms of device
-evaluation, 404 MOS at about 7 us each, and 0.7 ms of factorisation) to the rest's 1.5 ms, and
-its logic adds about 35 % more iterations than an ideal DAC; of those, the predecoders (their
-inputs arrive one inverter apart, so they glitch) cause the most.
+other three corners were not run for this change. Where the time goes (scratch copies of the
+deck cut at 6 us, this DAC with minimum-length predecoders at ss_cold, an ideal behavioural DAC
+at tt): the DAC adds about 3.9 ms to each Newton iteration (2.9 ms of device evaluation, 404 MOS
+at about 7 us each, and 0.7 ms of factorisation) to the rest's 1.5 ms, and about 35 % more
+iterations; in a DAC-only deck most of the extra time points come from the predecoders, whose
+inputs arrive one inverter apart (n_k, then t_k), so that they glitch on coarse steps.
 
 ## What the benches cost, and what they leave out
 
