@@ -51,9 +51,11 @@ V = N_k + (f/32)(N_k+1 - N_k), less the loading and the switches' drop.
   at 2 x 28.5 um, 0.49 % at 1 x 14 um), +170 ppm/K and +-10 % over the corners. rsil would need
   about 640 um2 a unit for that matching (1.2 % over a square micron, 7 ohm/sq), rhigh about
   400 um2 (5 %); rppd needs 137 um2. A coarse unit's error e moves the coarse node above it by
-  32 e LSB: the INL is a random walk of 32 such steps (about 181 sigma_e LSB over the middle of
-  the scale), so the worst of 30 samples lands near 0.5 LSB above the deterministic INL; it
-  changes a boundary step only by e itself, since the fine string spans the unit it sits on.
+  32 e LSB: the INL is a random walk of 32 such steps, 32 sqrt(8) sigma_e = 90 sigma_e LSB
+  at mid-scale (0.12 LSB), and the worst of 30 samples lands about 0.5 LSB above the
+  deterministic INL (0.92 against 0.46 LSB at tt). It changes a boundary step only by e itself
+  (about 0.001 LSB), since the fine string spans the unit it sits on: the coarse matching sets
+  the INL, not the DNL.
 - **Fine string, R_f = 0.5 Mohm.** The loading, eps = R/(R + R_f + 2 R_sw) = 0.0074, shrinks
   each fine step by 0.7 % and grows each boundary step by about 32 eps: monotonic by
   construction, at most 0.24 LSB of INL. The fine string carries I_f = 0.17 uA; each end switch
@@ -122,9 +124,9 @@ The simulated DNL stays within -0.04 LSB at every corner and supply and -0.13 LS
 samples, the INL within 0.73 LSB and 0.92 LSB: both far from their limits (-1, 2).
 
 Devices to draw in phase 6: the 32 coarse units in one array with dummies at both ends and the
-fine string beside it, the end switches along the array, RF and CF beside the tree's root. The
+fine string beside it, the end switches along the array, RS and CF beside the tree's root. The
 project's estimate (`python3 -m ocova.area --top rampdac --drawn inpair=2051.1,tiamirror=331.5`,
-2026-12-24, at 8d498d7) is 5491 um2 for rampdac (resistors 4511 um2, of which the coarse string
+2026-12-24, at 659934c) is 5521 um2 for rampdac (resistors 4511 um2, of which the coarse string
 4376 um2; 470 devices), against 8400 um2 for the 1024-unit string; one lshift stays 41 um2.
 
 ## Figures
