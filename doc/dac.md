@@ -33,8 +33,9 @@ string it replaces.
 
 ```
  vref = N32 ─ coarse string: 32 rppd units R = 3.74 k (3 x 43 um), 119.6 k ─ N0 = vss
-   d9..d5 ─► XI/XT ─► predecode (d6 d5: NAND2 + NOR2; d9 d8 d7: NOR3 j = 0..4, NAND3 j = 5..7,
-             all at L = 0.6 um) ─► 32 one-hot lines, each a pass-gate AND (3 devices)
+   d9..d5 = g(k) = k xor k/2 (Gray code, from tgc_ramp) ─► XI/XT ─► predecode (d6 d5: NAND2 +
+             NOR2; d9 d8 d7: NOR3 j = 0,1,3,2,6, NAND3 j = 7,5,4, all at L = 0.6 um)
+             ─► 32 one-hot lines, each a pass-gate AND (3 devices)
    lines 0..19, s_k high: NMOS 2 um    SB_k: N_k -> FB,  ST_k: N_k+1 -> FT
    lines 20..31, sb_k low: PMOS 4 um   (N20 = 1.69 V is the crossover; no transmission gates)
  FB = F0 ─ fine string: 32 rhigh units r = 15.5 k (0.5 x 4.7 um), R_f = 0.496 M ─ FT = F32
@@ -73,8 +74,12 @@ V = N_k + (f/32)(N_k+1 - N_k), less the loading and the switches' drop.
   transmission gate is used. At vdd 3.6 V the PMOS well's body effect raises its resistance
   (6.4 k at 1.69 V, ss_cold), which is why the INL is worst at ss_cold, 3.6 V (0.73 LSB).
   Larger switches drop less but inject more charge into the coarse nodes on each coarse step.
-- **Decoder, break-before-make.** A coarse line k = 4j + i is the j predecode passed by a
-  transmission gate that i enables, with a pull device that holds it off while i is not
+- **Decoder, break-before-make.** The coarse field arrives in Gray code (g = k xor k/2, from
+  tgc_ramp; "TGC ramp: the logic"), so a ramp's step turns one coarse bit and moves the
+  selection to the neighbouring unit only: with binary bits and 0.3 ns of skew between the
+  level shifters, 511 to 512 passed through code 0 or 1023 for a moment (the fresh design
+  review of this DAC, D4). Coarse line k is selected when j = g >> 2 and i = g & 3: the j
+  predecode passed by a transmission gate that i enables, with a pull device that holds it off while i is not
   selected. Every predecode gate deselects through one device and selects through a stack, so
   a line turns off fast and on slowly: in scratch runs (511 to 512, 639 to 640 across the
   NMOS/PMOS crossover, 1023 to 0) the new line crosses vdd/2 0.23 ns (ff_cold) to 0.50 ns
@@ -134,8 +139,11 @@ project's estimate (`python3 -m ocova.area --top rampdac --drawn inpair=2051.1,t
 All on the schematics, `signoff sim signoff/ocova.toml BENCH -j 3` for lshift, dac_step and
 dac_sweep (five corners), with `--at vdd=3.0` and `--at vdd=3.6` (five corners each), and
 `signoff sim signoff/ocova.toml dac_taps --samples 30 -j 3` (tt, 30 fixed-seed mismatch
-samples), 2026-12-24, at 659934c (the commits after it up to this document's change comments
-only). The worst of vdd 3.0 and 3.6 V is over the five corners.
+samples), 2026-12-24, at 659934c on branch dac2, with binary coarse bits: the decoder for the
+Gray-coded field (one line's predecoder inputs permuted, two predecoders' types swapped) came
+after it, and the five corners of that design are in the CI run that the datasheet names
+(section 9), the supply ends in `signoff sim` runs of main on 2026-12-24. The worst of vdd
+3.0 and 3.6 V is over the five corners.
 
 | row (figure) | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | vdd 3.0 V, worst | vdd 3.6 V, worst |
 |---|---|---|---|---|---|---|---|---|
