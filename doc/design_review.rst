@@ -78,7 +78,7 @@ layouts; the same holds for the other commits named.
      - medium
      - Model's degeneration admittance includes 1/(2 r_tail) and j w C_s/2
      - model bench: rows model_gain, model_lin_span (at least 30 dB); the planted fault law_resistor_dropped_zero
-     - held: model_lin_span 35.84 dB worst (ff_cold), model_gain 0.068 dB worst, __CI__; with the fault (R_P 35 k) the model's span is 18.7 dB and signoff's faults check catches it (signoff/pending: model, ocova:spec:model_gain)
+     - held: model_lin_span 35.84 dB worst (ff_cold), model_gain 0.068 dB worst, CI at cbb9ae4; with the fault (R_P 35 k) the model's span is 18.7 dB and signoff's faults check catches it (signoff/pending: model, ocova:spec:model_gain)
    * - R9
      - Corners paired MOS and rsil one way only
      - ss, bcs, -20 C, 3.0 V: lowest Rf with weakest MP
@@ -155,7 +155,7 @@ layouts; the same holds for the other commits named.
      - medium
      - Model's full-resolution span as a binding project row
      - model bench: rows model_gain, model_lin_span (at least 30 dB); the planted fault law_resistor_dropped_zero
-     - held: model_lin_span 35.84 dB worst (ff_cold), model_gain 0.068 dB worst, __CI__; with the fault (R_P 35 k) the model's span is 18.7 dB and signoff's faults check catches it
+     - held: model_lin_span 35.84 dB worst (ff_cold), model_gain 0.068 dB worst, CI at cbb9ae4; with the fault (R_P 35 k) the model's span is 18.7 dB and signoff's faults check catches it
    * - R20
      - Datasheet would quote figures no run makes
      - bw, noise, THD, loops, start-up, power at one supply only
@@ -239,7 +239,7 @@ layouts; the same holds for the other commits named.
      - high
      - ctrl's law steeper and earlier: R_P 350 k (0.2 V/V), R_D 264 k, the push through 196 k into prb with a 0.22 uA threshold, B2's keep-alive 3 uA ("ctrl: the gain-control conditioner", "Full gain by 2.6 V")
      - project rows gain_2v6 (vdd 3.0, 3.3, 3.6 V, every corner) and gain_2v6_mm (30 samples); the chain rows
-     - held: gain_2v6 26.23 dB worst (ss_cold, 3.0 V), gain_2v6_mm 28.24 dB worst; gain_min -23.46 dB worst (ff_hot, 3.6 V) and every locked row held over 0 to 3.3 V, __CI__
+     - held: gain_2v6 26.23 dB worst (ss_cold, 3.0 V), gain_2v6_mm 28.24 dB worst; gain_min -23.46 dB worst (ff_hot, 3.6 V) and every locked row held over 0 to 3.3 V, CI at cbb9ae4
    * - R22
      - A second tailmirror halves every current
      - two channels on one ibias: tails 87 to 44 uA, gain_max about 22 dB at ss_cold
@@ -253,49 +253,49 @@ layouts; the same holds for the other commits named.
      - high
      - tgc_ramp returns to the start code a programmable hold after the last segment ("TGC ramp: the logic")
      - chain bench, project row chain_fire2 (gain 0.2 us after a second fire within 1 dB of the start code's), every corner; ramp_tb compares the return clock by clock
-     - held: chain_fire2 at most __FIRE2__ dB at the five corners, __CI__; step_down 1.57 to 2.85 us (stretch), so a line must leave that much between the return and the next fire (the chain leaves 3.5 us)
+     - held: chain_fire2 at most 0.198 (ff_hot; 0.011 to 0.198) dB at the five corners, CI at cbb9ae4; step_down 1.57 to 2.85 us (stretch), so a line must leave that much between the return and the next fire (the chain leaves 3.5 us)
    * - R24
      - The DAC's full-scale tolerance eats the top of the law
      - top code 2.670 V at the budget's 1 % low: 23.0 to 23.3 dB
      - high
      - +24 dB by vctrl 2.6 V (with R21)
      - gain_2v6 rows; chain_gain_high at ss_cold (vdd 3.0 V), the DAC's own top code through the level shifters
-     - held: chain_gain_high 26.09 dB at ss_cold (vdd 3.0 V), __HIGH__ dB elsewhere; dac_fs -0.104 % worst, __CI__
+     - held: chain_gain_high 26.09 dB at ss_cold (vdd 3.0 V), 27.18 to 29.68 dB elsewhere; dac_fs -0.104 % worst, CI at cbb9ae4
    * - R25
      - An RC of one clock cannot settle a 16-code step in 100 ns
      - tau 50 ns: 173 ns to 1/2 LSB, 233 ns at ss_hot
      - medium
      - Output RC with tau <= 43 ns at tt, the tap's own resistance included
      - dac_step bench: rows dac_settle (every corner), dac_tau (tt)
-     - held: dac_settle 91 to 132 ns (ss_hot worst), dac_tau 30.4 ns at tt, __CI__
+     - held: dac_settle 91 to 131.5 ns (ss_hot worst), dac_tau 30.4 ns at tt, CI at cbb9ae4
    * - R26
      - Shadow registers tear a profile written across a fire
      - 400 clocks at 0.5 code a clock against 100 at 2.0: 800 or 50 codes
      - high
      - A staging bank and a commit write that arms the copy at the next fire
      - ramp_tb: 38 R26 cases (the review's own first), each line against the old and new profiles; the planted fault ramp_commit_at_once
-     - held: ramp_bench 0 mismatches over 150101 clocks, the 38 R26 cases among them; the planted fault is caught (6287 mismatches), __CI__
+     - held: ramp_bench 0 mismatches over 150101 clocks, the 38 R26 cases among them; the planted fault is caught (6287 mismatches), CI at cbb9ae4
    * - D1
      - The 16-code step misses 200 ns with the fine string as proposed (review of the two-step DAC)
      - R_f 0.5 Mohm: 504 to 520 in 223 to 288 ns with rppd, 166 to 224 ns with rhigh (the coarse string's Thevenin resistance, the fine string's own capacitance, the whole fine string moving 84 mV at a boundary)
      - high
      - Fine string of rhigh (0.55 fF a unit), end switches 2 um NMOS and 4 um PMOS, RS/CF sized on the worst tap
      - dac_step: rows dac_settle (every corner; the 504 to 528 edge onto the worst tap is part of it) and dac_tau
-     - held: dac_settle 132 ns worst (ss_hot) with the 504 to 528 edge in it, __CI__
+     - held: dac_settle 131.5 ns worst (ss_hot) with the 504 to 528 edge in it, CI at cbb9ae4
    * - D2
      - NMOS below 1.6 V and PMOS above cannot pass mid-range nodes at ss_cold
      - 1 um PMOS at 1.6 V about 26 kohm: 1.6 LSB of drop, INL +2.06 LSB at ss_cold
      - high
      - End switches 2 um NMOS up to N20 = 1.69 V and 4 um PMOS above: at most 3.6 and 4.1 kohm at 1.69 V (ss_cold, 3.0 V), 0.35 LSB of drop
      - dac_sweep at every corner and at vdd 3.0 and 3.6 V: dac_inl, dac_dnl, and the fine string's ends against their coarse nodes
-     - held: dac_inl 0.54 LSB worst at the corners, 0.73 LSB at ss_cold, 3.6 V (signoff sim dac_sweep --at vdd=3.0,3.6, 2026-12-24); dac_path 0.0011 LSB, __CI__
+     - held: dac_inl 0.54 LSB worst at the corners, 0.73 LSB at ss_cold, 3.6 V (signoff sim dac_sweep --at vdd=3.0,3.6, 2026-12-24); dac_path 0.0011 LSB, CI at cbb9ae4
    * - D3
      - The mismatch rule was backwards: INL, not DNL, rests on the coarse units
      - sigma 1.5 % (rhigh 2 x 5.3 um): 18 of 30 samples over 2 LSB of INL
      - medium
      - Coarse units rppd 3 x 43 um (0.14 % sigma); signoff's samples load the resistors' mismatch sections (res_typ_mismatch), so the sample run draws every unit
      - dac_taps, 30 samples: dac_inl_mm, dac_dnl_mm
-     - held: dac_inl_mm 0.92 LSB, dac_dnl_mm -0.128 LSB worst of 30 samples, __CI__
+     - held: dac_inl_mm 0.92 LSB, dac_dnl_mm -0.128 LSB worst of 30 samples, CI at cbb9ae4
    * - D4
      - Binary coarse bits through skewed level shifters pass through far codes
      - 511 to 512 with 0.3 ns of skew: 97 LSB dip for 50 ns; c31 on with c15: 302 uA from vref
@@ -309,21 +309,21 @@ layouts; the same holds for the other commits named.
      - low
      - dac_step also steps 504 to 528, onto fine code 16 (the worst tap, R_f/4) across the same boundary; dac_tau is read on that edge
      - dac_step at every corner
-     - held: dac_tau is the larger of the two edges, 30.4 ns at tt; dac_settle as D1, __CI__
+     - held: dac_tau is the larger of the two edges, 30.4 ns at tt; dac_settle as D1, CI at cbb9ae4
    * - T1
      - The push was still a near-step (fresh review of the ctrl change for R21)
      - first cut: 91 to 113 dB/V on the gain grid, 0.31 to 0.42 dB a DAC code; slope ratio 2.60 at 5 MHz (tt)
      - high
      - A steeper law (R_P 350 k with R_D 264 k) so the push has less to do; the push through 196 k with a 0.22 uA threshold, started earlier
      - law_slope, lin_span, lin_span_5m at every corner and supply; the model's gain step per code (datasheet, "The TGC ramp")
-     - held: law_slope 1.073 worst, lin_span 34.93 dB worst, lin_span_5m 30.81 dB worst (met at every corner, stretch); by the model 0.066 to 0.093 dB a code (median, vctrl 0.7 to 1.8 V), 0.192 dB the largest step, __CI__
+     - held: law_slope 1.073 worst, lin_span 34.93 dB worst, lin_span_5m 30.81 dB worst (met at every corner, stretch); by the model 0.066 to 0.093 dB a code (median, vctrl 0.7 to 1.8 V), 0.192 dB the largest step, CI at cbb9ae4
    * - T2
      - ctrl current over its budget on one sample
      - first cut: 40.03 uA on one ff_cold mismatch sample (budget 40)
      - medium
      - B2's keep-alive 3 uA; the push's I2 held to two bias units
      - ctrl_dc: row ctrl_current at every corner
-     - held: ctrl_current 38.01 uA worst (ff_cold), __CI__
+     - held: ctrl_current 38.01 uA worst (ff_cold), CI at cbb9ae4
    * - T3
      - Stale comments beside ctrl's devices
      - sizes' reasons quoting the old R_P and law

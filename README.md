@@ -46,50 +46,75 @@ failures (`failures.md`) and the plots with their generators.
 ## Results
 
 <!-- results:begin -->
-Values from .ci/run (make check) in a fresh clone of main at 871eb27 with an empty HOME, 2026-12-23. inpair and tiamirror are simulated as their extracted layouts (capacitance only); tailmirror, cmfb and ctrl as schematics, since they are not drawn (signoff labels every figure "schematic" while any block is undrawn).
+Values from .ci/run (make check) in a fresh clone of main at cbb9ae4 with an empty HOME, 2026-12-24. inpair and tiamirror are simulated as their extracted layouts (capacitance only); tailmirror, cmfb, ctrl, lshift and rampdac as schematics, since they are not drawn (signoff labels every figure "schematic" while any block is undrawn).
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | status |
 |---|---|---|---|---|---|---|---|
-| gain_max (worst of vdd = 3.0, 3.3, 3.6) | >= 24 dB | 28.3 | 25.8 | 29 | 26.9 | 30.1 | met |
+| gain_max (worst of vdd = 3.0, 3.3, 3.6) | >= 24 dB | 28.6 | 26.4 | 29.7 | 27.1 | 30.3 | met |
 | gain_min (worst of vdd = 3.0, 3.3, 3.6) | <= -12 dB | -25.7 | -28.2 | -23.9 | -27.6 | -23.5 | met |
-| gain_range (worst of vdd = 3.0, 3.3, 3.6) | >= 36 dB | 54 | 54.1 | 53 | 54.6 | 53.6 | met |
-| lin_span (worst of vdd = 3.0, 3.3, 3.6) | >= 30 dB | 36.5 | 35.5 | 34.9 | 35.6 | 32.4 | met |
-| lin_full (worst of vdd = 3.0, 3.3, 3.6) | <= 1 dB | 4.34 (miss) | 2.76 (miss) | 6.12 (miss) | 3.38 (miss) | 6.19 (miss) | stretch: missed |
-| gain_range_tt | >= 36 dB | 54.3 | n/a | n/a | n/a | n/a | met |
-| gain_max_mm (worst of 30 mismatch samples) | >= 24 dB | 28.2 | n/a | n/a | n/a | n/a | met |
+| gain_range (worst of vdd = 3.0, 3.3, 3.6) | >= 36 dB | 54.3 | 54.7 | 53.7 | 54.8 | 53.8 | met |
+| lin_span (worst of vdd = 3.0, 3.3, 3.6) | >= 30 dB | 36.6 | 34.9 | 36.8 | 35.8 | 36.8 | met |
+| lin_full (worst of vdd = 3.0, 3.3, 3.6) | <= 1 dB | 1.99 (miss) | 1.76 (miss) | 2.68 (miss) | 2.1 (miss) | 1.98 (miss) | stretch: missed |
+| gain_range_tt | >= 36 dB | 54.5 | n/a | n/a | n/a | n/a | met |
+| gain_max_mm (worst of 30 mismatch samples) | >= 24 dB | 28.4 | n/a | n/a | n/a | n/a | met |
 | gain_min_mm (worst of 30 mismatch samples) | <= -12 dB | -24.5 | n/a | n/a | n/a | n/a | met |
-| lin_span_mm (worst of 30 mismatch samples) | >= 30 dB | 35.3 | n/a | n/a | n/a | n/a | met |
-| model_gain | <= 0.5 dB | 0.057 | 0.0471 | 0.0589 | 0.0536 | 0.0667 | met |
+| lin_span_mm (worst of 30 mismatch samples) | >= 30 dB | 34.5 | n/a | n/a | n/a | n/a | met |
+| model_gain | <= 0.5 dB | 0.0583 | 0.0504 | 0.0636 | 0.0541 | 0.0677 | met |
 | bw | >= 10 MHz | 16.8 | 21.7 | 12.5 | 22.8 | 12.9 | met |
-| noise | <= 15 nV/rtHz | 6.09 | 5.85 | 7.57 | 5.17 | 6.75 | met |
-| thd | <= -40 dBc | -76.6 | -73.4 | -80.7 | -72.1 | -76.6 | met |
-| thd_mm (worst of 30 mismatch samples) | <= -40 dBc | -72.1 | n/a | n/a | n/a | n/a | met |
-| psrr (worst of 30 mismatch samples) | >= 40 dB | 79.3 | n/a | n/a | n/a | n/a | stretch: met |
+| noise | <= 15 nV/rtHz | 5.99 | 5.57 | 7.16 | 5.13 | 6.68 | met |
+| thd | <= -40 dBc | -76.5 | -72.7 | -80.1 | -72.1 | -76.6 | met |
+| thd_mm (worst of 30 mismatch samples) | <= -40 dBc | -72 | n/a | n/a | n/a | n/a | met |
+| psrr (worst of 30 mismatch samples) | >= 40 dB | 79.9 | n/a | n/a | n/a | n/a | stretch: met |
 | pm_tia | >= 45 deg | 102 | 100 | 105 | 99.3 | 104 | met |
 | pm_cmfb | >= 45 deg | 84 | 85.6 | 83.3 | 84.9 | 82.5 | met |
-| startup | <= 5 us | 0.138 | 0.261 | 0.332 | 0.00608 | 0.108 | met |
-| power | <= 1.5 mW | 1.2 | n/a | n/a | n/a | n/a | met |
+| startup | <= 5 us | 0.138 | 0.261 | 0.332 | 0.00579 | 0.108 | met |
+| power | <= 1.5 mW | 1.21 | n/a | n/a | n/a | n/a | met |
+| ramp_bench | <= 0 clocks | 0 | n/a | n/a | n/a | n/a | met |
+| ramp_bench_cycles | >= 50000 clocks | 1.5e+05 | n/a | n/a | n/a | n/a | met |
+| ramp_reset | <= 0 bits | 0 | n/a | n/a | n/a | n/a | met |
+| ramp_setup_slow | >= 0 ns | 35.5 | n/a | n/a | n/a | n/a | met |
+| ramp_hold_slow | >= 0 ns | 0.391 | n/a | n/a | n/a | n/a | met |
+| ramp_setup_fast | >= 0 ns | 38.1 | n/a | n/a | n/a | n/a | met |
+| ramp_hold_fast | >= 0 ns | 0.131 | n/a | n/a | n/a | n/a | met |
+| ramp_drc | <= 0 violations | 0 | n/a | n/a | n/a | n/a | met |
+| ramp_antenna | <= 0 violations | 0 | n/a | n/a | n/a | n/a | met |
+| chain_gain_low | <= -12 dB | -20.5 | -23 | -18.1 | -23 | -18.2 | met |
+| chain_gain_high | >= 24 dB | 28.3 | 26.1 | 28.7 | 27.2 | 29.7 | met |
 | dda_sat (project's own row) | >= 0 mV | 367 | 402 | 293 | 401 | 154 | met |
 | ycm_err (project's own row) | <= 10 mV | 4.63 | 3.51 | 5.85 | 3.78 | 6.67 | met |
-| law_slope (project's own row) | <= 2 x | 1.06 | 1.06 | 1.26 | 1.06 | 1.05 | met |
-| ctrl_current (project's own row) | <= 40 uA | 32.9 | 32.6 | 29.2 | 38 | 33.2 | met |
+| gain_2v6 (project's own row) (worst of vdd = 3.0, 3.3, 3.6) | >= 24 dB | 28.4 | 26.2 | 28.4 | 27 | 29.9 | met |
+| gain_2v6_mm (project's own row) (worst of 30 mismatch samples) | >= 24 dB | 28.2 | n/a | n/a | n/a | n/a | met |
+| law_slope (project's own row) | <= 2 x | 1.07 | 1.07 | 1.07 | 1.07 | 1.07 | met |
+| ctrl_current (project's own row) | <= 40 uA | 34.2 | 35.2 | 30.3 | 38 | 33.2 | met |
 | vs_rectify (project's own row) | -2 to 2 mV | -1.41 | -1.53 | -1.53 | -1.4 | -1.42 | met |
-| lin_span_5m (project's own row) (worst of freq = 5000000.0) | >= 30 dB | 30.8 | 30.9 | 26.4 (miss) | 31.3 | 25.1 (miss) | stretch: missed |
-| gain_min_5m (project's own row) (worst of freq = 5000000.0) | <= -12 dB | -20.6 | -23.1 | -18.2 | -23.1 | -18.3 | stretch: met |
-| vos_out (project's own row) | -10 to 10 mV | 7.09e-10 | 6.35e-10 | 2e-09 | 3.82e-10 | 1.95e-11 | met |
-| vos_out_sigma (project's own row) (sigma of 30 mismatch samples) | no limit (sigma, mV) | 22.1 | n/a | n/a | n/a | n/a | measured (stretch) |
-| thd_vctrl (project's own row) (worst of vctrl = 1.5, 2.2, 2.9) | <= -40 dBc | -15.3 (miss) | n/a | n/a | n/a | n/a | stretch: missed |
-| pm_ctrl_b1 (project's own row) | >= 45 deg | 60.4 | 59.9 | 62.4 | 57.8 | 60.6 | met |
-| pm_ctrl_b2 (project's own row) | >= 45 deg | 91.4 | 83.1 | 103 | 78.1 | 99.9 | met |
-| model_lin_span (project's own row) | >= 30 dB | 36.6 | 36.1 | 36.4 | 35.9 | 34.9 | met |
-| model_gain_5m (project's own row) | <= 0.5 dB | 0.0631 | 0.0603 | 0.0647 | 0.0612 | 0.0731 | stretch: met |
-| step_up (project's own row) | no limit (value, us) | 0.083 | 0.075 | 0.087 | 0.077 | 0.087 | measured (stretch) |
-| step_down (project's own row) | no limit (value, us) | 0.827 | 0.565 | 0.961 | 0.643 | 1.06 | measured (stretch) |
-| step_glitch (project's own row) | no limit (value, mV) | 151 | 112 | 117 | 173 | 182 | measured (stretch) |
-| overload_recovery (project's own row) | no limit (value, us) | 0.131 | 0.187 | 0.147 | 0.135 | 0.143 | measured (stretch) |
-| ctrl_bw (project's own row) | >= 1 MHz | 0.626 (miss) | 1.77 | 0.425 (miss) | 1.24 | 0.398 (miss) | stretch: missed |
-| tgc_agree (project's own row) | <= 0.5 dB | 0.728 (miss) | 1.42 (miss) | 0.506 (miss) | 1.53 (miss) | 0.535 (miss) | pending: project row, missed at every corner: 1.53 dB at ff_cold, 1.42 ss_cold, 0.73 tt, 0.54 ff_hot, 0.51 ss_hot, transistors above the model (CI run (.ci/run, fresh clone, empty HOME) at 871eb27, 2026-12-23); the model is small-signal: at 100 mVppd compensated output the gain expands with level at mid gain (design review R10; +0.23 dB at 20 mVppd against +0.73 dB at 100 mVppd at tt, scratch runs of the tgc stretch), and ctrl's vp leads its DC law on the ramp by about 1 mV (+0.2 dB); the same architectural limit as thd_vctrl |
-| tgc_spread (project's own row) | no limit (value, dB) | 3.1 | 3.1 | 11.5 | 2.91 | 12.4 | measured (stretch) |
+| lin_span_5m (project's own row) (worst of freq = 5000000.0) | >= 30 dB | 30.8 | 30.9 | 31.1 | 31.9 | 33.1 | stretch: met |
+| gain_min_5m (project's own row) (worst of freq = 5000000.0) | <= -12 dB | -20.6 | -23.1 | -18.2 | -23 | -18.3 | stretch: met |
+| vos_out (project's own row) | -10 to 10 mV | -3.52e-10 | 7.41e-10 | -1.42e-09 | 7.48e-10 | -4.44e-11 | met |
+| vos_out_sigma (project's own row) (sigma of 30 mismatch samples) | no limit (sigma, mV) | 22.4 | n/a | n/a | n/a | n/a | measured (stretch) |
+| thd_vctrl (project's own row) (worst of vctrl = 1.5, 2.2, 2.9) | <= -40 dBc | -26 (miss) | n/a | n/a | n/a | n/a | stretch: missed |
+| pm_ctrl_b1 (project's own row) | >= 45 deg | 65.5 | 64.8 | 66.9 | 63.6 | 65.9 | met |
+| pm_ctrl_b2 (project's own row) | >= 45 deg | 84.2 | 77.2 | 92.2 | 75.1 | 89.8 | met |
+| model_lin_span (project's own row) | >= 30 dB | 36.5 | 36 | 36.9 | 35.8 | 37 | met |
+| model_gain_5m (project's own row) | <= 0.5 dB | 0.0632 | 0.0603 | 0.0672 | 0.0612 | 0.0741 | stretch: met |
+| step_up (project's own row) | no limit (value, us) | 0.087 | 0.085 | 0.135 | 0.079 | 0.093 | measured (stretch) |
+| step_down (project's own row) | no limit (value, us) | 2.17 | 1.56 | 2.73 | 1.74 | 2.85 | measured (stretch) |
+| step_glitch (project's own row) | no limit (value, mV) | 85.1 | 64.9 | 61.2 | 105 | 99.4 | measured (stretch) |
+| overload_recovery (project's own row) | no limit (value, us) | 0.131 | 0.185 | 0.147 | 0.135 | 0.143 | measured (stretch) |
+| ctrl_bw (project's own row) | >= 1 MHz | 0.232 (miss) | 0.391 (miss) | 0.18 (miss) | 0.314 (miss) | 0.155 (miss) | stretch: missed |
+| tgc_agree (project's own row) | <= 0.5 dB | 0.555 (miss) | 1.3 (miss) | 0.277 | 1.43 (miss) | 0.254 | pending: project row, missed at three corners: 1.43 dB at ff_cold, 1.30 ss_cold, 0.55 tt (met at ss_hot 0.28 and ff_hot 0.25), transistors above the model (CI run (.ci/run, fresh clone, empty HOME) at cbb9ae4, 2026-12-24); the model is small-signal: at 100 mVppd compensated output the gain expands with level at mid gain (design review R10; +0.23 dB at 20 mVppd against +0.73 dB at 100 mVppd at tt, scratch runs of the tgc stretch before ctrl's rework for R21); the model's level term is the next issue's work (two channels, power-down, the model's level term) |
+| tgc_spread (project's own row) | no limit (value, dB) | 3 | 3.05 | 2.58 | 2.77 | 2.23 | measured (stretch) |
+| lshift_delay (project's own row) | <= 10 ns | 0.875 | 1.33 | 1.29 | 0.641 | 0.828 | met |
+| lshift_static (project's own row) | <= 10 nA | 0.102 | 0.0916 | 0.099 | 0.116 | 0.308 | met |
+| dac_settle (project's own row) | <= 200 ns | 110 | 101 | 132 | 91 | 117 | met |
+| dac_tau (project's own row) | <= 43 ns | 30.4 | n/a | n/a | n/a | n/a | met |
+| dac_dnl (project's own row) | >= -1 LSB | -0.0244 | -0.0273 | -0.0244 | -0.0258 | -0.0233 | met |
+| dac_inl (project's own row) | <= 2 LSB | 0.465 | 0.536 | 0.47 | 0.5 | 0.443 | met |
+| dac_fs (project's own row) | -1 to 1 % | -0.0918 | -0.104 | -0.0851 | -0.101 | -0.0826 | met |
+| dac_current (project's own row) | <= 40 uA | 22.6 | 25.2 | 20.3 | 25.2 | 20.3 | met |
+| dac_path (project's own row) | <= 0.05 LSB | 0.000759 | 0.000759 | 0.00114 | 0.000759 | 0.000759 | met |
+| dac_dnl_mm (project's own row) (worst of 30 mismatch samples) | >= -1 LSB | -0.128 | n/a | n/a | n/a | n/a | met |
+| dac_inl_mm (project's own row) (worst of 30 mismatch samples) | <= 2 LSB | 0.918 | n/a | n/a | n/a | n/a | met |
+| chain_fire2 (project's own row) | <= 1 dB | 0.0468 | 0.0108 | 0.119 | 0.0226 | 0.198 | met |
 <!-- results:end -->
 
 The table is written by `doc/results_table.py` (`make readme`) from the run's
