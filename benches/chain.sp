@@ -92,8 +92,8 @@ XLS1   c1 y1 vddl vdd 0 lshift
 XLS0   c0 y0 vddl vdd 0 lshift
 
 * DAC INTO THE CONTROL PIN, THE VGA
-XDAC   y9 y8 y7 y6 y5 y4 y3 y2 y1 y0 vref vctrl vdd 0 rampdac
-XDUT   inp inn outp outn vctrl ibias vdd 0 vga
+XDAC   y9 y8 y7 y6 y5 y4 y3 y2 y1 y0 vref vctrl pd vdd 0 rampdac
+XDUT   inp inn outp outn vctrl ibias vdd 0 pd vga
 
 * OPERATING POINT: gmin 1e-15 S. At ff_hot, with the DAC's 0.5 Mohm fine string on vctrl and
 * ctrl's nanoampere branches at code 0, gmin stepping and source stepping failed at the

@@ -1,4 +1,5 @@
 * ctrl_dc: OCOVA control conditioner DC sweep with the replica window edges (design review R1)
+.include ../spice/bias.spice
 .include ../spice/tailmirror.spice
 .include ../spice/inpair.spice
 .include ../spice/ctrl.spice
@@ -8,7 +9,8 @@ ib 0 ibx 10u
 rb ibx 0 1meg
 cb ibx 0 1p
 vsrc ibx ibias 0
-xt ibias sa sb vbp vbpc vdd 0 tailmirror
+xb ibias vbp vbpc 0 vdd 0 bias
+xt sa sb vbp vbpc vdd 0 tailmirror
 xp inp inn sa sb xa xb vn vp vdd 0 inpair
 vxa xa 0 0.85
 vxb xb 0 0.85
@@ -17,7 +19,7 @@ rip cm inp 200 noisy=0
 rin cm inn 200 noisy=0
 vx vx 0 0
 rx vx vctrl 10k
-xc vctrl inp inn vn vp vbp vbpc vddc 0 ctrl
+xc vctrl inp inn vn vp vbp vbpc 0 vddc 0 ctrl
 .control
 set num_threads=1
 set width=300

@@ -31,7 +31,8 @@ XLS6   a6 d6 vddl vdd 0 lshift
 XLS7   a7 d7 vddl vdd 0 lshift
 XLS8   a8 d8 vddl vdd 0 lshift
 XLS9   a9 d9 vddl vdd 0 lshift
-XDUT   d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 vref vout vdd_dac 0 rampdac
+* power-down off (awake); the pd bench drives it
+XDUT   d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 vref vout 0 vdd_dac 0 rampdac
 * LOAD: vctrl is a gate-only input of ctrl: the gates of its two control NMOS (w=4u l=1u and
 * w=0.5u l=8u), here with channel and body at ground, so that above threshold the whole
 * gate-to-channel capacitance loads vout (the largest it can be)

@@ -25,7 +25,7 @@ VA9    a9_src 0 pulse(0 {vddl} {t1+15*hh} {tr} {tr} {16*hh-tr} {32*hh})
 set num_threads=1
 * SAVED: the fine string's nodes (f0 = FB, f32 = FT), the coarse nodes, vout and the two
 * supply currents
-save vout vref i(vidac) i(vref) xdut.f32
+save vout vref i(vidac) i(vref) xdut.f32 xdut.vrt
 foreach f 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
   save xdut.f{$f}
   if $f > 0
@@ -86,7 +86,7 @@ while k < 33
   if kc < 31
     meas tran nhi avg v(xdut.nc{$&kc1}) from=$&tb to=$&tt
   else
-    meas tran nhi avg v(vref) from=$&tb to=$&tt
+    meas tran nhi avg v(xdut.vrt) from=$&tb to=$&tt
   end
   if vo < 0 | vlo < 0 | vhi < 0 | nlo < 0 | nhi < 0 | abs(iv) > 1m | abs(ir) > 1m
     echo "dac_sweep: a level or a supply current was not measured at coarse code $&kc"

@@ -16,13 +16,13 @@ BD6    d6 0 v = {vdd}*abs((floor((v(kc)+0.5)/2) - 2*floor((v(kc)+0.5)/4)) - (flo
 BD7    d7 0 v = {vdd}*abs((floor((v(kc)+0.5)/4) - 2*floor((v(kc)+0.5)/8)) - (floor((v(kc)+0.5)/8) - 2*floor((v(kc)+0.5)/16)))
 BD8    d8 0 v = {vdd}*abs((floor((v(kc)+0.5)/8) - 2*floor((v(kc)+0.5)/16)) - (floor((v(kc)+0.5)/16) - 2*floor((v(kc)+0.5)/32)))
 BD9    d9 0 v = {vdd}*(floor((v(kc)+0.5)/16) - 2*floor((v(kc)+0.5)/32))
-XDUT   d9 d8 d7 d6 d5 0 0 0 0 0 vref vout vdd 0 rampdac
+XDUT   d9 d8 d7 d6 d5 0 0 0 0 0 vref vout 0 vdd 0 rampdac
 XLC1   0 vout 0 0 sg13_hv_nmos w=4u l=1u
 XLC2   0 vout 0 0 sg13_hv_nmos w=0.5u l=8u
 .control
 set num_threads=1
 * SAVED: the fine string's nodes (f0 is FB, f32 is FT), the coarse nodes, vref and its current
-save vref i(vref) xdut.f32
+save vref i(vref) xdut.f32 xdut.vrt
 foreach f 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
   save xdut.f{$f}
   if $f > 0
@@ -49,7 +49,7 @@ foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26
   if $k < 31
     let nhi = v(xdut.nc{$&k1})[$k]
   else
-    let nhi = v(vref)[$k]
+    let nhi = v(xdut.vrt)[$k]
   end
   let e1 = abs(v(xdut.f0)[$k] - nlo)/lsb0
   let e2 = abs(v(xdut.f32)[$k] - nhi)/lsb0

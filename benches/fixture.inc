@@ -3,4 +3,4 @@
 * CONTROL
 VCTL   vctl_src 0 {vctrl}
 RCTL   vctl_src vctrl 10k
-XDUT   inp inn outp outn vctrl ibias vdd 0 vga
+XDUT   inp inn outp outn vctrl ibias vdd 0 pd vga

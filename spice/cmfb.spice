@@ -1,5 +1,5 @@
 * cmfb: OCOVA common-mode feedback, differential-difference pair
-.subckt cmfb ya yb vcmfb vbp vbpc vdd vss
+.subckt cmfb ya yb vcmfb vbp vbpc pd vdd vss
 * vcmref: a diode unit of M3 (W = 8u, L = 0.5u) fed at I_L/alpha = 7.5 uA (0.79 bias units,
 * W = 6.3 um), so it sits where x sits and Rf carries no DC (R2, R6).
 XMRP   rp   vbp  vdd vdd sg13_hv_pmos w=6.3u l=2u ng=1
@@ -22,6 +22,9 @@ XMR2   dp    vcmref s2 s2 sg13_hv_pmos w=1u l=3u ng=1
 * NMOS mirror load, L = 2 um for output resistance (DDA gain ~ 100)
 XMN1   dp    dp  vss vss sg13_hv_nmos w=2u l=2u ng=1
 XMN2   do    dp  vss vss sg13_hv_nmos w=2u l=2u ng=1
+* power-down: the DDA's tails are off (vbp at vdd) and its output would float; holding it at
+* vss turns the bleeds off and gives the loop one defined state to start from on release
+XSPD   do    pd   vss vss sg13_hv_nmos w=1u l=0.45u  $ small: pulls 1.9 pF down in ~0.1 us; off, its drain adds ~2 fF to vcmfb's 1.9 pF
 * loop probe (0 V, 0 A; the loop bench sets their AC values): the DDA output do drives the
 * bleed gates through this wire only, so the CMFB loop is broken here
 VPC    vcmfb do dc 0 ac 0

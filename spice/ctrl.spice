@@ -1,5 +1,5 @@
 * ctrl: OCOVA gain-control conditioner
-.subckt ctrl vctrl inp inn vn vp vbp vbpc vdd vss
+.subckt ctrl vctrl inp inn vn vp vbp vbpc pd vdd vss
 
 * NMOS BIAS LINE
 XPB1  pb1   vbp   vdd  vdd  sg13_hv_pmos w=1u l=2u      $ 1/8 tail-mirror unit
@@ -56,7 +56,8 @@ XB2Z  z2    b2o   vss  rsil w=0.5u l=5000u              $ 70 k nulling: zero und
 VB2F  prbf  prb   dc 0 ac 0                             $ loop probe
 
 * LAW: VP = PRB - R_P (2/7) I1
-XC1   d1    vctrl s1   vss  sg13_hv_nmos w=4u l=1u      $ gate-only control input
+XC1   d1c   vctrl s1   vss  sg13_hv_nmos w=4u l=1u      $ gate-only control input
+XC1S  d1    pd    d1c  vdd  sg13_hv_pmos w=4u l=0.4u    $ power-down: cuts I1, the one current not taken from vbp; on, a cascode on XC1
 XRS1  s1    vss   vss  rsil w=0.5u l=35700u             $ 500 k: I1 0 to 4.5 uA
 XD1   d1    d1    vdd  vdd  sg13_hv_pmos w=56u l=2u ng=7  $ 8u/2u units: low VSG, XC1 saturated at 3.0 V
 XD1N  nd1   d1    vdd  vdd  sg13_hv_pmos w=8u l=2u      $ I1/7; 16 um^2 for matching
@@ -103,4 +104,7 @@ XMNGA vn    vn    gn   vss  sg13_hv_nmos w=1u l=0.5u    $ MN's L and body
 XMNGB vn    vn    gn   vss  sg13_hv_nmos w=1u l=0.5u    $ second replica, same size
 XNL   gn    nr    vsb  vss  sg13_hv_nmos w=12u l=0.5u   $ limiter: vn to the rail past ~2 uA
 XSNG  vn    nbias vss  vss  sg13_hv_nmos w=1u l=40u     $ ~30 nA: defines vn, no dead band
+* POWER-DOWN: every other branch is a copy of vbp, which the bias cell puts at vdd; vn, the
+* MN gates of every channel, would then float: held at vss (MN off)
+XVNP  vn    pd    vss  vss  sg13_hv_nmos w=1u l=0.45u   $ pulls vn low; off, ~2 fF on vn
 .ends ctrl

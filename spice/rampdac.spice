@@ -1,9 +1,10 @@
 * rampdac: OCOVA 10-bit ramp DAC: a two-step loaded resistor string. A coarse string of 32
-* rppd units from vss (N0) to vref (N32); a fine string of 32 rhigh units switched across coarse
+* rppd units from vss (N0) to N32 (vref through the power-down switch); a fine string of 32 rhigh units switched across coarse
 * unit k (d9..d5 = k in Gray code, as tgc_ramp sends it) by the one-hot line of k (bottom
 * switch N_k -> FB, top switch N_k+1 -> FT); the
 * fine node f = d4..d0 (F0 = FB) through a 5-level binary transmission-gate tree; an RC into
-* vctrl. Ports in order: d9 (MSB) ... d0 (LSB), vref, vout, vdd, vss.
+* vctrl. Ports in order: d9 (MSB) ... d0 (LSB), vref, vout, pd, vdd, vss. pd = vdd cuts vref from the
+* string (power-down): the string falls to vss and vout with it.
 
 * LOGIC CELLS (vdd domain, HV devices, minimum lengths unless noted); what each drives is
 * given where it is placed
@@ -60,7 +61,7 @@ XN     x  en  y  vss sg13_hv_nmos w=0.5u l=0.45u   $ passes the low side, up to 
 XP     x  enb y  vdd sg13_hv_pmos w=0.5u l=0.4u    $ passes the high side, from about 1.5 V
 .ends rampdac_tg
 
-.subckt rampdac d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 vref vout vdd vss
+.subckt rampdac d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 vref vout pd vdd vss
 * INPUTS: one small inverter a bit, the only load on each level shifter (n<k> = not d<k>); on
 * the fine bits it also drives one polarity of its tree level (32 gates at the leaves, 35 fF)
 XI0   d0 n0 vdd vss rampdac_inv  $ about 3 fF on the shifter; drives t0 and tree level 0
@@ -210,7 +211,10 @@ XSU30  sb30 pa1 vdd vdd sg13_hv_pmos w=0.5u l=0.4u  $ holds sb30 high while i is
 XSN31  pbb4 pa0 sb31 vss sg13_hv_nmos w=0.5u l=0.45u  $ passes pbb4 down to sb31
 XSP31  pbb4 pab0 sb31 vdd sg13_hv_pmos w=0.5u l=0.4u  $ two PMOS gates of 4 um load sb31
 XSU31  sb31 pa0 vdd vdd sg13_hv_pmos w=0.5u l=0.4u  $ holds sb31 high while i is deselected
-* COARSE STRING, N0 = vss to N32 = vref (nodes nc1 to nc31): rppd 3 x 43 um, 3.74 kohm, 119.6 k
+* POWER-DOWN: the string's top vrt (N32) from vref through one PMOS, on at VSG = 2.7 V with pd
+* at 0; the only static current of the DAC is the string's, so this one switch turns it off
+XSPD   vrt pd vref vdd sg13_hv_pmos w=40u l=0.4u ng=4  $ ~130 ohm: 3 mV of the 22.6 uA, 0.1 % of full scale, the same at every code
+* COARSE STRING, N0 = vss to N32 = vrt (nodes nc1 to nc31): rppd 3 x 43 um, 3.74 kohm, 119.6 k
 * in all, 22.6 uA at tt (25.2 uA at the cold corners, rppd -10 %); sigma 0.14 % a unit (the
 * kit's mismatch model, 150 units in a scratch run), so that the 30-sample INL, a random walk of
 * 32 LSB a unit error, stays near half an LSB; rppd moves +170 ppm/K, and 14 fF a unit
@@ -245,7 +249,7 @@ XRC27  nc27 nc28 vss rppd w=3u l=43u  $ as XRC0
 XRC28  nc28 nc29 vss rppd w=3u l=43u  $ as XRC0
 XRC29  nc29 nc30 vss rppd w=3u l=43u  $ as XRC0
 XRC30  nc30 nc31 vss rppd w=3u l=43u  $ as XRC0
-XRC31  nc31 vref vss rppd w=3u l=43u  $ as XRC0
+XRC31  nc31 vrt vss rppd w=3u l=43u  $ as XRC0
 * END SWITCHES SB_k (N_k -> FB = f0) and ST_k (N_k+1 -> FT = f32), both on line k; they carry
 * the fine string's 0.17 uA. NMOS 2 um on lines 0 to 19 (nodes up to N20 = 1.69 V), PMOS 4 um on
 * lines 20 to 31 (from 1.69 V): at ss_cold and vdd 3.0 V the NMOS has 1.7 k at 1.35 V and 3.6 k
@@ -316,7 +320,7 @@ XST29  f32 sb29 nc30 vdd sg13_hv_pmos w=4u l=0.4u  $ as XSB20
 XSB30  f0 sb30 nc30 vdd sg13_hv_pmos w=4u l=0.4u  $ as XSB20
 XST30  f32 sb30 nc31 vdd sg13_hv_pmos w=4u l=0.4u  $ as XSB20
 XSB31  f0 sb31 nc31 vdd sg13_hv_pmos w=4u l=0.4u  $ as XSB20
-XST31  f32 sb31 vref vdd sg13_hv_pmos w=4u l=0.4u  $ as XSB20
+XST31  f32 sb31 vrt vdd sg13_hv_pmos w=4u l=0.4u  $ as XSB20
 * FINE STRING, FB = f0 to FT = f32: rhigh 0.5 x 4.7 um, 15.5 kohm, R_f = 0.496 Mohm. Loading:
 * eps = R/(R + R_f + 2 R_sw) = 0.0074, so each fine step shrinks by 0.7 % and each coarse
 * boundary step grows by about 32 eps (monotonic by construction), at most 0.24 LSB of INL.

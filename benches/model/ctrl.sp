@@ -4,7 +4,8 @@ VDD    vdd 0 {vdd}
 IBIAS  0 ibias 10u
 RBIAS  ibias 0 1meg
 CBIAS  ibias 0 1p
-XT     ibias sa sb vbp vbpc vdd 0 tailmirror
+XB     ibias vbp vbpc 0 vdd 0 bias
+XT     sa sb vbp vbpc vdd 0 tailmirror
 * PAIR AS LOAD: vn, vp on MN and MP; drains at the TIA's input level
 XP     inp inn sa sb xa xb vn vp vdd 0 inpair
 VXA    xa 0 {vx}
@@ -17,7 +18,7 @@ VCTL   vctl_src 0 0
 RCTL   vctl_src vctrl 10k
 * RUN PARAMETERS: vx (written by ocova.model)
 .include params.inc
-XC     vctrl inp inn vn vp vbp vbpc vdd 0 ctrl
+XC     vctrl inp inn vn vp vbp vbpc 0 vdd 0 ctrl
 .control
 set num_threads=1
 set wr_singlescale

@@ -4,7 +4,8 @@ VDD    vdd 0 {vdd}
 IBIAS  0 ibias 10u
 RBIAS  ibias 0 1meg
 CBIAS  ibias 0 1p
-XT     ibias sa sb vbp vbpc vdd 0 tailmirror
+XB     ibias vbp vbpc 0 vdd 0 bias
+XT     sa sb vbp vbpc vdd 0 tailmirror
 * PAIR: 1 V differential at the gates, drains held at the TIA's input level
 VCM    cm 0 0.8
 VIP    inp cm dc 0 ac 0.5

@@ -5,7 +5,8 @@ VDD    vdd 0 {vdd}
 IBIAS  0 ibias 10u
 RBIAS  ibias 0 1meg
 CBIAS  ibias 0 1p
-XT     ibias sa sb vbp vbpc vdd 0 tailmirror
+XB     ibias vbp vbpc 0 vdd 0 bias
+XT     sa sb vbp vbpc vdd 0 tailmirror
 * PAIR: gates at the input common mode, MN and MP off; its drains load x
 VCM    cm 0 0.8
 VN     vn 0 0
@@ -13,7 +14,7 @@ VP     vp 0 {vdd}
 XP     cm cm sa sb xa xb vn vp vdd 0 inpair
 * TIA, CMFB AND THE FIXTURE'S LOAD
 XTIA   xa xb ya yb vcmfb vbp vbpc vdd 0 tia
-XCM    ya yb vcmfb vbp vbpc vdd 0 cmfb
+XCM    ya yb vcmfb vbp vbpc 0 vdd 0 cmfb
 CLOAD  ya yb 1p
 * 1 A differential: into xa, out of xb
 IZA    0 xa dc 0 ac 1
