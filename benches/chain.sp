@@ -93,6 +93,8 @@ XLS0   c0 y0 vddl vdd 0 lshift
 
 * DAC INTO THE CONTROL PIN, THE VGA
 XDAC   y9 y8 y7 y6 y5 y4 y3 y2 y1 y0 vref vctrl pd vdd 0 rampdac
+* power-down off until the ramp logic drives it
+VPD    pd 0 0
 XDUT   inp inn outp outn vctrl ibias vdd 0 pd vga
 
 * OPERATING POINT: gmin 1e-15 S. At ff_hot, with the DAC's 0.5 Mohm fine string on vctrl and

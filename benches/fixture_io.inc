@@ -16,7 +16,5 @@ EINN   inn_s cm vin 0 -0.5
 * LNA output impedance, 200 ohm a side; noiseless, the row is the VGA's own noise (R15)
 RSRCP  inp_s inp 200 noisy=0
 RSRCN  inn_s inn 200 noisy=0
-* POWER-DOWN: pd at 0 (awake); the wake bench drives it
-VPD    pd 0 0
 * LOAD
 CLOAD  outp outn 1p

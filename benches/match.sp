@@ -1,6 +1,8 @@
 * match: OCOVA channel match of vga2, |gain A - gain B| at 1 MHz at maximum gain and over a short law inside the linear span
 .include ../spice/tia.spice
 .include ../spice/vga2.spice
+* no shared supply resistance here (1 uohm)
+.param rsup=1e-6
 .include fixture2.inc
 .param vctrl=3.3
 VIN    vin 0 dc 0 ac 1

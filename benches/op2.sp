@@ -2,6 +2,8 @@
 .include ../spice/tia.spice
 .include ../spice/vga.spice
 .include ../spice/vga2.spice
+* no shared supply resistance here (1 uohm)
+.param rsup=1e-6
 .include fixture2.inc
 .param vctrl=3.3
 VIN    vin 0 dc 0 ac 1
