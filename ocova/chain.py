@@ -7,8 +7,19 @@ python3 -m ocova.chain [FILE]         signoff post script: the gains from the de
 The stimulus, on the ramp logic's 20 MHz clock (rising edges at CLK_DELAY + k CLK_PERIOD):
 reset, then a profile written and committed while idle (start code 0; segment 0 of SEG_LEN
 clocks at slope 4095/256 codes a clock, so the code saturates at 1023 after 64 clocks; a
-hold of HOLD clocks), a first fire, and a second fire WAIT_US after the return to the start
-code. Every input changes at a falling clock edge, half a period from the edges that sample it.
+hold of HOLD clocks; the line period P = fire2_clk() - FIRE1_CLK and the wake lead W =
+WAKE_LEAD of the logic's rule 8), a first fire, and a second fire WAIT_US after the return to
+the start code. Every input changes at a falling clock edge, half a period from the edges
+that sample it. The clocks (edge k at 10 ns + k 50 ns):
+
+    4         the first edge out of reset (rst_n rises half a period before it)
+    8 to 20   the writes, one every other clock: start, length, slope, hold, P = 193,
+              W = 40, commit at 20 (1.01 us); the copy into the active bank at 21
+    26        the first fire (1.31 us)
+    149       the return to the start code (t = T+H+1 = 123, 7.46 us): ramping falls and
+              pd rises (123 < P - W = 153)
+    179       pd falls (t = P - W = 153, 8.96 us), 40 clocks (2 us) before the second fire
+    219       the second fire (t = P = 193, 10.96 us)
 
 The figures come from a 5 MHz tone's fundamental, by one-bin I/Q over whole periods of
 outp - outn against the input:
@@ -36,8 +47,9 @@ WRITE_CLK = 8                  # first write's edge
 SEG_LEN = 72                   # clocks of segment 0
 SEG_SLOPE = 4095               # 1/256 code a clock: 15.996 codes a clock
 HOLD = 50                      # clocks at the top (2.5 us; the high window is its last 2 us)
-FIRE1_CLK = 26                 # 1.31 us: the code-0 window ends here (the writes end at 0.81 us)
+FIRE1_CLK = 26                 # 1.31 us: the code-0 window ends here (the writes end at 1.01 us)
 WAIT_US = 3.5                  # from the return to the second fire
+WAKE_LEAD = 40                 # W: pd falls 2 us (the wake's budget) before the second fire
 F_TONE = 5e6
 LOW_PERIODS = 5
 HIGH_PERIODS = 10
@@ -58,9 +70,27 @@ def fire2_clk():
     return return_clk() + int(round(WAIT_US * 1e-6 / CLK_PERIOD))
 
 
+def period():
+    """P (rule 8): the clocks from the first fire to the second."""
+    return fire2_clk() - FIRE1_CLK
+
+
+def pd_rise_clk():
+    """Edge after which pd is 1: the return, if it leaves time to sleep (rule 8)."""
+    if not return_clk() - FIRE1_CLK < period() - WAKE_LEAD:
+        raise ValueError("the line leaves no time to sleep before the wake lead")
+    return return_clk()
+
+
+def pd_fall_clk():
+    """Edge after which pd is 0 again: t = P - W, WAKE_LEAD clocks before the second fire."""
+    return FIRE1_CLK + period() - WAKE_LEAD
+
+
 def writes():
-    """(address, data) in order: start code, segment 0, the hold, commit."""
-    return [(0, 0), (1, SEG_LEN), (2, SEG_SLOPE), (9, HOLD), (15, 0)]
+    """(address, data) in order: start code, segment 0, the hold, P, W, commit."""
+    return [(0, 0), (1, SEG_LEN), (2, SEG_SLOPE), (9, HOLD), (10, period()), (11, WAKE_LEAD),
+            (15, 0)]
 
 
 def events():

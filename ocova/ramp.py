@@ -1,18 +1,22 @@
-"""The TGC ramp's model (the architecture, "TGC ramp (phase 4)"; design review R23, R26), and
-its two command benches in Icarus: the self-checking bench (`python3 -m ocova.ramp tb`,
+"""The TGC ramp's model (the architecture, "TGC ramp (phase 4)" and "Two channels, power-down,
+the model's level term (phase 5)"; design review R23, R26), and its two command benches in Icarus: the self-checking bench (`python3 -m ocova.ramp tb`,
 signoff's ramp_tb) and the reset test (`python3 -m ocova.ramp reset`, signoff's ramp_reset).
 
 The model steps the ramp one clock at a time from a list of per-clock inputs, by the rules
 below; the same rules stand word for word in rtl/tgc_ramp.sv. The RTL counts down the clocks
 left in each phase; the model counts the clocks since the fire and compares them with the
-segments' running sums, so the two are not one rule written twice.
+segments' running sums, so the two are not one rule written twice. For pd (rule 8) the RTL
+compares its saturating count with P - W in unsigned 17-bit sums, also at the return; the
+model sets pd at the return from the line's own T+H+1 against P - W as signed integers.
 
 Register map (wr_en = 1 at a rising edge of clk writes the staging bank):
   addr 0           start code, wr_data[9:0]
   addr 1, 3, 5, 7  length of segment 0..3 in clocks, wr_data[11:0] (0: segment skipped)
   addr 2, 4, 6, 8  slope of segment 0..3 in 1/256 code a clock, wr_data[11:0] (unsigned)
   addr 9           hold after the last segment in clocks, wr_data[15:0]
-  addr 10 to 14    reserved: writes ignored
+  addr 10          line period P in clocks, wr_data[15:0] (0: power-down off, pd never set)
+  addr 11          wake lead W in clocks, wr_data[15:0]
+  addr 12 to 14    reserved: writes ignored
   addr 15          commit: arms the copy staging -> active (data ignored)
 """
 
@@ -38,13 +42,14 @@ RESET_TB = ROOT / "rtl" / "tgc_ramp_reset_tb.sv"
 # CLOCK BY CLOCK
 # Every input is sampled at the rising edge of clk; "edge n" is the rising edge at which
 # the inputs of clock n are sampled, and the outputs of clock n are those just after it.
-# 1. Reset. rst_n = 0 clears at once (asynchronously) both banks, the armed flag and the
-#    ramp: code = 0, ramping = 0. rst_n passes through two flip-flops, so the logic leaves
-#    reset two edges after rst_n rises: if rst_n is 1 at edges r and r+1 (0 before), edges
-#    r and r+1 still act as reset, and edge r+2 is the first whose inputs count.
-# 2. Writes. wr_en = 1 at edge n with wr_addr 0 to 9 writes the staging bank; the new value
+# 1. Reset. rst_n = 0 clears at once (asynchronously) both banks, the armed flag, the ramp
+#    and pd: code = 0, ramping = 0, pd = 0. rst_n passes through two flip-flops, so the
+#    logic leaves reset two edges after rst_n rises: if rst_n is 1 at edges r and r+1 (0
+#    before), edges r and r+1 still act as reset, and edge r+2 is the first whose inputs
+#    count.
+# 2. Writes. wr_en = 1 at edge n with wr_addr 0 to 11 writes the staging bank; the new value
 #    is there after edge n. wr_addr 15 (commit) sets the armed flag after edge n. wr_addr
-#    10 to 14 does nothing. Bits of wr_data above a register's width are ignored.
+#    12 to 14 does nothing. Bits of wr_data above a register's width are ignored.
 # 3. Copy. At edge n the staging bank, as it was before edge n, is copied into the active
 #    bank if the armed flag was set before edge n and either fire = 1 at edge n or ramping
 #    was 0 before edge n; the copy clears the armed flag, unless a commit at edge n sets it
@@ -66,12 +71,27 @@ RESET_TB = ROOT / "rtl" / "tgc_ramp_reset_tb.sv"
 #    than 16 codes, so it changes at most one of code[9:5] (a fire or a return may change
 #    several). code comes straight from flip-flops (no logic after them), loaded with the
 #    encoded value the accumulator takes at the same edge.
+# 8. Power-down. pd = 1 turns the analog blocks off. With P and W the line period and the
+#    wake lead of the active bank as it was before edge n, and s the count of edges since
+#    the last fire, at edge n (the fire's edge is s = 0; s saturates at 65535, so at the
+#    return s < P - W just when T+H+1 < P - W): after an edge n without fire at which
+#    ramping falls (rule 5, t = T+H+1), pd = 1 if P is not 0 and s < P - W, else pd = 0;
+#    after an edge with fire = 1, pd = 0; after any other edge, pd = 0 if P = 0 or
+#    s >= P - W, else pd keeps its value. P - W is a signed difference, so W >= P never
+#    sets pd. Thus pd stays 0 from reset until the first fire's return; it rises at a return
+#    that leaves at least one clock to sleep and falls after the edge with s = P - W, W
+#    clocks before the next fire is due (s = P); if that fire comes late, pd stays 0 until
+#    it comes; a fire while pd = 1 runs at once (its line meets a waking channel). A commit
+#    while pd = 1 is copied at the next edge (rule 3); if the new P is 0 or the new P - W
+#    is at most s, pd falls after the edge that follows the copy. pd comes straight from a
+#    flip-flop.
 
 FRAC = 8                                # fractional bits of the accumulator
 ACC_MAX = (1024 << FRAC) - 1            # 1023 + 255/256
 COMMIT = 15
 SEED = 20261224                         # the bench's fixed seed
-MIN_CYCLES = 150_000                    # clocks the bench drives (the row asks for 50,000)
+S_MAX = 0xFFFF                          # rule 8: the count since the fire saturates here
+MIN_CYCLES = 300_000                    # clocks the bench drives (the row asks for 50,000)
 
 
 class BenchError(RuntimeError):
@@ -93,27 +113,30 @@ class Profile:
     length: list = field(default_factory=lambda: [0, 0, 0, 0])
     slope: list = field(default_factory=lambda: [0, 0, 0, 0])
     hold: int = 0
+    period: int = 0                     # P, rule 8 (0: power-down off)
+    wake: int = 0                       # W, rule 8
 
     def copy(self) -> "Profile":
-        return Profile(self.start, list(self.length), list(self.slope), self.hold)
+        return Profile(self.start, list(self.length), list(self.slope), self.hold,
+                       self.period, self.wake)
 
     def clocks(self) -> int:
         """T + H: the clocks of a line after its fire, before the return."""
         return sum(self.length) + self.hold
 
     def writes(self) -> list:
-        """(addr, value) of the ten registers, in address order."""
+        """(addr, value) of the twelve registers, in address order."""
         w = [(0, self.start)]
         for k in range(4):
             w += [(1 + 2 * k, self.length[k]), (2 + 2 * k, self.slope[k])]
-        return w + [(9, self.hold)]
+        return w + [(9, self.hold), (10, self.period), (11, self.wake)]
 
 
 # ------------------------------------------------------------------------- THE MODEL
 
 class Ramp:
     """tgc_ramp, clock by clock (the rules above). clock() takes one Cycle and gives the
-    outputs just after its edge, (code, ramping), the code as a binary number (port_code
+    outputs just after its edge, (code, ramping, pd), the code as a binary number (port_code
     gives the port's bits, rule 7). The first clock must be a reset."""
 
     def __init__(self):
@@ -129,10 +152,13 @@ class Ramp:
         self.ramping = False
         self.t = 0                      # edges since the fire
         self.acc = 0                    # code with FRAC fractional bits
+        self.s = None                   # rule 8: edges since the fire, saturating; None: no fire yet
+        self.pd = False
+        self.slept = False              # pd was 1 since the last fire (for the coverage list)
 
     def outputs(self):
         code = self.acc >> FRAC if self.ramping else self.active.start
-        return code, int(self.ramping)
+        return code, int(self.ramping), int(self.pd)
 
     def write(self, addr, data):
         if addr == 0:
@@ -143,6 +169,10 @@ class Ramp:
             self.staging.slope[(addr - 2) // 2] = data & 0xFFF
         elif addr == 9:
             self.staging.hold = data & 0xFFFF
+        elif addr == 10:
+            self.staging.period = data & 0xFFFF
+        elif addr == 11:
+            self.staging.wake = data & 0xFFFF
         elif addr != COMMIT:
             self._count("reserved_writes")
 
@@ -161,11 +191,14 @@ class Ramp:
             return
         self.ramping = False
         self._count("returns")
+        return True
 
     def clock(self, c: Cycle):
         if not c.rst_n:                             # rule 1
             if self.sync is not None and self.ramping:
                 self._count("resets_in_ramp")
+            if self.sync is not None and self.pd:
+                self._count("resets_in_sleep")
             self._clear()
             self.sync = (0, 0)
             return self.outputs()
@@ -180,6 +213,7 @@ class Ramp:
         commit = bool(c.wr_en) and c.addr == COMMIT
         copy = self.armed and (bool(c.fire) or not self.ramping)   # rule 3
         before = self.staging.copy()
+        bank = self.active                                          # before the edge (rule 8)
         if c.wr_en:                                                 # rule 2
             self.write(c.addr, c.data)
         if copy:
@@ -190,6 +224,9 @@ class Ramp:
             if c.fire:
                 self._count("commits_with_fire")
         self.armed = commit or (self.armed and not copy)
+        if copy and not c.fire and self.pd:
+            self._count("copies_in_sleep")
+        returned = False
         if c.fire:                                                  # rule 4
             self._count("fires_in_ramp" if self.ramping else "fires")
             if 0 in self.active.length:
@@ -198,12 +235,47 @@ class Ramp:
             self.t = 0
             self.acc = self.active.start << FRAC
         elif self.ramping:                                          # rule 5
-            self.step()
+            returned = bool(self.step())
+        self.power_down(bool(c.fire), returned, bank)
         return self.outputs()
+
+    def power_down(self, fire, returned, bank):
+        """Rule 8 at one edge: bank is the active bank as it was before the edge."""
+        P, W = bank.period, bank.wake
+        if fire:
+            self._fire_events(P, W)
+            self.s, self.pd, self.slept = 0, False, False
+            return
+        if self.s is not None:
+            self.s = min(self.s + 1, S_MAX)
+        if returned:
+            line = bank.clocks() + 1                # T+H+1: the return's edge
+            self.pd = P != 0 and line < P - W
+            self._count("sleeps" if self.pd else
+                        "returns_pd_off" if P == 0 else
+                        "returns_wake_over_period" if W > P else
+                        "returns_no_time_to_sleep")
+            if self.pd:
+                self.slept = True
+                if W == 0:
+                    self._count("sleeps_wake_zero")
+            if line > S_MAX and P - W > 0:
+                self._count("returns_past_saturation")
+        elif self.pd and (P == 0 or self.s >= P - W):
+            self.pd = False
+            self._count("wakes_at_lead" if self.s == P - W else "wakes_by_copy")
+
+    def _fire_events(self, P, W):
+        if self.pd:
+            self._count("fires_in_sleep")
+        elif self.slept and P and self.s == P:
+            self._count("fires_on_time")
+        elif self.slept and P and self.s > P:
+            self._count("fires_late")
 
 
 def run(cycles):
-    """The model's outputs for every clock of a stimulus: [(code, ramping), ...]."""
+    """The model's outputs for every clock of a stimulus: [(code, ramping, pd), ...]."""
     m = Ramp()
     return [m.clock(c) for c in cycles]
 
@@ -216,8 +288,21 @@ def port_code(b):
 
 
 def on_port(outputs):
-    """[(code, ramping), ...] of the model as the RTL's ports carry them."""
-    return [(port_code(c), r) for c, r in outputs]
+    """[(code, ramping, pd), ...] of the model as the RTL's ports carry them."""
+    return [(port_code(c), r, pd) for c, r, pd in outputs]
+
+
+def ramp_part(outputs):
+    """[(code, ramping), ...]: the outputs without pd, as line() gives a line."""
+    return [(c, r) for c, r, _ in outputs]
+
+
+def pd_edges(outputs):
+    """(rises, falls): the clocks after whose edge pd went 0 -> 1, and 1 -> 0."""
+    pd = [o[2] for o in outputs]
+    rises = [i for i in range(1, len(pd)) if pd[i] == 1 and pd[i - 1] == 0]
+    falls = [i for i in range(1, len(pd)) if pd[i] == 0 and pd[i - 1] == 1]
+    return rises, falls
 
 
 def line(p: Profile):
@@ -247,9 +332,9 @@ def compare(expected, got):
 # ---------------------------------------------------------------- VECTOR FILES
 
 STIM_HEAD = "# tgc_ramp stimulus: one clock a line: rst_n fire wr_en wr_addr(hex) wr_data(hex)"
-DUMP_HEAD = "# tgc_ramp dump: one clock a line: clock code(hex) ramping, 1 ns after its rising edge"
+DUMP_HEAD = "# tgc_ramp dump: one clock a line: clock code(hex) ramping pd, 1 ns after its rising edge"
 STIM_LINE = re.compile(r"([01]) ([01]) ([01]) ([0-9a-f]) ([0-9a-f]{4})")
-DUMP_LINE = re.compile(r"(\d+) ([0-9a-fA-FxXzZ]{3}) ([01xXzZ])")
+DUMP_LINE = re.compile(r"(\d+) ([0-9a-fA-FxXzZ]{3}) ([01xXzZ]) ([01xXzZ])")
 END_LINE = re.compile(r"# end (\d+)")
 
 
@@ -292,8 +377,8 @@ def read_stimulus(path):
 
 
 def read_dump(path):
-    """[(code or None, ramping or None), ...], code as the port's bits (rule 7): None where
-    any bit is x or z."""
+    """[(code or None, ramping or None, pd or None), ...], code as the port's bits (rule 7):
+    None where any bit is x or z."""
     out = []
     for i, s in enumerate(_lines(path, DUMP_HEAD)):
         m = DUMP_LINE.fullmatch(s)
@@ -301,9 +386,10 @@ def read_dump(path):
             raise BenchError(f"{path}: clock {i} garbled: {s!r}")
         code = None if re.search("[xXzZ]", m.group(2)) else int(m.group(2), 16)
         ramp = None if m.group(3) in "xXzZ" else int(m.group(3))
+        pd = None if m.group(4) in "xXzZ" else int(m.group(4))
         if code is not None and code > 1023:
             raise BenchError(f"{path}: clock {i}: code {code} is not 10 bits")
-        out.append((code, ramp))
+        out.append((code, ramp, pd))
     return out
 
 
@@ -311,7 +397,8 @@ def read_dump(path):
 
 class Stimulus:
     """Builds a seeded random list of Cycles: profiles written in random order with junk in
-    the unused bits, reserved writes and gaps, commits, fires (some in mid-ramp), resets."""
+    the unused bits, reserved writes and gaps, commits, fires (some in mid-ramp), resets;
+    line periods and wake leads that sleep or not, fires on time, early and late."""
 
     def __init__(self, seed=SEED):
         self.rng = random.Random(seed)
@@ -357,7 +444,31 @@ class Stimulus:
         p.slope = [r.choice([0, 1, 128, 255, 256, 512, 4095, r.randrange(512),
                              r.randrange(4096)]) for _ in range(4)]
         p.hold = r.choice([0, 1, 2, r.randrange(1, 32), r.randrange(1, top)])
+        self.power(p)
         return p
+
+    def power(self, p, sleep=None):
+        """P and W (rule 8) for p: power-down off, a period no longer than the ramp, a sleep
+        of at least one clock, W over P, or any 16-bit pair."""
+        r = self.rng
+        n = p.clocks() + 1                          # the return's t
+        p.wake = r.choice([0, 1, 2, 40, r.randrange(1, 100), r.randrange(1 << 16)])
+        kind = sleep or r.choice(["off", "short", "sleep", "sleep", "sleep", "over", "any"])
+        if kind == "sleep" and p.wake > 200:
+            p.wake = r.choice([0, 1, 40, r.randrange(200)])
+        if kind == "off":
+            p.period = 0
+        elif kind == "short":
+            p.period = r.choice([1, n, n + p.wake, r.randrange(1, n + p.wake + 1)])
+        elif kind == "sleep":
+            p.period = n + p.wake + r.choice([1, 2, r.randrange(1, 30), r.randrange(1, 400)])
+        elif kind == "over":
+            p.period = r.randrange(max(p.wake, 1))
+            p.wake = max(p.wake, p.period + 1)
+        else:
+            p.period, p.wake = r.randrange(1 << 16), r.randrange(1 << 16)
+        p.period = min(p.period, 0xFFFF)
+        p.wake = min(p.wake, 0xFFFF)
 
     def write_profile(self, p, regs=None):
         """Writes the listed registers of p (all by default) in random order, with reserved
@@ -367,7 +478,7 @@ class Stimulus:
         r.shuffle(w)
         for addr, value in w:
             if r.random() < 0.1:
-                self.write(r.randrange(10, 15), r.randrange(1 << 16))
+                self.write(r.randrange(12, 15), r.randrange(1 << 16))
             if r.random() < 0.2:
                 self.idle(r.randrange(1, 4))
             self.write(addr, value)
@@ -401,7 +512,7 @@ class Stimulus:
         r = self.rng
         q = self.profile()
         self.fire()
-        self.write_profile(q, regs=set(r.sample(range(10), r.randrange(1, 10))))
+        self.write_profile(q, regs=set(r.sample(range(12), r.randrange(1, 12))))
         if r.random() < 0.5:
             self.fire()
             self.idle(r.randrange(self.plan.clocks() + 2))
@@ -417,7 +528,7 @@ class Stimulus:
         """A few registers written and committed while idle: the code moves the next clock."""
         r = self.rng
         q = self.profile(short=True)
-        self.write_profile(q, regs=set(r.sample(range(10), r.randrange(1, 4))) | {0})
+        self.write_profile(q, regs=set(r.sample(range(12), r.randrange(1, 4))) | {0})
         self.commit()
         self.idle(r.randrange(1, 6))
         self.write_profile(q)
@@ -426,12 +537,14 @@ class Stimulus:
         self.idle(r.randrange(1, 6))
 
     def scene_reset(self):
-        """A reset at a random point of a ramp, with inputs during it and during release."""
+        """A reset at a random point of a ramp or after its return (in a sleep if the profile
+        sleeps), with inputs during it and during release."""
         r = self.rng
         self.fire()
         if r.random() < 0.5:
             self.commit()
-        self.idle(r.randrange(self.plan.clocks() + 2))
+        n = self.plan.clocks()
+        self.idle(r.choice([r.randrange(n + 2), n + 1 + r.randrange(1, 60)]))
         self.reset(r.randrange(1, 4))
         for _ in range(r.randrange(0, 3)):
             self.emit(fire=r.randrange(2), wr_en=r.randrange(2))
@@ -451,14 +564,67 @@ class Stimulus:
         self.idle(sum(p.length) + r.randrange(50, 400))
         self.fire()
         self.idle(5)
-        # a hold near full scale (every bit of the hold register and counter), to the end
-        q = Profile(r.randrange(1024), [r.randrange(1, 20), 0, 0, 0], [4095, 0, 0, 0],
-                    65535 - r.randrange(16))
+        # a hold near full scale (every bit of the hold register and counter), to the end;
+        # the return's t is past 65535, where rule 8's count has saturated: with P - W near
+        # the top a count that wrapped instead would set pd at the return
+        q = Profile(r.randrange(1024), [r.randrange(20, 40), 0, 0, 0], [4095, 0, 0, 0],
+                    65535 - r.randrange(16), 65535 - r.randrange(100), r.randrange(50))
         self.write_profile(q)
         self.commit()
         self.fire()
         self.idle(q.clocks() + 3)
         self.plan = q
+
+    def scene_lines(self):
+        """Rule 8: lines fired one after another on a profile that sleeps between them, each
+        fire on time (t = P), early (in the sleep, or in the wake lead) or late."""
+        r = self.rng
+        p = self.profile(short=r.random() < 0.5)
+        self.power(p, sleep="sleep")
+        self.write_profile(p)
+        self.commit()
+        self.plan = p
+        self.idle(r.randrange(0, 4))
+        for _ in range(r.randrange(2, 6)):
+            self.fire()
+            when = r.choice(["on time", "on time", "early", "lead", "late"])
+            n, P, W = p.clocks() + 1, p.period, p.wake
+            if when == "on time":
+                gap = P
+            elif when == "early":                   # while pd = 1
+                gap = r.randrange(n + 1, max(P - W, n + 2))
+            elif when == "lead":                    # after the wake, before t = P
+                gap = r.randrange(P - W, P + 1)
+            else:
+                gap = P + r.choice([1, r.randrange(1, 50), r.randrange(1, 1000)])
+            self.idle(gap - 1)
+        self.idle(p.clocks() + 3)
+
+    def scene_commit_in_sleep(self):
+        """Rule 8 and rule 3: a profile committed while pd = 1 is copied at the next edge; a
+        new P of 0, or a new P - W already passed, wakes the channel at the edge after."""
+        r = self.rng
+        p = self.profile(short=True)
+        self.power(p, sleep="sleep")
+        p.wake = r.randrange(10)
+        p.period += r.randrange(40, 200)            # a sleep of 30 clocks at least
+        self.write_profile(p)
+        self.commit()
+        self.idle(3)
+        fire = self.fire()
+        n = p.clocks() + 1
+        self.idle(n + r.randrange(1, 10))           # into the sleep
+        q = p.copy()
+        s = len(self.cycles) - fire + 4             # the count where the copy lands, about
+        q.period, q.wake = r.choice([(0, p.wake), (max(s - 5, 1), 0), (p.period, p.period),
+                                     (p.period + 50, p.wake), (p.period, r.randrange(1 << 16)),
+                                     (r.randrange(1, 1 << 16), r.randrange(300))])
+        self.write_profile(q, regs={10, 11})
+        self.commit()
+        self.plan = q
+        self.idle(p.period + r.randrange(60))
+        self.fire()
+        self.idle(q.clocks() + 3)
 
     def scene_r26(self, old=None, new=None, half=None):
         """Design review R26: half a profile written, fire, the rest written and committed,
@@ -473,10 +639,10 @@ class Stimulus:
         self.commit()
         self.fire()                         # copies old at once, runs it
         self.idle(old.clocks() + 3)         # ...to its return: idle, old active
-        half = half if half is not None else set(r.sample(range(10), 5))
+        half = half if half is not None else set(r.sample(range(12), 6))
         self.write_profile(new, regs=half)
         fire1 = self.fire()
-        self.write_profile(new, regs=set(range(10)) - half)
+        self.write_profile(new, regs=set(range(12)) - half)
         self.commit()
         done = len(self.cycles) - fire1     # clocks of line 1 used by the writes
         if r.random() < 0.6 and old.clocks() + 1 > done:
@@ -509,7 +675,8 @@ class Stimulus:
         self.scene_long()
         scenes = [self.scene_line] * 4 + [self.scene_refire, self.scene_write_in_ramp,
                                           self.scene_idle_commit, self.scene_reset,
-                                          self.scene_r26]
+                                          self.scene_r26, self.scene_lines,
+                                          self.scene_commit_in_sleep]
         while len(self.cycles) < n_min:
             r.choice(scenes)()
         self.idle(5)
@@ -554,14 +721,20 @@ def workdir(arg):
 COVERAGE = ["fires", "fires_in_ramp", "fires_with_skipped_segment", "copies_at_fire",
             "copies_idle", "commits_in_ramp", "commits_idle", "commits_with_fire",
             "saturated_clocks", "returns", "resets_in_ramp", "inputs_in_reset_release",
-            "reserved_writes"]
+            "reserved_writes",
+            # rule 8
+            "sleeps", "sleeps_wake_zero", "returns_pd_off", "returns_wake_over_period",
+            "returns_no_time_to_sleep", "returns_past_saturation", "wakes_at_lead",
+            "fires_in_sleep", "fires_on_time", "fires_late", "copies_in_sleep", "wakes_by_copy",
+            "resets_in_sleep"]
 
 
 def r26_checks(dump, model, r26):
     """Design review R26, directly: each case's first line (from fire 1 to fire 2, or to its
     return) against the old profile's line in closed form, and its second line against the
-    new one's. dump is the RTL's (port bits), model the model's own outputs (binary code).
-    Returns the RTL's failing clocks; a model that disagrees is a bench error."""
+    new one's, code and ramping (pd is compared every clock with the rest of the trace).
+    dump is the RTL's (port bits), model the model's own outputs (binary code). Returns the
+    RTL's failing clocks; a model that disagrees is a bench error."""
     bad = set()
     for fire1, fire2, old, new in r26:
         want1 = line(old)[:fire2 - fire1]
@@ -570,11 +743,12 @@ def r26_checks(dump, model, r26):
             raise BenchError(f"R26 case at clock {fire1}: old and new lines are alike")
         for start, want in ((fire1, want1), (fire2, want2)):
             span = slice(start, start + len(want))
-            if model[span] != want:
+            if ramp_part(model[span]) != want:
                 raise BenchError(f"R26 case at clock {start}: the model's line differs from "
                                  f"the profile's closed form")
-            bad |= {start + i for i, (w, g) in enumerate(zip(on_port(want), dump[span]))
-                    if w != g}
+            port = [(port_code(c), r) for c, r in want]
+            bad |= {start + i for i, (w, g) in enumerate(zip(port, dump[span]))
+                    if w != g[:2]}
     return bad
 
 
@@ -583,17 +757,17 @@ def coarse_crossings(cycles, outputs):
     entered from the one below; the bench wants all of 1..31, so that each turn of each bit
     of code[9:5] that a ramp makes is compared."""
     out = set()
-    for c, (b0, r0), (b1, r1) in zip(cycles[1:], outputs, outputs[1:]):
+    for c, (b0, r0, _), (b1, r1, _) in zip(cycles[1:], outputs, outputs[1:]):
         if c.rst_n and not c.fire and r0 and r1 and b1 >> 5 == (b0 >> 5) + 1:
             out.add(b1 >> 5)
     return out
 
 
 def port_text(out):
-    """(code, ramping) as the port's bits, coarse_fine ramping."""
-    code, r = out
+    """(code, ramping, pd) as the port's bits: coarse_fine ramping pd."""
+    code, r, pd = out
     bits = "x" if code is None else f"{code >> 5:05b}_{code & 0x1F:05b}"
-    return f"{bits} {'x' if r is None else r}"
+    return f"{bits} {'x' if r is None else r} {'x' if pd is None else pd}"
 
 
 def bench_tb(args):
@@ -624,20 +798,25 @@ def bench_tb(args):
     print("ramp_tb: events: " + ", ".join(f"{k} {m.events.get(k, 0)}" for k in COVERAGE))
     print(f"ramp_tb: segment clocks crossed {len(crossed)} of the 31 coarse boundaries up "
           f"(each turns one bit of code[9:5])")
+    rises, falls = pd_edges(expected)
+    print(f"ramp_tb: pd in the model's trace: {sum(o[2] for o in expected)} clocks at 1, "
+          f"{len(rises)} rises, {len(falls)} falls")
     for i in sorted(bad)[:10]:
-        print(f"ramp_tb: mismatch at clock {i}: RTL {port_text(got[i])}, model "
-              f"{port_text(want[i])} (binary code {expected[i][0]})")
+        print(f"ramp_tb: mismatch at clock {i} (code ramping pd): RTL {port_text(got[i])}, "
+              f"model {port_text(want[i])} (binary code {expected[i][0]})")
     print(f"mismatches = {len(bad)}")
     print(f"cycles = {len(cycles)}")
     return 0
 
 
-RESET_LINE = re.compile(r"(before|assert|reset|release|ramp|async) ([01xXzZ]{10}) ([01xXzZ])")
+RESET_LINE = re.compile(r"(before|assert|reset|release|ramp|async) ([01xXzZ]{10}) ([01xXzZ]) "
+                        r"([01xXzZ])")
 PHASES_AFTER = ("assert", "reset", "release", "ramp", "async")
 
 
 def read_reset_dump(path):
-    """[(phase, code bits, ramping bit), ...] and the async verdict; raises if garbled or cut."""
+    """[(phase, code bits, ramping bit, pd bit), ...] and the async verdict; raises if
+    garbled or cut."""
     try:
         lines = Path(path).read_text().split("\n")
     except OSError as exc:
@@ -673,20 +852,26 @@ def bench_reset(args):
     for ph in ("before",) + PHASES_AFTER:
         if ph not in phases:
             raise BenchError(f"the reset test has no '{ph}' sample")
-    unknown = lambda s: sum(ch not in "01" for ch in s[1] + s[2])
+    unknown = lambda s: sum(ch not in "01" for ch in s[1] + s[2] + s[3])
     before = sum(unknown(s) for s in samples if s[0] == "before")
     after = [s for s in samples if s[0] in PHASES_AFTER]
     n_x = sum(unknown(s) for s in after)
-    print(f"ramp_reset: {len(after)} samples from reset on, 11 bits each; before reset, "
+    print(f"ramp_reset: {len(after)} samples from reset on, 12 bits each; before reset, "
           f"{before} unknown bits in {len(samples) - len(after)} samples")
     for s in [s for s in after if unknown(s)][:10]:
         print(f"ramp_reset: unknown output: {' '.join(s)}")
     last_ramp = [s for s in samples if s[0] == "ramp"][-1]
     if last_ramp[2] != "1" or set(last_ramp[1]) <= {"0"}:
         raise BenchError(f"the asynchronous check did not start in a ramp: {last_ramp}")
+    slept = sum(s[3] == "1" for s in samples if s[0] == "ramp")
+    if not slept:
+        raise BenchError("pd was never 1 in the profile's run (rule 8 not exercised)")
     if verdict != "async ok":
-        raise BenchError("reset did not clear code and ramping between edges (not asynchronous)")
-    print("ramp_reset: rst_n falling between edges in mid-ramp cleared code and ramping at once")
+        raise BenchError("reset did not clear code, ramping and pd between edges "
+                         "(not asynchronous)")
+    print(f"ramp_reset: pd was 1 on {slept} samples of the profile's run (between its lines)")
+    print("ramp_reset: rst_n falling between edges in mid-ramp cleared code, ramping and pd "
+          "at once")
     print(f"x_outputs = {n_x}")
     return 0
 

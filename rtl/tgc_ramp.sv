@@ -7,19 +7,22 @@
 //   addr 1, 3, 5, 7  length of segment 0..3 in clocks, wr_data[11:0] (0: segment skipped)
 //   addr 2, 4, 6, 8  slope of segment 0..3 in 1/256 code a clock, wr_data[11:0] (unsigned)
 //   addr 9           hold after the last segment in clocks, wr_data[15:0]
-//   addr 10 to 14    reserved: writes ignored
+//   addr 10          line period P in clocks, wr_data[15:0] (0: power-down off, pd never set)
+//   addr 11          wake lead W in clocks, wr_data[15:0]
+//   addr 12 to 14    reserved: writes ignored
 //   addr 15          commit: arms the copy staging -> active (data ignored)
 //
 // CLOCK BY CLOCK
 // Every input is sampled at the rising edge of clk; "edge n" is the rising edge at which
 // the inputs of clock n are sampled, and the outputs of clock n are those just after it.
-// 1. Reset. rst_n = 0 clears at once (asynchronously) both banks, the armed flag and the
-//    ramp: code = 0, ramping = 0. rst_n passes through two flip-flops, so the logic leaves
-//    reset two edges after rst_n rises: if rst_n is 1 at edges r and r+1 (0 before), edges
-//    r and r+1 still act as reset, and edge r+2 is the first whose inputs count.
-// 2. Writes. wr_en = 1 at edge n with wr_addr 0 to 9 writes the staging bank; the new value
+// 1. Reset. rst_n = 0 clears at once (asynchronously) both banks, the armed flag, the ramp
+//    and pd: code = 0, ramping = 0, pd = 0. rst_n passes through two flip-flops, so the
+//    logic leaves reset two edges after rst_n rises: if rst_n is 1 at edges r and r+1 (0
+//    before), edges r and r+1 still act as reset, and edge r+2 is the first whose inputs
+//    count.
+// 2. Writes. wr_en = 1 at edge n with wr_addr 0 to 11 writes the staging bank; the new value
 //    is there after edge n. wr_addr 15 (commit) sets the armed flag after edge n. wr_addr
-//    10 to 14 does nothing. Bits of wr_data above a register's width are ignored.
+//    12 to 14 does nothing. Bits of wr_data above a register's width are ignored.
 // 3. Copy. At edge n the staging bank, as it was before edge n, is copied into the active
 //    bank if the armed flag was set before edge n and either fire = 1 at edge n or ramping
 //    was 0 before edge n; the copy clears the armed flag, unless a commit at edge n sets it
@@ -41,6 +44,20 @@
 //    than 16 codes, so it changes at most one of code[9:5] (a fire or a return may change
 //    several). code comes straight from flip-flops (no logic after them), loaded with the
 //    encoded value the accumulator takes at the same edge.
+// 8. Power-down. pd = 1 turns the analog blocks off. With P and W the line period and the
+//    wake lead of the active bank as it was before edge n, and s the count of edges since
+//    the last fire, at edge n (the fire's edge is s = 0; s saturates at 65535, so at the
+//    return s < P - W just when T+H+1 < P - W): after an edge n without fire at which
+//    ramping falls (rule 5, t = T+H+1), pd = 1 if P is not 0 and s < P - W, else pd = 0;
+//    after an edge with fire = 1, pd = 0; after any other edge, pd = 0 if P = 0 or
+//    s >= P - W, else pd keeps its value. P - W is a signed difference, so W >= P never
+//    sets pd. Thus pd stays 0 from reset until the first fire's return; it rises at a return
+//    that leaves at least one clock to sleep and falls after the edge with s = P - W, W
+//    clocks before the next fire is due (s = P); if that fire comes late, pd stays 0 until
+//    it comes; a fire while pd = 1 runs at once (its line meets a waking channel). A commit
+//    while pd = 1 is copied at the next edge (rule 3); if the new P is 0 or the new P - W
+//    is at most s, pd falls after the edge that follows the copy. pd comes straight from a
+//    flip-flop.
 
 module tgc_ramp (
   input  wire        clk,
@@ -50,7 +67,8 @@ module tgc_ramp (
   input  wire [3:0]  wr_addr,
   input  wire [15:0] wr_data,
   output wire [9:0]  code,
-  output logic       ramping
+  output logic       ramping,
+  output wire        pd
 );
 
   // RESET SYNCHRONISER: asynchronous assert, release two edges after rst_n rises
@@ -65,6 +83,8 @@ module tgc_ramp (
   logic [3:0][11:0]  len_s,   len_a;
   logic [3:0][11:0]  slope_s, slope_a;
   logic [15:0]       hold_s,  hold_a;
+  logic [15:0]       period_s, period_a;
+  logic [15:0]       wake_s,  wake_a;
   logic              armed;
 
   wire commit = wr_en && (wr_addr == 4'd15);
@@ -72,7 +92,7 @@ module tgc_ramp (
 
   always_ff @(posedge clk or negedge rst_i_n)
     if (!rst_i_n) begin
-      start_s <= '0; len_s <= '0; slope_s <= '0; hold_s <= '0;
+      start_s <= '0; len_s <= '0; slope_s <= '0; hold_s <= '0; period_s <= '0; wake_s <= '0;
     end else if (wr_en) begin
       case (wr_addr)
         4'd0: start_s    <= wr_data[9:0];
@@ -85,16 +105,20 @@ module tgc_ramp (
         4'd7: len_s[3]   <= wr_data[11:0];
         4'd8: slope_s[3] <= wr_data[11:0];
         4'd9: hold_s     <= wr_data;
+        4'd10: period_s  <= wr_data;
+        4'd11: wake_s    <= wr_data;
         default: ;
       endcase
     end
 
   always_ff @(posedge clk or negedge rst_i_n)
     if (!rst_i_n) begin
-      start_a <= '0; len_a <= '0; slope_a <= '0; hold_a <= '0; armed <= 1'b0;
+      start_a <= '0; len_a <= '0; slope_a <= '0; hold_a <= '0; period_a <= '0; wake_a <= '0;
+      armed <= 1'b0;
     end else begin
       if (copy) begin
         start_a <= start_s; len_a <= len_s; slope_a <= slope_s; hold_a <= hold_s;
+        period_a <= period_s; wake_a <= wake_s;
       end
       armed <= commit || (armed && !copy);
     end
@@ -175,6 +199,24 @@ module tgc_ramp (
     end
 
   assign code = code_q;
+
+  // POWER-DOWN (rule 8): s, the edges since the last fire (saturating), against P - W of
+  // the active bank; pd set at the return with time to sleep, cleared by a fire or at P - W
+  logic [15:0] since;
+  wire [15:0] since_d = fire ? 16'd0 : since + {15'd0, since != 16'hffff};
+  wire        due     = {1'b0, since_d} + {1'b0, wake_a} >= {1'b0, period_a};  // s >= P - W
+  wire        ret     = ramping && !fire && ph >= LAST;                        // ramping falls
+
+  logic pd_q;
+  always_ff @(posedge clk or negedge rst_i_n)
+    if (!rst_i_n) begin
+      since <= '0; pd_q <= 1'b0;
+    end else begin
+      since <= since_d;
+      pd_q  <= !fire && (ret || pd_q) && !due;
+    end
+
+  assign pd = pd_q;
 
 endmodule
 

@@ -3,8 +3,8 @@
 
 // +stim=FILE   one clock a line, "rst_n fire wr_en wr_addr wr_data" (binary, binary, binary,
 //              hex, hex); lines starting with '#' are comments, and "# end N" must close it
-// +dump=FILE   one clock a line, "clock code ramping" (decimal, hex, binary), sampled 1 ns
-//              after the clock's rising edge, closed by "# end N"
+// +dump=FILE   one clock a line, "clock code ramping pd" (decimal, hex, binary, binary),
+//              sampled 1 ns after the clock's rising edge, closed by "# end N"
 // Inputs change at the falling edge before the rising edge that samples them. A garbled or
 // cut stimulus file stops the run with $fatal (exit code 1) before "# end" is written.
 
@@ -14,10 +14,10 @@ module tgc_ramp_tb;
   logic [3:0]  wr_addr;
   logic [15:0] wr_data;
   wire  [9:0]  code;
-  wire         ramping;
+  wire         ramping, pd;
 
   tgc_ramp dut (.clk(clk), .rst_n(rst_n), .fire(fire), .wr_en(wr_en), .wr_addr(wr_addr),
-                .wr_data(wr_data), .code(code), .ramping(ramping));
+                .wr_data(wr_data), .code(code), .ramping(ramping), .pd(pd));
 
   always #25 clk = ~clk;                  // 20 MHz
 
@@ -35,7 +35,7 @@ module tgc_ramp_tb;
     if (fi == 0) $fatal(1, "tgc_ramp_tb: cannot open %s", stim_path);
     fo = $fopen(dump_path, "w");
     if (fo == 0) $fatal(1, "tgc_ramp_tb: cannot write %s", dump_path);
-    $fdisplay(fo, "# tgc_ramp dump: one clock a line: clock code(hex) ramping, 1 ns after its rising edge");
+    $fdisplay(fo, "# tgc_ramp dump: one clock a line: clock code(hex) ramping pd, 1 ns after its rising edge");
     n = 0;
     ended = 0;
     while ($fgets(line, fi) != 0) begin
@@ -57,7 +57,7 @@ module tgc_ramp_tb;
       rst_n = a; fire = b; wr_en = c; wr_addr = d; wr_data = e;
       @(posedge clk);
       #1;
-      $fdisplay(fo, "%0d %03h %b", n, code, ramping);
+      $fdisplay(fo, "%0d %03h %b %b", n, code, ramping, pd);
       n = n + 1;
     end
     if (!ended) $fatal(1, "tgc_ramp_tb: %s has no end line (cut)", stim_path);

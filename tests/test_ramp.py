@@ -1,5 +1,6 @@
 """ocova.ramp: the model against a known answer, the comparison against wrong profiles, the
-vector files, R26's direct check, the benches' failures. The Icarus tests run the real RTL."""
+vector files, R26's direct check, power-down (rule 8), the benches' failures. The Icarus tests
+run the real RTL."""
 
 import os
 import re
@@ -18,22 +19,25 @@ FIGURE = re.compile(r"^\s*[A-Za-z_]\w*\s*=", re.M)
 
 # tests/cases/ramp_stim.txt, clock by clock: reset, two clocks of the synchroniser, start
 # code 100, segment 0 of 4 clocks at 384/256 = 1.5 codes a clock, hold 2, commit, the copy
-# (idle: at the next edge), fire, 4 segment clocks, 2 hold clocks, the return.
+# (idle: at the next edge), fire, 4 segment clocks, 2 hold clocks, the return; (code,
+# ramping, pd), the line period 0 (power-down off), so pd stays 0.
 KNOWN = [
-    (0, 0), (0, 0), (0, 0),                 # 0-2   reset, synchroniser
-    (0, 0), (0, 0), (0, 0), (0, 0),         # 3-6   writes go to the staging bank
-    (0, 0),                                 # 7     commit: armed
-    (100, 0),                               # 8     idle: copied, code = start code
-    (100, 1),                               # 9     fire (t = 0)
-    (101, 1), (103, 1), (104, 1), (106, 1), # 10-13 101.5, 103, 104.5, 106
-    (106, 1), (106, 1),                     # 14-15 hold
-    (100, 0), (100, 0),                     # 16-17 return (t = T + H + 1 = 7), idle
+    (0, 0, 0), (0, 0, 0), (0, 0, 0),                    # 0-2   reset, synchroniser
+    (0, 0, 0), (0, 0, 0), (0, 0, 0), (0, 0, 0),         # 3-6   writes to the staging bank
+    (0, 0, 0),                                          # 7     commit: armed
+    (100, 0, 0),                                        # 8     idle: copied
+    (100, 1, 0),                                        # 9     fire (t = 0)
+    (101, 1, 0), (103, 1, 0), (104, 1, 0), (106, 1, 0), # 10-13 101.5, 103, 104.5, 106
+    (106, 1, 0), (106, 1, 0),                           # 14-15 hold
+    (100, 0, 0), (100, 0, 0),                           # 16-17 return (t = 7), idle
 ]
+
+FIRE = 17                       # the fire's clock in writes(): 3 of reset, 12 writes, 2
 
 
 def writes(p, fire_at_end=True, after=60):
-    """Reset, the synchroniser's two clocks, p written and committed, the copy; then a fire
-    and `after` clocks (clock 15 is the fire's)."""
+    """Reset, the synchroniser's two clocks, p's twelve registers written and committed, the
+    copy; then a fire and `after` clocks (clock FIRE = 17 is the fire's)."""
     c = [Cycle(0, 0, 0, 0, 0), Cycle(1, 0, 0, 0, 0), Cycle(1, 0, 0, 0, 0)]
     c += [Cycle(1, 0, 1, a, v) for a, v in p.writes()]
     c += [Cycle(1, 0, 1, 15, 0), Cycle(1, 0, 0, 0, 0)]
@@ -54,7 +58,7 @@ def test_known_answer():
 
 def test_known_answer_closed_form():
     line = ramp.line(Profile(100, [4, 0, 0, 0], [384, 0, 0, 0], 2))
-    assert line == KNOWN[9:17]
+    assert line == ramp.ramp_part(KNOWN[9:17])
 
 
 @pytest.mark.parametrize("name,wrong", [
@@ -76,7 +80,7 @@ def test_saturates_without_wrap():
     assert max(codes) == 1023 and codes[-2] == 1023
     assert codes[1:-1] == sorted(codes[1:-1])
     out = ramp.run(writes(Profile(1000, [10, 0, 0, 0], [4095, 0, 0, 0], 0)))
-    assert out[15:15 + len(line)] == line
+    assert ramp.ramp_part(out[FIRE:FIRE + len(line)]) == line
 
 
 def test_zero_length_segment_takes_no_clock():
@@ -98,7 +102,7 @@ def test_commit_waits_for_the_fire_in_a_ramp():
     stim += [Cycle(1, 0, 0, 0, 0)] * 300
     fire2 = len(stim)
     stim += [Cycle(1, 1, 0, 0, 0)] + [Cycle(1, 0, 0, 0, 0)] * 130
-    out = ramp.run(stim)
+    out = ramp.ramp_part(ramp.run(stim))
     assert out[fire1:fire2] == ramp.line(old)[:fire2 - fire1]
     assert out[fire2:fire2 + 122] == ramp.line(new)
     # a torn line (100 clocks at 0.5) would differ
@@ -106,26 +110,34 @@ def test_commit_waits_for_the_fire_in_a_ramp():
     assert out[fire1:fire2] != ramp.line(torn)[:fire2 - fire1]
 
 
+def awake(line):
+    """A line of (code, ramping) with pd = 0 on every clock."""
+    return [(c, r, 0) for c, r in line]
+
+
 def test_r26_check_flags_a_torn_line():
     old = Profile(100, [400, 0, 0, 0], [128, 0, 0, 0], 20)
     new = Profile(100, [100, 0, 0, 0], [512, 0, 0, 0], 20)
-    model = [(0, 0)] * 10 + ramp.line(old)[:200] + ramp.line(new) + [(100, 0)] * 5
+    model = awake([(0, 0)] * 10 + ramp.line(old)[:200] + ramp.line(new) + [(100, 0)] * 5)
     fire1, fire2 = 10, 210
     dump = ramp.on_port(model)                  # the RTL's dump carries the port's bits
     assert ramp.r26_checks(dump, model, [(fire1, fire2, old, new)]) == set()
     assert ramp.r26_checks(model, model, [(fire1, fire2, old, new)])  # binary coarse bits
     torn = list(model)
-    torn[fire1:fire2] = ramp.line(Profile(100, [100, 0, 0, 0], [128, 0, 0, 0], 20))[:200]
+    torn[fire1:fire2] = awake(ramp.line(Profile(100, [100, 0, 0, 0], [128, 0, 0, 0], 20))[:200])
     assert ramp.r26_checks(ramp.on_port(torn), model, [(fire1, fire2, old, new)])
+    # a model whose line differs from the closed form is a bench error
+    with pytest.raises(BenchError):
+        ramp.r26_checks(dump, torn, [(fire1, fire2, old, new)])
 
 
 def test_reset_release_takes_two_edges():
     stim = writes(Profile(7, [2, 0, 0, 0], [256, 0, 0, 0], 0))
     fire = [Cycle(1, 1, 0, 0, 0)]
     # a fire on the first two edges after rst_n rises is ignored, on the third it counts
-    assert ramp.run(stim[:1] + fire)[-1] == (0, 0)
-    assert ramp.run(stim[:2] + fire)[-1] == (0, 0)
-    assert ramp.run(stim[:3] + fire)[-1] == (0, 1)
+    assert ramp.run(stim[:1] + fire)[-1] == (0, 0, 0)
+    assert ramp.run(stim[:2] + fire)[-1] == (0, 0, 0)
+    assert ramp.run(stim[:3] + fire)[-1] == (0, 1, 0)
 
 
 def test_stimulus_must_start_with_reset():
@@ -186,7 +198,7 @@ WRONG_ENCODINGS = {
 @pytest.mark.parametrize("name", WRONG_ENCODINGS)
 def test_wrong_encoding_fails_the_comparison(name):
     out = ramp.run(writes(TWO_SEG)) + ramp.run(writes(FULL_SCALE, after=1050))
-    wrong = [(WRONG_ENCODINGS[name](c), r) for c, r in out]
+    wrong = [(WRONG_ENCODINGS[name](c), r, pd) for c, r, pd in out]
     assert ramp.compare(ramp.on_port(out), ramp.on_port(out)) == []
     assert ramp.compare(ramp.on_port(out), wrong), name
 
@@ -202,7 +214,7 @@ def test_coarse_crossings_count_segment_clocks_only():
     stim += [Cycle(1, 0, 1, a, v) for a, v in q.writes()] + [Cycle(1, 0, 1, 15, 0)]
     stim += [Cycle(1, 1, 0, 0, 0)] + [Cycle(1, 0, 0, 0, 0)] * 3
     out = ramp.run(stim)
-    assert out[-4] == (40, 1) and out[-5] == (30, 1)
+    assert out[-4] == (40, 1, 0) and out[-5] == (30, 1, 0)
     assert ramp.coarse_crossings(stim, out) == set()
 
 
@@ -248,11 +260,28 @@ def test_missing_dump_raises(tmp_path):
 
 def test_unknown_output_is_a_mismatch(tmp_path):
     text = (CASES / "ramp_dump.txt").read_text()
-    assert "\n12 048 1\n" in text                 # 104 = 00011_01000 -> 00010_01000
-    (tmp_path / "d.txt").write_text(text.replace("\n12 048 1\n", "\n12 0x8 1\n"))
+    assert "\n12 048 1 0\n" in text               # 104 = 00011_01000 -> 00010_01000
+    (tmp_path / "d.txt").write_text(text.replace("\n12 048 1 0\n", "\n12 0x8 1 0\n"))
     got = ramp.read_dump(tmp_path / "d.txt")
-    assert got[12] == (None, 1)
+    assert got[12] == (None, 1, 0)
     assert ramp.compare(ramp.on_port(KNOWN), got) == [12]
+
+
+def test_unknown_pd_is_a_mismatch(tmp_path):
+    text = (CASES / "ramp_dump.txt").read_text()
+    (tmp_path / "d.txt").write_text(text.replace("\n12 048 1 0\n", "\n12 048 1 x\n"))
+    got = ramp.read_dump(tmp_path / "d.txt")
+    assert got[12] == (0x048, 1, None)
+    assert ramp.compare(ramp.on_port(KNOWN), got) == [12]
+
+
+def test_dump_without_pd_raises(tmp_path):
+    """The dump format before rule 8 (clock code ramping) is garbled now."""
+    lines = (CASES / "ramp_dump.txt").read_text().split("\n")
+    old = [lines[0]] + [s.rsplit(" ", 1)[0] if s[:1].isdigit() else s for s in lines[1:]]
+    (tmp_path / "d.txt").write_text("\n".join(old))
+    with pytest.raises(BenchError):
+        ramp.read_dump(tmp_path / "d.txt")
 
 
 def test_unequal_lengths_raise():
@@ -288,13 +317,13 @@ def test_rtl_full_scale_ramp_is_gray_coded(tmp_path):
     stim, got = full_scale_dump(tmp_path)
     model = ramp.run(stim)
     assert ramp.compare(ramp.on_port(model), got) == []
-    # clock 15 is the fire's (code 0); clock 15 + b holds binary code b
-    assert got[15 + 511] == (0b01000_11111, 1)
-    assert got[15 + 512] == (0b11000_00000, 1)
-    assert got[15 + 1023] == (0b10000_11111, 1)
-    assert got[15 + 1040] == (0b10000_11111, 1)      # saturated, still ramping
+    # clock FIRE is the fire's (code 0); clock FIRE + b holds binary code b
+    assert got[FIRE + 511] == (0b01000_11111, 1, 0)
+    assert got[FIRE + 512] == (0b11000_00000, 1, 0)
+    assert got[FIRE + 1023] == (0b10000_11111, 1, 0)
+    assert got[FIRE + 1040] == (0b10000_11111, 1, 0)      # saturated, still ramping
     # each clock of the segment turns at most one bit of code[9:5]
-    seg = [c for c, _ in got[15:15 + 1041]]
+    seg = [c for c, _, _ in got[FIRE:FIRE + 1041]]
     turns = [bin((a ^ b) >> 5).count("1") for a, b in zip(seg, seg[1:])]
     assert max(turns) == 1 and turns.count(1) == 31
 
