@@ -242,12 +242,12 @@ class Ramp:
     def power_down(self, fire, returned, bank):
         """Rule 8 at one edge: bank is the active bank as it was before the edge."""
         P, W = bank.period, bank.wake
+        if self.s is not None:
+            self.s = min(self.s + 1, S_MAX)         # the count at this edge, but for a fire
         if fire:
             self._fire_events(P, W)
             self.s, self.pd, self.slept = 0, False, False
             return
-        if self.s is not None:
-            self.s = min(self.s + 1, S_MAX)
         if returned:
             line = bank.clocks() + 1                # T+H+1: the return's edge
             self.pd = P != 0 and line < P - W
@@ -841,6 +841,11 @@ def read_reset_dump(path):
     return samples, verdict
 
 
+def unknown_bits(sample):
+    """Bits of a reset-test sample (phase, code, ramping, pd) that are not 0 or 1."""
+    return sum(ch not in "01" for ch in sample[1] + sample[2] + sample[3])
+
+
 def bench_reset(args):
     d = workdir(args.dir)
     dump = d / "ramp_reset_dump.txt"
@@ -852,7 +857,7 @@ def bench_reset(args):
     for ph in ("before",) + PHASES_AFTER:
         if ph not in phases:
             raise BenchError(f"the reset test has no '{ph}' sample")
-    unknown = lambda s: sum(ch not in "01" for ch in s[1] + s[2] + s[3])
+    unknown = unknown_bits
     before = sum(unknown(s) for s in samples if s[0] == "before")
     after = [s for s in samples if s[0] in PHASES_AFTER]
     n_x = sum(unknown(s) for s in after)

@@ -34,6 +34,29 @@ def test_vectors_change_at_falling_edges_and_write_the_profile():
             writes.append((addr, data))
     assert writes == chain.writes()
     assert writes[-1][0] == 15
+    # the line period from fire to fire and a wake lead of 2 us (rule 8 of the logic)
+    assert (10, chain.fire2_clk() - chain.FIRE1_CLK) in writes and (11, 40) in writes
+    assert chain.period() == 193
+
+
+def test_chain_stimulus_sets_pd_at_the_documented_clocks():
+    """ocova.chain's profile (P = 193, W = 40) in the model: pd after the return at clock
+    149 (7.46 us) until clock 179 (8.96 us), 40 clocks before the second fire at 219."""
+    state, stim = {}, []
+    events = chain.events()
+    for k in range(chain.fire2_clk() + 10):
+        for idx, change in events:                  # sampled at edge idx + 1
+            if idx == k - 1:
+                state.update(change)
+        a = sum(state[f"a{b}"] << b for b in range(4))
+        d = sum(state[f"d{b}"] << b for b in range(16))
+        stim.append(ramp.Cycle(state["rst_n"], state["fire"], state["wr_en"], a, d))
+    out = ramp.run(stim)
+    assert ramp.pd_edges(out) == ([149], [179])
+    assert (chain.pd_rise_clk(), chain.pd_fall_clk(), chain.fire2_clk()) == (149, 179, 219)
+    assert out[149][1] == 0 and out[148][1] == 1 and out[219][1] == 1 and out[218][1] == 0
+    assert chain.pd_rise_clk() == chain.return_clk()
+    assert chain.fire2_clk() - chain.pd_fall_clk() == chain.WAKE_LEAD == 40
 
 
 def synthetic(g_lo=-20.0, g_hi=28.0, g_f2=-19.5, fires=2, hold_code=1023,

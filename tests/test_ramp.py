@@ -233,6 +233,136 @@ def test_rules_identical_in_rtl_and_model():
     assert len(rtl) > 20 and rtl == model
 
 
+# ---------------------------------------------------------------- POWER-DOWN (RULE 8)
+
+IDLE = Cycle(1, 0, 0, 0, 0)
+FIRE_C = Cycle(1, 1, 0, 0, 0)
+
+
+def lines(p, gaps, after=30):
+    """writes(p), then a fire at clock FIRE and one more fire gaps[k] clocks after each
+    fire (at t = gaps[k]), then `after` idle clocks."""
+    stim = writes(p, fire_at_end=False) + [FIRE_C]
+    for g in gaps:
+        stim += [IDLE] * (g - 1) + [FIRE_C]
+    return stim + [IDLE] * after
+
+
+def edges(stim):
+    """pd's rises and falls in the model, as clocks from the first fire (t of that line)."""
+    rises, falls = ramp.pd_edges(ramp.run(stim))
+    return [i - FIRE for i in rises], [i - FIRE for i in falls]
+
+
+# start 100, 4 clocks at 1.5 codes, hold 2 (the return at t = T+H+1 = 7, as KNOWN), a line
+# period of 12 clocks with a wake lead of 3: pd = 1 after the edges t = 7 and 8, 0 after
+# t = 9 = P - W, the next fire due at t = 12
+SLEEPER = Profile(100, [4, 0, 0, 0], [384, 0, 0, 0], 2, 12, 3)
+# the pd column from the first fire (t = 0) over two lines fired on time, 12 clocks apart
+SLEEPER_PD = [0, 0, 0, 0, 0, 0, 0, 1, 1, 0, 0, 0,      # line 1: t = 0 .. 11
+              0, 0, 0, 0, 0, 0, 0, 1, 1, 0, 0, 0]      # line 2 (t = 12 is its fire)
+
+
+def test_pd_known_sequence():
+    out = ramp.run(lines(SLEEPER, [12], after=11))
+    assert [pd for _, _, pd in out[FIRE:]] == SLEEPER_PD
+    assert [pd for _, _, pd in out[:FIRE]] == [0] * FIRE          # reset to the first fire
+    # ramping and code are those of KNOWN's line on each fire
+    assert ramp.ramp_part(out[FIRE:FIRE + 8]) == ramp.ramp_part(KNOWN[9:17])
+    assert ramp.ramp_part(out[FIRE + 12:FIRE + 20]) == ramp.ramp_part(KNOWN[9:17])
+    assert edges(lines(SLEEPER, [12], after=11)) == ([7, 19], [9, 21])
+
+
+@pytest.mark.parametrize("name,period,wake,gaps,want", [
+    # name, P, W, the fires after the first (t), (rises, falls) as t from the first fire
+    ("power-down off", 0, 3, [12], ([], [])),
+    ("power-down off, W = 0", 0, 0, [12], ([], [])),
+    ("W over P", 5, 6, [12], ([], [])),
+    ("W = P", 12, 12, [12], ([], [])),
+    ("P shorter than the ramp", 5, 0, [5, 5], ([], [])),
+    ("no clock left to sleep", 10, 3, [10], ([], [])),        # T+H+1 = P - W
+    ("one clock of sleep", 11, 3, [11], ([7, 18], [8, 19])),
+    ("W = 0: awake at the fire", 12, 0, [12], ([7, 19], [12, 24])),
+    ("a fire in the sleep", 30, 3, [15], ([7, 22], [15, 42])),
+    ("a late fire", 12, 3, [40], ([7, 47], [9, 49])),
+    ("a fire in the ramp", 30, 3, [4], ([11], [31])),          # second line from t = 4
+    ("the longest period", 65535, 0, [], ([7], [65535])),
+])
+def test_pd_edges(name, period, wake, gaps, want):
+    p = Profile(100, [4, 0, 0, 0], [384, 0, 0, 0], 2, period, wake)
+    assert edges(lines(p, gaps, after=65540 if period == 65535 else 60)) == want, name
+
+
+def test_pd_rises_only_when_time_is_left():
+    """Over P and W: pd rises at the return exactly when T+H+1 < P - W, for one clock or
+    more, and falls W clocks before the next fire's due time."""
+    for period in range(0, 20):
+        for wake in range(0, 14):
+            p = Profile(100, [4, 0, 0, 0], [384, 0, 0, 0], 2, period, wake)
+            rises, falls = edges(lines(p, [period + 5], after=5))
+            if 7 < period - wake:
+                assert rises[:1] == [7] and falls[:1] == [period - wake], (period, wake)
+            else:
+                assert rises == [] and falls == [], (period, wake)
+
+
+def test_pd_count_saturates():
+    """A line whose return is at t = 65561: the count since the fire has saturated at 65535,
+    so against P - W = 65535 there is no time to sleep (a 16-bit count that wrapped would
+    read 25 and set pd)."""
+    p = Profile(0, [30, 0, 0, 0], [0, 0, 0, 0], 65530, 65535, 0)
+    out = ramp.run(lines(p, [], after=65570))
+    assert out[FIRE + 65561][1] == 0 and out[FIRE + 65560][1] == 1    # the return
+    assert not any(pd for _, _, pd in out)
+
+
+def commit_in_sleep(regs, after=100):
+    """SLEEPER with P = 40: asleep from t = 7; the registers written at t = 10, 11 and the
+    commit at t = 12, copied at the idle edge t = 13."""
+    p = Profile(100, [4, 0, 0, 0], [384, 0, 0, 0], 2, 40, 3)
+    stim = writes(p, fire_at_end=False) + [FIRE_C] + [IDLE] * 9
+    stim += [Cycle(1, 0, 1, a, v) for a, v in regs]
+    stim += [Cycle(1, 0, 1, 15, 0)] + [IDLE] * (after - len(regs))
+    return stim
+
+
+@pytest.mark.parametrize("name,regs,fall", [
+    ("P set to 0", [(10, 0), (10, 0)], 14),
+    ("W raised past the count", [(11, 35), (11, 35)], 14),      # P - W = 5 < t
+    ("P cut to the count", [(10, 12), (11, 0)], 14),            # P - W = 12 = t at the copy
+    ("P lengthened", [(10, 60), (11, 3)], 57),
+    ("P and W unchanged", [(10, 40), (11, 3)], 37),
+])
+def test_pd_after_a_commit_in_the_sleep(name, regs, fall):
+    """Rule 8: a commit while pd = 1 is copied at the next edge (t = 13); a new P of 0 or a
+    new P - W at most the count releases pd after the edge that follows (t = 14)."""
+    assert edges(commit_in_sleep(regs)) == ([7], [fall]), name
+
+
+def test_pd_cleared_by_reset_at_once():
+    stim = lines(SLEEPER, [], after=0) + [IDLE] * 7
+    out = ramp.run(stim)
+    assert out[-1][2] == 1                                      # t = 8: asleep
+    out = ramp.run(stim + [Cycle(0, 0, 0, 0, 0)])
+    assert out[-1] == (0, 0, 0)
+
+
+def test_pd_wrong_traces_fail_the_comparison():
+    """The comparison flags a pd edge one clock early or late, or a pd left out."""
+    stim = lines(SLEEPER, [12, 30], after=20)
+    model = ramp.on_port(ramp.run(stim))
+    rises, falls = ramp.pd_edges(ramp.run(stim))
+    assert ramp.compare(model, model) == []
+    late_rise = list(model)
+    late_rise[rises[0]] = late_rise[rises[0]][:2] + (0,)
+    late_fall = list(model)
+    late_fall[falls[0]] = late_fall[falls[0]][:2] + (1,)
+    never = [(c, r, 0) for c, r, _ in model]
+    assert ramp.compare(model, late_rise) == [rises[0]]
+    assert ramp.compare(model, late_fall) == [falls[0]]
+    assert len(ramp.compare(model, never)) == sum(pd for _, _, pd in model) == 2 + 2 + 2
+
+
 # ---------------------------------------------------------------- VECTOR FILES
 
 def test_stimulus_round_trip(tmp_path):
@@ -366,3 +496,123 @@ def test_bench_refuses_a_folder_in_the_repository():
     p = subprocess.run([sys.executable, "-m", "ocova.ramp", "tb", "--dir", str(ROOT / "rtl")],
                        cwd=ROOT, capture_output=True, text=True)
     assert p.returncode != 0 and not FIGURE.search(p.stdout)
+
+
+# ---------------------------------------------------------------- POWER-DOWN IN ICARUS
+
+def rtl_dump(tmp_path, stim, rtl=None):
+    """stim through the RTL (rtl: a changed copy) in Icarus: the dump, port bits."""
+    ramp.write_stimulus(tmp_path / "s.txt", stim)
+    if rtl is not None:
+        ramp.RTL = rtl                          # restored by the caller's monkeypatch
+    ramp.icarus(tmp_path, [ramp.TB], [f"+stim={tmp_path / 's.txt'}",
+                                      f"+dump={tmp_path / 'd.txt'}"], "t")
+    return ramp.read_dump(tmp_path / "d.txt")
+
+
+def pd_cases():
+    """One stimulus with every case of rule 8 that the mutants below need: SLEEPER's lines
+    fired on time (t = 12), in the sleep (t = 8) and late (t = 15), a commit in the sleep
+    that releases pd (P - W cut below the count), and a line whose return is past the
+    count's saturation."""
+    stim = lines(SLEEPER, [12, 8, 15], after=20)
+    stim += commit_in_sleep([(11, 35), (11, 35)])[3:]          # no second reset
+    p = Profile(0, [30, 0, 0, 0], [0, 0, 0, 0], 65530, 65535, 0)
+    stim += [Cycle(1, 0, 1, a, v) for a, v in p.writes()] + [Cycle(1, 0, 1, 15, 0), IDLE]
+    return stim + [FIRE_C] + [IDLE] * 65570
+
+
+def test_rtl_pd_known_sequence(tmp_path):
+    stim = lines(SLEEPER, [12], after=11)
+    got = rtl_dump(tmp_path, stim)
+    assert got == ramp.on_port(ramp.run(stim))
+    assert [pd for _, _, pd in got[FIRE:]] == SLEEPER_PD
+    assert ramp.pd_edges(got) == ([FIRE + 7, FIRE + 19], [FIRE + 9, FIRE + 21])
+
+
+@pytest.mark.parametrize("name,regs,fall", [
+    ("P set to 0", [(10, 0), (10, 0)], 14),
+    ("W raised past the count", [(11, 35), (11, 35)], 14),
+    ("P lengthened", [(10, 60), (11, 3)], 57),
+])
+def test_rtl_pd_after_a_commit_in_the_sleep(tmp_path, name, regs, fall):
+    stim = commit_in_sleep(regs)
+    got = rtl_dump(tmp_path, stim)
+    assert got == ramp.on_port(ramp.run(stim)), name
+    assert ramp.pd_edges(got) == ([FIRE + 7], [FIRE + fall]), name
+
+
+def test_rtl_pd_cases_agree_with_the_model(tmp_path):
+    stim = pd_cases()
+    model = ramp.run(stim)
+    assert sum(pd for _, _, pd in model) > 0
+    assert ramp.compare(ramp.on_port(model), rtl_dump(tmp_path, stim)) == []
+
+
+# wrong pd logic in a copy of the RTL, each of which the comparison with the model must flag
+PD_MUTANTS = {
+    "the count wraps instead of saturating":
+        ("since + {15'd0, since != 16'hffff}", "since + 16'd1"),
+    "pd falls only at the edge with s = P - W":
+        ("      pd_q  <= !fire && (ret || pd_q) && !due;",
+         "      pd_q  <= !fire && (ret ? !due : pd_q && "
+         "({1'b0, since_d} + {1'b0, wake_a} != {1'b0, period_a}));"),
+    "a fire leaves pd set":
+        ("      pd_q  <= !fire && (ret || pd_q) && !due;",
+         "      pd_q  <= (ret || pd_q) && !due;"),
+    "P - W read from the staging bank":
+        ("{1'b0, wake_a} >= {1'b0, period_a}", "{1'b0, wake_s} >= {1'b0, period_s}"),
+    "pd falls one clock late (s > P - W)":
+        ("{1'b0, wake_a} >= {1'b0, period_a}", "{1'b0, wake_a} > {1'b0, period_a}"),
+}
+
+
+@pytest.mark.parametrize("name", PD_MUTANTS)
+def test_wrong_pd_rtl_fails_the_comparison(tmp_path, monkeypatch, name):
+    old, new = PD_MUTANTS[name]
+    text = ramp.RTL.read_text()
+    assert text.count(old) == 1
+    wrong = tmp_path / "tgc_ramp.sv"
+    wrong.write_text(text.replace(old, new))
+    monkeypatch.setattr(ramp, "RTL", ramp.RTL)
+    stim = pd_cases()
+    bad = ramp.compare(ramp.on_port(ramp.run(stim)), rtl_dump(tmp_path, stim, rtl=wrong))
+    assert bad, name
+
+
+# ---------------------------------------------------------------- THE RESET TEST
+
+RESET_DUMP = """before xxxxxxxxxx x x
+assert 0000000000 0 0
+reset 0000000000 0 0
+release 0000000000 0 0
+ramp 0000001010 0 0
+ramp 0000001010 1 0
+ramp 0000001010 0 1
+async 0000000000 0 0
+async ok
+# end 8
+"""
+
+
+def test_reset_dump_reads_pd(tmp_path):
+    (tmp_path / "r.txt").write_text(RESET_DUMP)
+    samples, verdict = ramp.read_reset_dump(tmp_path / "r.txt")
+    assert verdict == "async ok" and samples[6] == ("ramp", "0000001010", "0", "1")
+    assert [ramp.unknown_bits(x) for x in samples] == [12, 0, 0, 0, 0, 0, 0, 0]
+    assert ramp.unknown_bits(("ramp", "0000001010", "0", "x")) == 1
+    assert ramp.unknown_bits(("ramp", "0000001010", "0", "z")) == 1
+
+
+def test_reset_dump_without_pd_raises(tmp_path):
+    old = "\n".join(s.rsplit(" ", 1)[0] if s[:1].islower() and s != "async ok" else s
+                    for s in RESET_DUMP.split("\n"))
+    (tmp_path / "r.txt").write_text(old)
+    with pytest.raises(BenchError):
+        ramp.read_reset_dump(tmp_path / "r.txt")
+
+
+def test_reset_bench_on_the_rtl(tmp_path, capsys):
+    assert ramp.main(["reset", "--dir", str(tmp_path / "run")]) == 0
+    out = capsys.readouterr().out
+    assert "x_outputs = 0" in out and "pd was 1 on 15 samples" in out
