@@ -13,7 +13,7 @@ export SYNTH_HDL_FRONTEND = slang
 export CORNERS           = slow fast
 export HOLD_SLACK_MARGIN = 0.1
 
-# a small block: about 290 flip-flops
+# a small block: about 370 flip-flops
 export CORE_UTILIZATION = 40
 export PLACE_DENSITY    = 0.60
 

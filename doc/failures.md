@@ -451,3 +451,22 @@ Scratch decks at the named corner unless an entry names a `signoff sim` run.
   stay at 10 ns + k 50 ns), the first fire at clock 26 instead of 42 (the writes end at
   0.81 us, the code-0 window is the 1 us before the fire) and a hold of 50 clocks instead of
   100 (the high window is its last 2 us): 11.46 us in all instead of 14.76.
+
+## Ramp logic: a commit in the power-down sleep left pd set through the next fire (rule 8 as planned, 2026-12-24)
+- **What failed:** the planned power-down rule cleared pd only at the edge with t = P - W (or
+  at a fire). A commit while idle is copied at the next edge (rule 3), and the sleep between
+  lines is idle, so a new P or W written between lines lands while pd = 1. When the new P is
+  0 (power-down off) or the new P - W is at or below the count already reached, that edge
+  never comes: pd stayed 1 until the next fire, whose line met a channel only starting its
+  2 us wake (design review R23). In a scratch run (the planned rule in a copy of the RTL at
+  7959875 against the model of the rule as built, ramp_tb's seeded stimulus, 2026-12-24),
+  45 of the stimulus's 94 copies in the sleep left pd at 1 up to the next fire, 6964 clocks
+  in all.
+- **Cause:** an equality on a count that the active bank's P - W can jump past; the plan
+  took P and W as fixed while pd = 1.
+- **Fix:** rule 8 clears pd after any edge at which P = 0 or the count is at least P - W (of
+  the active bank before that edge). While P and W stay put that is the plan's edge; after a
+  commit in the sleep that cuts P - W to the count or below, it is the edge after the copy.
+  ramp_tb's stimulus commits in the sleep (94 copies, 45 wakes by a copy, `signoff sim
+  signoff/ocova.toml ramp_tb --corner tt` at 7959875: 0 mismatches), and tests/test_ramp.py
+  keeps the planned rule as a wrong RTL that the comparison must flag.
