@@ -1,9 +1,13 @@
-* chain: OCOVA TGC chain: ramp logic (RTL in Icarus through d_cosim), ten level shifters, rampdac and the VGA as transistors, 5 MHz tone
+* chain: OCOVA TGC chain: ramp logic (RTL in Icarus through d_cosim), eleven level shifters (code and pd), rampdac and vga2 as transistors, 5 MHz tone on both channels
 .include ../spice/tia.spice
-.include ../spice/vga.spice
-.include fixture_io.inc
+.include ../spice/vga2.spice
+* no shared supply resistance here (1 uohm)
+.param rsup=1e-6
+.include fixture2_io.inc
 .param vddl=1.2
 VIN    vin 0 dc 0 sin(0 5m 5meg)
+* channel B carries the same tone, so that both channels work on one vn, vp (design review R23)
+VIN2   vin2 0 dc 0 sin(0 5m 5meg)
 
 * LOGIC SUPPLY AND REFERENCE
 VDDL   vddl 0 {vddl}
@@ -16,7 +20,7 @@ RREF   vref_s vref 100
 .model ramp_rtl d_cosim simulation="ivlng" sim_args=["tgc_ramp.vvp"]
 ARAMP  [dclk drst dfire dwen da3 da2 da1 da0 dd15 dd14 dd13 dd12 dd11 dd10 dd9 dd8 dd7 dd6
 +       dd5 dd4 dd3 dd2 dd1 dd0]
-+      [dc9 dc8 dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0 dramp] ramp_rtl
++      [dc9 dc8 dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0 dramp dpd] ramp_rtl
 
 * CLOCK: 20 MHz at vddl, rising edges (vddl/2) at 10 ns + k 50 ns. An analog clock: a
 * digital oscillator straight into d_cosim stopped the run with "time reversal in Icarus Shim
@@ -65,10 +69,10 @@ AWA    [clk wrst wfire wwen wa3 wa2 wa1 wa0 wd15 wd14 wd13 wd12 wd11 wd10 wd9 wd
 +      [dclk drst dfire dwen da3 da2 da1 da0 dd15 dd14 dd13 dd12 dd11 dd10 dd9 dd8 dd7 dd6
 +       dd5 dd4 dd3 dd2 dd1 dd0] from_vddl
 
-* CODE: the logic's outputs as a standard cell drives them (0.3 ns edges, 500 ohm) into
-* the ten level shifters; ramping is only observed
-ACODE  [dc9 dc8 dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0 dramp]
-+      [c9_d c8_d c7_d c6_d c5_d c4_d c3_d c2_d c1_d c0_d ramping] to_vddl
+* CODE AND PD: the logic's outputs as a standard cell drives them (0.3 ns edges, 500 ohm) into
+* the eleven level shifters; ramping is only observed
+ACODE  [dc9 dc8 dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0 dramp dpd]
++      [c9_d c8_d c7_d c6_d c5_d c4_d c3_d c2_d c1_d c0_d ramping pdl_d] to_vddl
 RC9    c9_d c9 500
 RC8    c8_d c8 500
 RC7    c7_d c7 500
@@ -80,6 +84,7 @@ RC2    c2_d c2 500
 RC1    c1_d c1 500
 RC0    c0_d c0 500
 RRAMP  ramping 0 1meg
+RPDL   pdl_d pdl 500
 XLS9   c9 y9 vddl vdd 0 lshift
 XLS8   c8 y8 vddl vdd 0 lshift
 XLS7   c7 y7 vddl vdd 0 lshift
@@ -90,12 +95,11 @@ XLS3   c3 y3 vddl vdd 0 lshift
 XLS2   c2 y2 vddl vdd 0 lshift
 XLS1   c1 y1 vddl vdd 0 lshift
 XLS0   c0 y0 vddl vdd 0 lshift
+* pd: the logic's power-down output to vdd level, into vga2 and rampdac
+XLSPD  pdl pd vddl vdd 0 lshift
 
-* DAC INTO THE CONTROL PIN, THE VGA
+* DAC INTO THE CONTROL PIN OF VGA2 (fixture2_io.inc)
 XDAC   y9 y8 y7 y6 y5 y4 y3 y2 y1 y0 vref vctrl pd vdd 0 rampdac
-* power-down off until the ramp logic drives it
-VPD    pd 0 0
-XDUT   inp inn outp outn vctrl ibias vdd 0 pd vga
 
 * OPERATING POINT: gmin 1e-15 S. At ff_hot, with the DAC's 0.5 Mohm fine string on vctrl and
 * ctrl's nanoampere branches at code 0, gmin stepping and source stepping failed at the
@@ -109,9 +113,11 @@ shell iverilog -g2012 -o tgc_ramp.vvp $ROOT/rtl/tgc_ramp.sv
 * 11.46 us: reset, writes, code 0, fire, ramp, hold at 1023, return, second fire
 tran 2n 11.46u 0 10n
 let vod = v(outp) - v(outn)
+let vod2 = v(outp2) - v(outn2)
 let vin_d = v(vin)
 let vramp = v(ramping)
 let vctl = v(vctrl)
+let vpd = v(pd)
 let cb0 = v(y0)
 let cb1 = v(y1)
 let cb2 = v(y2)
@@ -124,7 +130,7 @@ let cb8 = v(y8)
 let cb9 = v(y9)
 set wr_singlescale
 set wr_vecnames
-wrdata chain_wave.txt vod vin_d vramp vctl cb0 cb1 cb2 cb3 cb4 cb5 cb6 cb7 cb8 cb9
+wrdata chain_wave.txt vod vod2 vin_d vramp vctl vpd cb0 cb1 cb2 cb3 cb4 cb5 cb6 cb7 cb8 cb9
 quit
 .endc
 .end

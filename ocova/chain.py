@@ -29,6 +29,10 @@ outp - outn against the input:
   to the start code;
 - gain_fire2_db: one period centred 0.2 us after the second fire (the clock edge at which
   `ramping` rises), and fire2_err_db = |gain_fire2_db - gain_low_db| (design review R23).
+The deck runs vga2 with the same tone on both channels (vod is channel A, vod2 channel B);
+gain_low_db and gain_high_db are the worse channel's, fire2_err_db the larger of the two
+channels' errors, gain_fire2_db channel A's. No figure either unless pd (vpd, the level
+shifter's output) rises once and falls once between the return and the second fire.
 No figure is printed unless the logic's own outputs show the sequence (two fires, the return,
 code 1023 held in the high window, code 0 in the low window), read from the ten shifted bits
 cb0..cb9 with the coarse field decoded from Gray code.
@@ -181,6 +185,11 @@ def figures(tab, vdd, vddl):
         raise ValueError(f"ramping shows fires at {fires * 1e6} us and returns at "
                          f"{rets * 1e6} us, not fire, return, fire")
     code = codes(tab, vdd / 2)
+    pd_up = rising_edges(t, tab["vpd"], vdd / 2)
+    pd_dn = falling_edges(t, tab["vpd"], vdd / 2)
+    if pd_up.size != 1 or pd_dn.size != 1 or not rets[0] < pd_up[0] < pd_dn[0] < fires[1]:
+        raise ValueError(f"pd rises at {pd_up * 1e6} us and falls at {pd_dn * 1e6} us, not once "
+                         f"each between the return and the second fire")
     lo0 = fires[0] - LOW_PERIODS / F_TONE - 0.05e-6
     hi0 = rets[0] - HIGH_PERIODS / F_TONE - 0.05e-6
     f20 = fires[1] + FIRE2_DELAY - 0.5 / F_TONE
@@ -193,21 +202,31 @@ def figures(tab, vdd, vddl):
         raise ValueError(f"codes {sorted(window_codes(lo0, LOW_PERIODS))} in the low window, not 0")
     if window_codes(hi0, HIGH_PERIODS) != {1023}:
         raise ValueError("the high window does not hold code 1023 throughout")
-    g_lo = tone_gain(t, tab["vod"], tab["vin_d"], lo0, LOW_PERIODS)
-    g_hi = tone_gain(t, tab["vod"], tab["vin_d"], hi0, HIGH_PERIODS)
-    g_f2 = tone_gain(t, tab["vod"], tab["vin_d"], f20, 1)
-    g_pre2 = tone_gain(t, tab["vod"], tab["vin_d"], fires[1] - 1 / F_TONE - 0.05e-6, 1)
+    # channel A (ctrl's replica on its inputs) and channel B, each against the same tone
+    gains = {}
+    for ch in ("vod", "vod2"):
+        gains[ch] = (tone_gain(t, tab[ch], tab["vin_d"], lo0, LOW_PERIODS),
+                     tone_gain(t, tab[ch], tab["vin_d"], hi0, HIGH_PERIODS),
+                     tone_gain(t, tab[ch], tab["vin_d"], f20, 1),
+                     tone_gain(t, tab[ch], tab["vin_d"], fires[1] - 1 / F_TONE - 0.05e-6, 1))
+    (g_lo, g_hi, g_f2, g_pre2), (g_lo2, g_hi2, g_f22, g_pre22) = gains["vod"], gains["vod2"]
     notes = [f"fires at {fires[0] * 1e6:.3f} and {fires[1] * 1e6:.3f} us, return at "
-             f"{rets[0] * 1e6:.3f} us",
-             f"gain one period before the second fire: {g_pre2:.3f} dB",
+             f"{rets[0] * 1e6:.3f} us; pd set at {pd_up[0] * 1e6:.3f} us, released at "
+             f"{pd_dn[0] * 1e6:.3f} us ({(fires[1] - pd_dn[0]) * 1e6:.3f} us before the second fire)",
+             f"channel A: low {g_lo:.3f}, high {g_hi:.3f}, 0.2 us after the second fire "
+             f"{g_f2:.3f}, one period before it {g_pre2:.3f} dB",
+             f"channel B: low {g_lo2:.3f}, high {g_hi2:.3f}, 0.2 us after the second fire "
+             f"{g_f22:.3f}, one period before it {g_pre22:.3f} dB",
              f"codes in the window after the second fire: "
              f"{min(window_codes(f20, 1))} to {max(window_codes(f20, 1))}"]
-    vals = {"gain_low_db": g_lo, "gain_high_db": g_hi, "gain_fire2_db": g_f2,
-            "fire2_err_db": abs(g_f2 - g_lo)}
+    # the rows hold the worse channel
+    vals = {"gain_low_db": max(g_lo, g_lo2), "gain_high_db": min(g_hi, g_hi2),
+            "gain_fire2_db": g_f2,
+            "fire2_err_db": max(abs(g_f2 - g_lo), abs(g_f22 - g_lo2))}
     return vals, notes
 
 
-WAVE_COLUMNS = ["time", "vod", "vin_d", "vramp", "vctl"] + [f"cb{b}" for b in range(10)]
+WAVE_COLUMNS = ["time", "vod", "vod2", "vin_d", "vramp", "vctl", "vpd"] + [f"cb{b}" for b in range(10)]
 
 
 def main(argv):

@@ -169,7 +169,7 @@ def test_project_netlists_are_all_read():
     assert area.top_of(subckts) == "vga"
     res = area.estimate(subckts, {"inpair": 2051.1, "tiamirror": 331.5})
     rows = {r["block"]: r for r in res["rows"]}
-    assert set(rows) == {"vga", "tia", "inpair", "tailmirror", "tiamirror", "cmfb", "ctrl"}
+    assert set(rows) == {"vga", "tia", "bias", "inpair", "tailmirror", "tiamirror", "cmfb", "ctrl"}
     assert all(rows[b]["area"] > 0 for b in rows if b != "vga")
     assert res["total"]["area"] == pytest.approx(sum(r["area"] * r["count"]
                                                      for r in res["rows"]))

@@ -60,9 +60,10 @@ def test_chain_stimulus_sets_pd_at_the_documented_clocks():
 
 
 def synthetic(g_lo=-20.0, g_hi=28.0, g_f2=-19.5, fires=2, hold_code=1023,
-              encode=ramp.port_code):
-    """A wave file's columns as the deck writes them, with known tone gains; the code bits
-    as the logic's port carries them (encode)."""
+              encode=ramp.port_code, b_shift=0.0, pd=True):
+    """A wave file's columns as the deck writes them, with known tone gains (channel B's
+    b_shift dB above A's after the second fire); the code bits as the logic's port carries
+    them (encode); pd set from the return to 2 us before the second fire (pd)."""
     t = np.arange(0, chain.stop_time(), 1e-9)
     f1 = chain.CLK_DELAY + chain.FIRE1_CLK * chain.CLK_PERIOD
     ret = chain.CLK_DELAY + chain.return_clk() * chain.CLK_PERIOD
@@ -72,8 +73,10 @@ def synthetic(g_lo=-20.0, g_hi=28.0, g_f2=-19.5, fires=2, hold_code=1023,
     code = np.where((t >= f1 + 3.3e-6) & (t < ret), hold_code, 0)
     code = np.where((t >= f1) & (t < f1 + 3.3e-6), 500, code)
     gain = np.where(t < f1, g_lo, np.where(t < ret, g_hi, np.where(t < f2, g_lo, g_f2)))
-    tab = {"time": t, "vod": vin * 10 ** (gain / 20), "vin_d": vin,
-           "vramp": ramping * VDDL, "vctl": code * 2.7 / 1024}
+    gain2 = gain + np.where(t >= f2, b_shift, 0.0)
+    pdv = ((t >= ret + 0.01e-6) & (t < f2 - 2e-6)) * VDD if pd else 0 * t
+    tab = {"time": t, "vod": vin * 10 ** (gain / 20), "vod2": vin * 10 ** (gain2 / 20),
+           "vin_d": vin, "vramp": ramping * VDDL, "vctl": code * 2.7 / 1024, "vpd": pdv}
     bits = encode(code)
     for b in range(10):
         tab[f"cb{b}"] = ((bits >> b) & 1) * VDD
@@ -112,6 +115,17 @@ def test_known_gains():
     assert vals["gain_high_db"] == pytest.approx(28.0, abs=0.01)
     assert vals["gain_fire2_db"] == pytest.approx(-19.5, abs=0.01)
     assert vals["fire2_err_db"] == pytest.approx(0.5, abs=0.02)
+
+
+def test_the_worse_channel_sets_the_fire2_error():
+    vals, notes = chain.figures(synthetic(b_shift=0.7), VDD, VDDL)
+    assert vals["fire2_err_db"] == pytest.approx(1.2, abs=0.02)
+    assert any(n.startswith("channel B") for n in notes)
+
+
+def test_no_power_down_between_the_lines_gives_no_figure():
+    with pytest.raises(ValueError, match="pd"):
+        chain.figures(synthetic(pd=False), VDD, VDDL)
 
 
 def test_a_missing_fire_gives_no_figure():

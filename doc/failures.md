@@ -470,3 +470,29 @@ Scratch decks at the named corner unless an entry names a `signoff sim` run.
   ramp_tb's stimulus commits in the sleep (94 copies, 45 wakes by a copy, `signoff sim
   signoff/ocova.toml ramp_tb --corner tt` at 7959875: 0 mismatches), and tests/test_ramp.py
   keeps the planned rule as a wrong RTL that the comparison must flag.
+
+## Wake from power-down: the gain takes 4 us, against 2 us (scratch runs at tt, 2026-12-24)
+- **What failed:** after pd is released (vga2 with the DAC at code 0, the wake bench's deck),
+  both outputs are within 20 mV of final after 1.12 us, but the 5 MHz gain stays more than
+  1 dB from final for 3.96 us (4.75 us at code 512): `signoff sim signoff/ocova.toml wake
+  --corner tt` at 1d5688f.
+- **Cause:** ctrl's reference chain restarts from 0 V. Its replica average vsm charges through
+  the averaging rsil (196 k each, about 1.7 pF of their own), then B1 slews vsb 1.47 V at about
+  0.7 V/us (1.2 uA of tail into 1.7 pF of Miller capacitance), then B2 slews prb, and vp follows
+  through R_P (350 k into both channels' MP gates). Until vp is within about 0.1 V of its level,
+  MP conducts and the gain at the start code sits several dB high.
+- **Attempts** (each a scratch copy of ctrl in the wake deck, code 0, tt; the gain's last exit
+  from 1 dB after release): (1) a one-shot wk after release, NOR(pd, pdb through 1 Mohm into
+  1 pF), adding a bias unit to the replica tails, B1's and B2's tails and pull-ups: 3.37 us
+  (B1 rang and slewed again when wk ended); (2) with it, NMOS switches joining vsm to the
+  replica sources, vsb to vsm, prb to pr and vp to prb while wk: 3.35 us (wk ended before
+  the bias was up); (3) wk's delay 2 Mohm: 2.65 us (vsb 1.29 V of 1.47 at wk's end, the
+  Miller capacitor short of its voltage; B1 slewed the rest); (4) the buffers' first-stage
+  outputs tied to their mirror diodes while wk, and no tail boost in B1 and B2: 3.02 to 3.82
+  us (with the boost into the joined node the replica level rose 0.25 V above vs and vp
+  overshot). None reached 2 us; ctrl is kept as it was (pd cuts I1 and pulls vn down), and the
+  row stays pending with the figures of the wake bench.
+- **Fix (not made):** the chain must be fast from cold, not only in small signal: B1 and B2
+  with a slew boost that ends only when their input error is small (not on a timer), and the
+  averaging pair's resistance or capacitance lowered; a change of ctrl's topology for the
+  architecture's reviewer (phase 6b draws ctrl).
