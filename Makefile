@@ -42,7 +42,7 @@ tgc:
 # drawn core's GDS (every bench simulates its extracted netlist). signoff sim exits 1 on a
 # missed row, which the table shows; a bench that gives no figure ("not measured") or a sim
 # that cannot run (exit 2 and above) stops make.
-TT_BENCHES = gain ac noise thd loop psrr startup power op ctrl_dc rectify ctrl_loop
+TT_BENCHES = gain ac noise thd loop psrr startup power op ctrl_dc rectify ctrl_loop op2 match xtalk power2 pd wake
 signoff-tt: gds
 	@for b in $(TT_BENCHES); do \
 	  out=$$(signoff sim signoff/ocova.toml $$b --corner tt --samples 0); rc=$$?; \

@@ -213,7 +213,7 @@ XSP31  pbb4 pab0 sb31 vdd sg13_hv_pmos w=0.5u l=0.4u  $ two PMOS gates of 4 um l
 XSU31  sb31 pa0 vdd vdd sg13_hv_pmos w=0.5u l=0.4u  $ holds sb31 high while i is deselected
 * POWER-DOWN: the string's top vrt (N32) from vref through one PMOS, on at VSG = 2.7 V with pd
 * at 0; the only static current of the DAC is the string's, so this one switch turns it off
-XSPD   vrt pd vref vdd sg13_hv_pmos w=40u l=0.4u ng=4  $ ~130 ohm: 3 mV of the 22.6 uA, 0.1 % of full scale, the same at every code
+XSPD   vrt pd vref vdd sg13_hv_pmos w=40u l=0.4u ng=4  $ 155 ohm at tt: 3.5 mV of the 22.6 uA (4.2 mV at ss_cold), 0.13 % of full scale, the same at every code
 * COARSE STRING, N0 = vss to N32 = vrt (nodes nc1 to nc31): rppd 3 x 43 um, 3.74 kohm, 119.6 k
 * in all, 22.6 uA at tt (25.2 uA at the cold corners, rppd -10 %); sigma 0.14 % a unit (the
 * kit's mismatch model, 150 units in a scratch run), so that the 30-sample INL, a random walk of

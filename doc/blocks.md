@@ -5,9 +5,13 @@ block files took a one-line title). The architecture gives the budgets; each dev
 reason for its size. The figures below are the first cut's, from its design runs of
 2026-12-23 (gm/ID tables and scratch decks, not kept), as its comments gave them. ctrl is described in "ctrl: the gain-control conditioner".
 
+## bias
+
+bias: the shared bias chain of OCOVA (design review R22). The bench sources 10 uA into ibias through 1 Mohm || 1 pF, so the NMOS diode at ibias (about 0.85 V at tt) takes I_ref = 10 uA - V(ibias)/1 Mohm = 9.15 uA. A copy of it feeds a PMOS diode whose gate is vbp; a second copy feeds the cascode-bias diode vbpc. One PMOS "unit" (W = 8 um, L = 2 um at vbp, W = 8 um, L = 1 um at vbpc) carries about 9.5 uA in every block that takes vbp and vbpc (the NMOS copies run at a larger VDS than the diode, hence 9.5 rather than 9.15). There is one bias cell however many channels hang on vbp and vbpc: a second reference diode on the pin would halve every current. Power-down: pd (vdd) pulls ibias to vss and vbp, vbpc to vdd through three switches and an inverter of its own; in either state the cell draws no current of its own from vdd.
+
 ## tailmirror
 
-tailmirror: bias chain of OCOVA. The bench sources 10 uA into ibias through 1 Mohm || 1 pF, so the NMOS diode at ibias (about 0.85 V at tt) takes I_ref = 10 uA - V(ibias)/1 Mohm = 9.15 uA. A copy of it feeds a PMOS diode whose gate is vbp; a second copy feeds the cascode-bias diode vbpc. One PMOS "unit" (W = 8 um, L = 2 um at vbp, W = 8 um, L = 1 um at vbpc) carries about 9.5 uA in every block that takes vbp and vbpc (the NMOS copies run at a larger VDS than the diode, hence 9.5 rather than 9.15). Tails: 9.5 units = 90 uA each.
+tailmirror: the two cascoded PMOS tails of one channel, 9.5 units = 90 uA each into sa and sb, copies of the bias cell's diodes. In power-down they are off (vbp, vbpc at vdd).
 
 ## inpair
 
@@ -27,7 +31,15 @@ tia: OCOVA's two current-mirror transimpedance stages (level above tiamirror; th
 
 ## vga
 
-vga: the OCOVA top level. outp = ya, outn = yb (R7: the PMOS pair inverts into x and the current-mirror TIA inverts again, so ya follows inp). The deck .includes tia.spice and this file; signoff supplies the five leaf cells.
+vga: the OCOVA top level, one channel: bias, tailmirror, inpair, tia, cmfb and ctrl. outp = ya, outn = yb (R7: the PMOS pair inverts into x and the current-mirror TIA inverts again, so ya follows inp). Ports: the specification's inp inn outp outn vctrl ibias vdd vss, then pd (0 V awake, vdd power-down). The deck .includes tia.spice and this file; signoff supplies the leaf cells.
+
+## vga2
+
+vga2: two channels, A and B, on one bias cell and one ctrl (the architecture, "Two channels, power-down, the model's level term (phase 5)"). Ports inp inn outp outn (channel A) inp2 inn2 outp2 outn2 (channel B) vctrl ibias vdd vss pd. ctrl's input-pair replica reads channel A's inputs; vn and vp drive both channels' MN and MP gates. Each channel's tails and loads take vdd through a 0 V probe (VTA, VLA, VTB, VLB) so that the op2 bench reads them apart.
+
+## Power-down
+
+pd = vdd turns the VGA off: in bias, ibias to vss and vbp, vbpc to vdd (every PMOS mirror of the channels and of ctrl off); in cmfb, the DDA's output (the bleed gates) to vss; in ctrl, a PMOS in series with the control input XC1 cuts I1, the one branch not fed from vbp, and vn goes to vss (MN off); in rampdac, a PMOS between vref and the string's top cuts the string. The ramp logic drives pd through a level shifter (doc/ramp.md, rule 8). Every node then sits at vdd, at vss or at a diode's level to vss (the pd bench prints them).
 
 ## lshift and rampdac
 
