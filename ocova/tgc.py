@@ -1,6 +1,20 @@
 """TGC replay: a synthetic echo record through the VGA's time-varying gain, by the model over
 100 us and by the transistors over a few echoes of it (the architecture, Model, tables and
-tests; the specification's 100 us TGC ramp)."""
+tests, and "Two channels, power-down, the model's level term (phase 5)"; the specification's
+100 us TGC ramp).
+
+The replay is the model's small-signal A(vctrl, f) frame by frame, with the model's level term
+on top of it (ocova/model.py): the echo's level X(t) = |x_a(t)|, the input's analytic signal,
+and its phase phi(t) give at each sample
+
+    y(t) = Re{ y_a(t) c_1(t) } + sum_{k=2..6} Re{ out_k(t) e^{j k phi(t)} }
+    c_1  = A(vctrl, F0, X) / A(vctrl, F0)            (the describing function's gain change)
+    out_k                                          (harmonic k of the same solution, at k F0)
+
+y_a being the analytic signal of the small-signal replay. The level moves with the echo's
+envelope, slowly against the 5 MHz carrier, so the solution for a sine holds sample by sample;
+the third harmonic (15 MHz) lies inside the envelope band and rides on the echo's peak.
+"""
 
 from __future__ import annotations
 
@@ -42,6 +56,8 @@ BAND = (1e6, 20e6)          # envelope detection band, both records alike
 LAW_STEP = 0.05             # V, the gain bench's grid
 VCTRL_MAX = 3.3
 F_A = (0.5e6, 30e6)         # A outside it multiplies nothing of the record
+
+KMAX_REPLAY = int(F_A[1] // F0)   # harmonics up to 30 MHz, where A still multiplies
 
 # TRANSISTOR STRETCH
 STRETCH_AT = 50e-6          # mid record, mid gain
@@ -216,6 +232,32 @@ def replay(x, fs, vctrl, model, hop=HOP):
     return y[h:h + n]
 
 
+def analytic(y, fs, band=None):
+    """The analytic signal of y: its positive frequencies doubled, DC and Nyquist kept once
+    (so that its real part is y), or only the positive frequencies within band if given."""
+    n = len(y)
+    f = np.fft.fftfreq(n, 1 / fs)
+    spec = np.fft.fft(y)
+    if band is not None:
+        return np.fft.ifft(np.where((f >= band[0]) & (f <= band[1]), 2 * spec, 0))
+    gain = np.where(f > 0, 2.0, 0.0)
+    gain[0] = 1.0
+    if n % 2 == 0:
+        gain[n // 2] = 1.0
+    return np.fft.ifft(gain * spec)
+
+
+def level_replay(x, fs, vctrl, model, y_lin, f0=F0, kmax=KMAX_REPLAY):
+    """The model's level term on the small-signal replay y_lin of x (the module's equations)."""
+    xa = analytic(np.asarray(x, dtype=float), fs, F_A)
+    level, phi = np.abs(xa), np.angle(xa)
+    c1, out = model.level_terms(np.asarray(vctrl, dtype=float), f0, level, kmax)
+    y = np.real(analytic(np.asarray(y_lin, dtype=float), fs) * c1)
+    for k in range(2, kmax + 1):
+        y += np.real(out[:, k] * np.exp(1j * k * phi))
+    return y
+
+
 @dataclass
 class Replay:
     record: Record
@@ -223,9 +265,11 @@ class Replay:
     law: Law
     rise_db: float
     vctrl: np.ndarray
-    y: np.ndarray
+    y: np.ndarray               # with the level term
+    y_lin: np.ndarray           # small-signal
     raw_peaks: np.ndarray
     out_peaks: np.ndarray
+    lin_peaks: np.ndarray
     idx: np.ndarray
 
     @property
@@ -243,11 +287,13 @@ def tgc_replay(model, ramp=None, out_mvppd=OUT_MVPPD, seed=SEED):
     amp = out_mvppd / 2e3 / a_start
     rec = echo_record(scatterer_depths(seed), amp)
     vc = ramp(rec.t)
-    y = replay(rec.x, rec.fs, vc, model)
+    y_lin = replay(rec.x, rec.fs, vc, model)
+    y = level_replay(rec.x, rec.fs, vc, model, y_lin)
     idx, raw_pk = echo_peaks(envelope(rec.x, rec.fs), rec.t, rec.arrivals)
     idx2, out_pk = echo_peaks(envelope(y, rec.fs), rec.t, rec.arrivals)
-    assert np.array_equal(idx, idx2)
-    return Replay(rec, ramp, law, rise, vc, y, raw_pk, out_pk, idx)
+    idx3, lin_pk = echo_peaks(envelope(y_lin, rec.fs), rec.t, rec.arrivals)
+    assert np.array_equal(idx, idx2) and np.array_equal(idx, idx3)
+    return Replay(rec, ramp, law, rise, vc, y, y_lin, raw_pk, out_pk, lin_pk, idx)
 
 
 # ---------------------------------------------------------------- THE TRANSISTOR STRETCH
@@ -315,17 +361,22 @@ def read_tran(path, t_end):
 
 
 def compare_stretch(rep, st, t_tran, vod_tran, model):
-    """Echo peaks of the transistors against the model over the stretch; dB differences."""
+    """Echo peaks of the transistors against the model (with its level term) over the stretch;
+    dB differences, and the level term's own share at each echo (dB, model against its
+    small-signal replay)."""
     rec = rep.record
     t = rec.t[st.i0:st.i1] - rec.t[st.i0]
-    y_model = replay(rec.x[st.i0:st.i1], rec.fs, rep.vctrl[st.i0:st.i1], model)
+    x, vc = rec.x[st.i0:st.i1], rep.vctrl[st.i0:st.i1]
+    y_lin = replay(x, rec.fs, vc, model)
+    y_model = level_replay(x, rec.fs, vc, model, y_lin)
     y_tran = np.interp(t, t_tran, vod_tran)
     arr = rec.arrivals[st.echoes] - rec.t[st.i0]
     _, pm = echo_peaks(envelope(y_model, rec.fs), t, arr)
+    _, pl = echo_peaks(envelope(y_lin, rec.fs), t, arr)
     _, pt = echo_peaks(envelope(y_tran, rec.fs), t, arr)
     if pm.size != st.echoes.size or pt.size != st.echoes.size:
         raise TranError("an echo of the stretch lies outside the transistor run")
-    return t, y_model, y_tran, 20 * np.log10(pt / pm)
+    return t, y_model, y_tran, 20 * np.log10(pt / pm), 20 * np.log10(pm / pl)
 
 
 # ---------------------------------------------------------------- THE BENCH
@@ -364,23 +415,30 @@ def bench(workdir, header, netlist, corner, at=STRETCH_AT, run_blocks=None):
     print(f"input: {rep.record.amp * 2e3:.1f} mVppd for an echo from depth 0; raw echoes "
           f"spread {spread_db(rep.raw_peaks):.1f} dB, compensated {sp:.2f} dB "
           f"({20 * np.log10(rep.out_peaks.min() * 2e3):.1f} to "
-          f"{20 * np.log10(rep.out_peaks.max() * 2e3):.1f} dB re 1 mVppd)")
+          f"{20 * np.log10(rep.out_peaks.max() * 2e3):.1f} dB re 1 mVppd) with the level "
+          f"term, {spread_db(rep.lin_peaks):.2f} dB small-signal")
+    gain_lv = 20 * np.log10(rep.out_peaks / rep.lin_peaks)
+    print("level term on the record's echoes (model with it against small-signal): "
+          + ", ".join(f"echo {k} {d:+.2f} dB" for k, d in zip(rep.idx[::4], gain_lv[::4])))
 
-    # TRANSISTOR STRETCH
+    KMAX_REPLAY = int(F_A[1] // F0)   # harmonics up to 30 MHz, where A still multiplies
+
+# TRANSISTOR STRETCH
     st = pick_stretch(rep.record, at)
     setup = os.path.join(workdir, "tgc_setup.inc")
     t_end = write_stretch(setup, rep.record, st, rep.ramp, header, netlist)
     try:
         run_ngspice(workdir)
         t_tran, vod = read_tran(os.path.join(workdir, "tgc_tran.raw"), t_end)
-        t, ym, yt, diff = compare_stretch(rep, st, t_tran, vod, model)
+        t, ym, yt, diff, lv = compare_stretch(rep, st, t_tran, vod, model)
     except TranError as e:
         print(f"tgc: {e}", file=sys.stderr)
         return 1
-    for k, d in zip(st.echoes, diff):
+    for k, d, e in zip(st.echoes, diff, lv):
         ta = rep.record.arrivals[k]
         print(f"echo {k} at {ta * 1e6:.2f} us, vctrl {float(rep.ramp(ta)):.3f} V: "
-              f"transistors - model {d:+.3f} dB")
+              f"transistors - model {d:+.3f} dB (the model's level term {e:+.3f} dB; "
+              f"small-signal {d + e:+.3f} dB)")
     agree = float(np.max(np.abs(diff)))
 
     _write_files(workdir, rep, st, t, ym, yt, diff, corner, netlist)
@@ -409,7 +467,8 @@ def _write_files(workdir, rep, st, t, ym, yt, diff, corner, netlist):
             "input_mvppd": rec.amp * 2e3, "spread_db": rep.spread_db,
             "stretch_us": [rec.t[st.i0] * 1e6, rec.t[st.i1 - 1] * 1e6],
             "stretch_echoes": [int(k) for k in st.echoes],
-            "agree_db": [float(d) for d in diff]}
+            "agree_db": [float(d) for d in diff],
+            "spread_small_signal_db": spread_db(rep.lin_peaks)}
     with open(os.path.join(workdir, "tgc_run.json"), "w") as fh:
         json.dump(info, fh, indent=1)
 

@@ -1,7 +1,9 @@
-"""ocova.tgc: the echo record, the matched ramp, the replay's spread, a failed transistor run.
+"""ocova.tgc: the echo record, the matched ramp, the replay's spread and its level term, a
+failed transistor run.
 
-The model here is a stand-in with the model's two methods, an exactly dB-linear gain law,
-flat in frequency; the transistor run's failures use the raw-file cases of tests/cases/.
+The model here is a stand-in with the model's three methods, an exactly dB-linear gain law,
+flat in frequency, with no level term (LinearModel) or a known one (ExpandingModel); the
+transistor run's failures use the raw-file cases of tests/cases/.
 """
 
 import json
@@ -31,9 +33,31 @@ class LinearModel:
         v = np.asarray(vctrl, dtype=float)
         return 10 ** ((self.g0 + self.slope * v) / 20) + 0j
 
+    def level_terms(self, vctrl, f, x, kmax):
+        """No change with level, no harmonics."""
+        x = np.asarray(x, dtype=float)
+        return np.ones(x.shape, dtype=complex), np.zeros(x.shape + (kmax + 1,), dtype=complex)
+
     def save(self, path):
         with open(path, "w") as fh:
             json.dump({"g0": self.g0, "slope": self.slope}, fh)
+
+
+class ExpandingModel(LinearModel):
+    """The fundamental's gain grows as 1 + (x/X1)^2 and a third harmonic of H3 (x/X1)^2 of
+    the fundamental rides on it, in phase."""
+
+    def __init__(self, x1=0.05, h3=0.05, **kw):
+        super().__init__(**kw)
+        self.x1, self.h3 = x1, h3
+
+    def level_terms(self, vctrl, f, x, kmax):
+        x = np.asarray(x, dtype=float)
+        r = (x / self.x1) ** 2
+        c1 = 1 + r + 0j
+        out = np.zeros(x.shape + (kmax + 1,), dtype=complex)
+        out[..., 3] = self.h3 * r * np.abs(self.gain(vctrl, f)) * c1 * x
+        return c1, out
 
 
 def tone_db(x, fs, f):
@@ -132,6 +156,43 @@ def test_replay_follows_a_step_of_gain():
     assert env[(t > 12e-6) & (t < 17e-6)] == pytest.approx(1.0, rel=5e-3)
 
 
+def test_level_term_on_a_tone():
+    # a steady 5 MHz tone of amplitude X through the expanding stand-in at a fixed gain: the
+    # fundamental grows by 1 + (X/X1)^2 and the third harmonic stands at H3 (X/X1)^2 of it
+    fs = tgc.FS
+    t = np.arange(int(20e-6 * fs)) / fs
+    m = ExpandingModel(x1=0.05, h3=0.05)
+    vc = np.full(t.size, 1.0)
+    g = abs(m.gain(1.0, tgc.F0))
+    for x in (0.005, 0.025, 0.05):
+        tone = x * np.cos(2 * np.pi * tgc.F0 * t)
+        y = tgc.level_replay(tone, fs, vc, m, tgc.replay(tone, fs, vc, m))
+        mid = slice(1000, 3000)             # 10 us: whole periods of 5 and 15 MHz
+        n = 2000
+        r = (x / 0.05) ** 2
+        f1 = 10 ** (tone_db(y[mid], fs, tgc.F0) / 20) * 2 / n
+        f3 = 10 ** (tone_db(y[mid], fs, 3 * tgc.F0) / 20) * 2 / n
+        assert f1 == pytest.approx(g * x * (1 + r), rel=2e-3)
+        assert f3 == pytest.approx(0.05 * r * g * x * (1 + r), rel=2e-3)
+    # with no level term the replay is the small-signal one, sample for sample
+    lin = LinearModel()
+    tone = 0.05 * np.cos(2 * np.pi * tgc.F0 * t)
+    y0 = tgc.replay(tone, fs, vc, lin)
+    assert np.max(np.abs(tgc.level_replay(tone, fs, vc, lin, y0) - y0)) < 1e-12 * np.max(np.abs(y0))
+
+
+def test_replay_uses_the_level_term():
+    # the record's earliest echoes are the largest at the input: the expanding stand-in lifts
+    # them the most, and the compensated record spreads by what it adds
+    lin = tgc.tgc_replay(LinearModel())
+    exp = tgc.tgc_replay(ExpandingModel(x1=0.2, h3=0.0))
+    assert np.allclose(exp.lin_peaks, lin.out_peaks, rtol=1e-9)
+    lift = 20 * np.log10(exp.out_peaks / exp.lin_peaks)
+    assert lift[0] > 3 and lift[-1] < 0.05
+    assert np.all(np.diff(lift[:10]) < 0)
+    assert exp.spread_db > lin.spread_db + 3
+
+
 # ---------------------------------------------------------------- A FAILED TRANSISTOR RUN
 
 def test_missing_tran_file_fails(tmp_path):
@@ -197,18 +258,24 @@ def test_bench_prints_no_figure_on_failed_blocks(tmp_path, capsys):
     assert _no_figure(capsys.readouterr().out)
 
 
-def test_bench_prints_both_figures_when_all_ran(tmp_path, monkeypatch, capsys):
-    # the "transistors" here are the stand-in itself, written as a raw file
+def _fake_transistors(m, level=True):
+    """A stand-in's own replay of the stretch, written as the transistor run's raw file."""
     def fake_run(workdir):
-        m = LinearModel()
         rep = tgc.tgc_replay(m)
         st = tgc.pick_stretch(rep.record)
         rec = rep.record
-        y = tgc.replay(rec.x[st.i0:st.i1], rec.fs, rep.vctrl[st.i0:st.i1], m)
+        x, vc = rec.x[st.i0:st.i1], rep.vctrl[st.i0:st.i1]
+        y = tgc.replay(x, rec.fs, vc, m)
+        if level:
+            y = tgc.level_replay(x, rec.fs, vc, m, y)
         t = rec.t[st.i0:st.i1] - rec.t[st.i0]
         _tran_raw(os.path.join(workdir, "tgc_tran.raw"), t, 0.85 + y / 2, 0.85 - y / 2)
+    return fake_run
 
-    monkeypatch.setattr(tgc, "run_ngspice", fake_run)
+
+def test_bench_prints_both_figures_when_all_ran(tmp_path, monkeypatch, capsys):
+    # the "transistors" here are the stand-in itself, written as a raw file
+    monkeypatch.setattr(tgc, "run_ngspice", _fake_transistors(LinearModel()))
     rc = tgc.bench(str(tmp_path), "h.spice", "n.spice", "tt",
                    run_blocks=lambda *a, **k: LinearModel())
     out = capsys.readouterr().out
@@ -219,6 +286,25 @@ def test_bench_prints_both_figures_when_all_ran(tmp_path, monkeypatch, capsys):
     assert float(figs["tgc_spread_db"]) < 0.5
     info = json.loads((tmp_path / "tgc_run.json").read_text())
     assert info["corner"] == "tt"
+
+
+def _agree(out):
+    return float(dict(re.findall(r"^(\w+) = (\S+)$", out, re.M))["tgc_agree_db"])
+
+
+def test_bench_compares_with_the_level_term(tmp_path, monkeypatch, capsys):
+    # transistors that expand with level (the stand-in with its level term): the bench's
+    # model has the same term and agrees; the same record against a model without it does not
+    m = ExpandingModel(x1=0.06, h3=0.03)
+    monkeypatch.setattr(tgc, "run_ngspice", _fake_transistors(m))
+    assert tgc.bench(str(tmp_path / "a"), "h.spice", "n.spice", "tt",
+                     run_blocks=lambda *a, **k: m) == 0
+    out = capsys.readouterr().out
+    assert _agree(out) < 0.01
+    assert re.search(r"level term \+0\.[3-9]", out)
+    assert tgc.bench(str(tmp_path / "b"), "h.spice", "n.spice", "tt",
+                     run_blocks=lambda *a, **k: LinearModel()) == 0
+    assert _agree(capsys.readouterr().out) > 0.3
 
 
 def test_main_needs_signoff(monkeypatch):

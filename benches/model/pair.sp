@@ -17,13 +17,17 @@ VXA    xa 0 {vx}
 VXB    xb 0 {vx}
 * sources shorted for gm1 alone; 1 Tohm otherwise
 RSH    sa sb 1e12
-* RUN PARAMETERS: vx, f0, vstep, nstep; vn0 and vp0, ctrl's outputs at vctrl = 0 (written by ocova.model)
+* RUN PARAMETERS: vx, f0, vstep, nstep; vn0 and vp0, ctrl's outputs at vctrl = 0; vnstart and
+* vpstart, each sweep's first gate voltage (0, or one vctrl's vn and vp with nstep = 0 for
+* the thd bench's point model) (written by ocova.model)
 .include params.inc
 .csparam f0c={f0}
 .csparam vstepc={vstep}
 .csparam nstepc={nstep}
 .csparam vn0c={vn0}
 .csparam vp0c={vp0}
+.csparam vnstartc={vnstart}
+.csparam vpstartc={vpstart}
 .control
 set num_threads=1
 set numdgt=12
@@ -48,11 +52,11 @@ let idi = imag(id)
 echo "id_re id_im" > pair_off.txt
 echo "$&idr $&idi" >> pair_off.txt
 destroy all
-* MN: vn from 0 to vdd, vp at its start
+* MN: vn from vnstart in nstep steps, vp at its start
 echo "vn id_re id_im" > pair_vn.txt
 set k_s = 0
 dowhile $k_s <= $&nstepc
-  let vg = $k_s*$&vstepc
+  let vg = $&vnstartc + $k_s*$&vstepc
   alter vn dc = $&vg
   ac lin 1 $&f0c $&f0c
   let id = -(i(vxa) - i(vxb))
@@ -64,11 +68,11 @@ dowhile $k_s <= $&nstepc
   destroy all
 end
 alter vn dc = $&vn0c
-* MP: vp from 0 to vdd, vn at its start
+* MP: vp from vpstart in nstep steps, vn at its start
 echo "vp id_re id_im" > pair_vp.txt
 set k_s = 0
 dowhile $k_s <= $&nstepc
-  let vg = $k_s*$&vstepc
+  let vg = $&vpstartc + $k_s*$&vstepc
   alter vp dc = $&vg
   ac lin 1 $&f0c $&f0c
   let id = -(i(vxa) - i(vxb))
