@@ -56,6 +56,25 @@ def main(name="thd_wave.txt"):
     model_thd(thd)
 
 
+def run_header(run, work, header):
+    """The corner's header for the model's block runs: signoff's, or where the file it names
+    is not there (a post script is given the name of a header that only a command bench
+    gets), the lines of this run's deck (run.sp) before it includes the cells."""
+    if header and Path(header).is_file():
+        return header
+    lines = (run / "run.sp").read_text().splitlines()
+    try:
+        end = next(n for n, ln in enumerate(lines) if ln.split()[:1] == [".include"]
+                   and ln.split()[-1] == "cells.spice")
+    except StopIteration:
+        raise ValueError(f"{run / 'run.sp'}: no '.include cells.spice' after its header") from None
+    work.mkdir(parents=True, exist_ok=True)
+    out = work / "header.spice"
+    out.write_text("* the header of this run's deck (run.sp), for the model's block runs\n"
+                   + "\n".join(lines[1:end]) + "\n")
+    return str(out)
+
+
 def model_thd(thd_tran):
     """The model's THD at this run's vctrl and corner, against the transistors'."""
     vc = os.environ.get("SIGNOFF_VCTRL")
@@ -67,9 +86,11 @@ def model_thd(thd_tran):
         return
     from ocova.model import ModelError, thd_point
     try:
-        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+        run = Path(os.environ.get("SIGNOFF_DIR", "."))
+        work = run / "model"
+        header = run_header(run, work, os.environ.get("SIGNOFF_HEADER", ""))
+        netlist = os.environ["SIGNOFF_NETLIST"]
         corner = os.environ.get("SIGNOFF_CORNER", "")
-        work = Path(os.environ.get("SIGNOFF_DIR", ".")) / "model"
         pm = thd_point(work, header, netlist, float(vc), corner)
         thd_m, x = pm.thd_at_output(float(vc), F0, SWING_VPPD)
     except (KeyError, ModelError, ValueError, OSError) as exc:

@@ -106,7 +106,8 @@ def test_model_comparison_figure(monkeypatch, capsys, tmp_path, model, tran, err
     from ocova import model as mdl
     from ocova import thd
     monkeypatch.setattr(mdl, "thd_point", lambda *a, **k: PointStandIn(model))
-    for k, v in dict(SIGNOFF_VCTRL="1.5", SIGNOFF_SEED="", SIGNOFF_HEADER="h",
+    (tmp_path / "h.spice").write_text("* header\n")
+    for k, v in dict(SIGNOFF_VCTRL="1.5", SIGNOFF_SEED="", SIGNOFF_HEADER=str(tmp_path / "h.spice"),
                      SIGNOFF_NETLIST="n", SIGNOFF_DIR=str(tmp_path)).items():
         monkeypatch.setenv(k, v)
     thd.model_thd(tran)
@@ -114,3 +115,16 @@ def test_model_comparison_figure(monkeypatch, capsys, tmp_path, model, tran, err
     figs = dict(re.findall(r"^(\w+) = (\S+)$", out, re.M))
     assert float(figs["thd_model_dbc"]) == pytest.approx(model, abs=0.005)
     assert float(figs["thd_model_err_db"]) == pytest.approx(err, abs=0.005)
+
+
+def test_header_from_the_runs_deck(tmp_path):
+    from ocova import thd
+    (tmp_path / "run.sp").write_text("* run at tt\n.lib models.lib mos_tt\n.temp 27\n"
+                                     ".param vdd=3.3\n.include cells.spice\nXDUT a b vga\n")
+    h = thd.run_header(tmp_path, tmp_path / "model", str(tmp_path / "gone.spice"))
+    text = Path(h).read_text()
+    assert ".lib models.lib mos_tt\n.temp 27\n.param vdd=3.3\n" in text
+    assert "cells.spice" not in text and "XDUT" not in text and "run at tt" not in text
+    (tmp_path / "run.sp").write_text("* run at tt\n.lib models.lib mos_tt\n")
+    with pytest.raises(ValueError):
+        thd.run_header(tmp_path, tmp_path / "model", "")
