@@ -451,3 +451,40 @@ Scratch decks at the named corner unless an entry names a `signoff sim` run.
   stay at 10 ns + k 50 ns), the first fire at clock 26 instead of 42 (the writes end at
   0.81 us, the code-0 window is the 1 us before the fire) and a hold of 50 clocks instead of
   100 (the high window is its last 2 us): 11.46 us in all instead of 14.76.
+
+## TGC replay: the small-signal model read under the transistors at mid gain (CI run at cbb9ae4; model's level term, 2026-12-24)
+- **What failed:** the project's row tgc_agree (three echoes after 50 us, transistors against
+  the model, at most 0.5 dB) was missed at three corners of the CI run at cbb9ae4: 1.43 dB at
+  ff_cold, 1.30 ss_cold, 0.55 tt, the transistors above the model.
+- **Cause:** the model was small-signal. At 100 mVppd out at mid gain nearly all of v_id falls
+  across MN and MP in weak inversion, whose current follows sinh(v/2U_T): at the echo's level
+  its describing function stands above its slope (the model's level term on echo 20: +1.45 dB
+  at ff_cold, +1.31 ss_cold, +0.50 tt), and its third harmonic (15 MHz, -27 dBc of the
+  degeneration's current on echo 20 at ff_cold) lies inside the envelope band (1 to 20 MHz)
+  and rides on the echo's peak, about +0.3 dB of that. With the envelope band cut to 1 to
+  10 MHz, the transistors of the ff_cold tgc run at ccfa577 read +1.14, +0.92 and +0.66 dB
+  above the small-signal model on the three echoes against +1.15, +0.93 and +0.68 dB from the
+  describing function alone (a scratch reading of that run's records).
+- **Fix:** the model's level term (the architecture, "Two channels, power-down, the model's
+  level term (phase 5)"): a DC sweep of inpair with its tails at 67 control points
+  (benches/model/deg.sp), its describing function and harmonics (ocova/level.py), solved with
+  2/gm1 and Z_T (ocova/model.py); the replay carries the fundamental's change with level and
+  the harmonics up to 30 MHz (ocova/tgc.py). tgc_agree is 0.052 dB at tt, 0.026 ss_cold,
+  0.031 ff_cold (`signoff sim signoff/ocova.toml tgc --corner C` at be63a22), 0.104 ss_hot
+  and 0.099 ff_hot (at 6436e87, which adds only a plot script), 2026-12-24; the small-signal
+  model alone reads 0.55, 1.30, 1.43, 0.28 and 0.25 dB under the same runs. The design is not
+  changed: the same term lifts the record's first echoes 12 to 20 dB at tt (the model's
+  spread 23.5 dB against 3.0 small-signal); a scratch run of the tgc bench with its stretch at
+  5 us (tt, be63a22) puts the transistors within 0.26 to 0.46 dB of the model there, where the
+  small-signal model is 11.8 to 15.3 dB under them.
+
+## Model's THD row: no figure on its first run (thd bench's post script, 2026-12-24)
+- **What failed:** the first `signoff sim signoff/ocova.toml thd --corner tt --samples 0
+  --at vctrl=1.5` with the post script's model gave thd_dbc but no thd_model_err_db: the
+  model's first block run stopped with "Could not find include file .../header.spice".
+- **Cause:** a post script is given SIGNOFF_HEADER, but the file it names is written for
+  command benches only; a deck bench's run folder holds its deck (run.sp) with the header
+  inline.
+- **Fix:** the post script takes the header from run.sp (its lines before
+  `.include cells.spice`) where the named file is not there (ocova/thd.py, run_header); the
+  next run gave thd_model_err_db = 1.04 at vctrl 1.5 V.
