@@ -19,6 +19,7 @@ import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
+import matplotlib.ticker  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
@@ -65,8 +66,11 @@ def main(argv=None):
     for vc, corner, _, thd_t in points:
         a2.plot([vc], [thd_t], "ko")
     if points:
-        a2.plot([], [], "ko", label="transistors (thd bench)")
+        corners = sorted({p[1] for p in points})
+        a2.plot([], [], "ko", label=f"transistors, {', '.join(corners)} (thd bench)")
     a1.set_yscale("log")
+    a1.yaxis.set_major_formatter(matplotlib.ticker.ScalarFormatter())
+    a1.yaxis.set_minor_formatter(matplotlib.ticker.ScalarFormatter())
     a1.set_xlabel("small-signal gain at 2 MHz (dB)")
     a1.set_ylabel("largest input for -40 dBc (mVppd)")
     a1.set_title(f"model, output at most {1e3 * THD_OUT_VPPD:.0f} mVppd", fontsize=9)

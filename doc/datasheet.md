@@ -218,6 +218,27 @@ row model_gain, at most 0.5 dB): 0.058 dB at tt, 0.050 ss_cold, 0.064 ss_hot, 0.
 0.068 ff_hot; at 5 MHz 0.060 to 0.074 dB. Its parameters at tt: gm1 1.34 mS, r_tail
 0.45 Mohm, C_s 121 fF, Z_T 22.0 kohm at 1 MHz and 21.2 kohm at 5 MHz.
 
+**The model's level term** (the architecture, "Two channels, power-down, the model's level
+term (phase 5)"; design review R10). MN and MP in weak inversion follow sinh(v/2U_T), so the
+degeneration's conductance rises with the signal across it. A DC sweep of inpair with its
+tails (`benches/model/deg.sp`: sa and sb forced to vs ± v/2, v from −1 to +1 V in 5 mV, at
+67 control points from 0 to 3.3 V in 50 mV steps with ctrl's vn and vp) gives the
+degeneration's current i_deg(v). For v = V cos θ its first Fourier coefficient over V is the
+describing function N(V), and at that level
+
+    Y_deg(vctrl, f, V) = G_deg(vctrl) N(V)/N(0) + j w C_s/2,   X = |V| |1 + (2/gm1) Y_deg|
+
+for an input of amplitude X; A = 2 Z_T/(2/gm1 + 1/Y_deg), and the higher harmonics of the
+same solution, through 2/gm1 and Z_T at k f, give THD (`ocova/model.py`, `ocova/level.py`).
+At tt N(V)/N(0) is 1.066 at 50 mV and 1.29 at 100 mV across the degeneration up to
+vctrl = 0.9 V, 1.046 and 1.19 at 1.5 V, and within 1 % of 1 above 2.2 V, where MN and MP
+reach strong inversion; the sweep's slope at v = 0 lies within 0.15 to 0.45 % of the .ac
+runs' G_deg at every control point (the model checks 3 %). From the model bench at tt
+(`signoff sim signoff/ocova.toml model --corner tt`, commit 7ac5e66, 2026-12-24), which took
+2 min 30 s against 2 min 10 s at ccfa577 without the sweep (the sweep itself 25 s on one
+core); model_gain, model_gain_5m and model_lin_span are unchanged (0.0583 dB, 0.0632 dB,
+36.48 dB).
+
 ![linearity error](lin_err.png)
 
 Error from the model's best-fit line over its widest 1 dB span, same run: the model's
@@ -248,6 +269,49 @@ at 2.2 V and -76.5 dBc at 2.9 V; at maximum gain THD is -72.1 dBc or better at e
 and supply and -72.0 dBc or better over the mismatch samples. This is the architecture's weak
 point (design review R10): keep the signal small at mid gain.
 
+![largest input for -40 dBc, from the model](thd40.png)
+
+**Largest input for −40 dBc against gain**, from the model's level term (section 5, "The
+model's level term"): at 2 MHz, the input below which THD (harmonics 2 to 10) stays under
+−40 dBc, at the DC sweep's control points. Left, at the five corners from the model of each
+tgc run (`python3 -m ocova.model --thd40 model.json`; tt, ss_cold and ff_cold at be63a22,
+ss_hot and ff_hot at 6436e87, 2026-12-24), where its output is at most 400 mVppd (the THD
+row's swing: above it the output stage, which the model does not hold, decides); right, the
+model's THD at 400 mVppd out against the transistors' (`doc/plot_thd40.py` made the picture
+from those models and the sweep below). At tt (the model bench, commit 7ac5e66, its
+`model_thd40.txt`), with the transistors' THD at 400 mVppd out at the same vctrl from
+`signoff sim signoff/ocova.toml thd --corner tt --samples 0 -j 1 --at vctrl=0,0.3,...,3.3`
+(commit 6436e87, 2026-12-24, 19 min; each run's post script forms the model's figure beside
+it):
+
+| vctrl (V) | gain, 2 MHz (dB) | largest input for −40 dBc (mVppd) | its output (mVppd) | THD at 400 mVppd out, model (dBc) | transistors (dBc) |
+|---|---|---|---|---|---|
+| 0 | −24.6 | 77.1 | 4.7 | −8.4 | −9.1 |
+| 0.3 | −24.6 | 77.1 | 4.7 | −8.4 | −9.1 |
+| 0.6 | −22.9 | 74.7 | 5.5 | −8.9 | −9.6 |
+| 0.9 | −15.3 | 72.3 | 12.7 | −11.2 | −11.9 |
+| 1.2 | −6.0 | 76.1 | 39.3 | −15.6 | −16.4 |
+| 1.5 | +3.2 | 90.9 | 135 | −24.9 | −26.0 |
+| 1.8 | +11.0 | (over 400 mVppd out) | | −43.7 | −46.0 |
+| 2.1 | +16.6 | (over 400 mVppd out) | | −68.7 | −94.5 |
+| 2.4 | +27.2 | (over 400 mVppd out) | | −119.8 | −77.9 |
+| 2.7 to 3.3 | +28.7 to +28.8 | (over 400 mVppd out) | | under −160 | −76.5 |
+
+Over vctrl 0 to 1.8 V the model reads 0.7 to 2.2 dB more THD than the transistors, so its
+largest input errs low, by about half that in dB (the degeneration's THD grows as the square
+of the level). From vctrl 2.1 V up the transistors' THD (−76 to −95 dBc) is the pair's and
+the TIA's, not the degeneration's, and the model does not hold it; there the degeneration
+keeps THD under −40 dBc past 400 mVppd out. At the other corners the largest input for
+−40 dBc is 59 to 67 mVppd at the cold corners and 89 to 100 mVppd at the hot ones over
+vctrl 0 to 1.2 V (gain −27 to −3 dB), and rises above that with gain. The project's stretch
+row thd_model holds the model against the transistors at vctrl 1.5, 2.2 and 2.9 V at tt
+(the runs of thd_vctrl): |max(model, −60) − max(transistors, −60)| at most 2 dB; 1.04 dB at
+1.5 V (−24.92 against −25.96 dBc) and 0 at 2.2 and 2.9 V (−98.6 and −167.2 against −76.8
+and −76.5 dBc), `signoff sim signoff/ocova.toml thd --corner tt --samples 0 --at vctrl=V`
+at be63a22, 2026-12-24. The model's input for 400 mVppd out at 1.5 V is 229.2 mVppd, the
+transistors' 228.5 mVppd (that run's log). Not a row, the sweep above also reads 2.24 dB at
+1.8 V, where both lie near the bound (−43.7 against −46.0 dBc).
+
 ![input-referred noise](noise.png)
 
 Input-referred noise density against frequency at maximum gain, tt, from the noise bench of
@@ -255,15 +319,35 @@ the CI run at cbb9ae4 (`doc/plot_noise.py`): 5.99 nV/rtHz at 1 MHz (5.13 ff_cold
 
 ![TGC replay](tgc.png)
 
-The TGC replay at tt (the tgc bench of the CI run at cbb9ae4, `ocova/tgc.py`, `doc/plot_tgc.py`): a
+The TGC replay at tt (the tgc bench of the CI run at cbb9ae4, `ocova/tgc.py`, `doc/plot_tgc.py`;
+the picture is that run's, before the level term): a
 synthetic record of 40 equal point scatterers over 100 us of round trip (7.7 cm at
 1540 m/s), a 5 MHz three-cycle pulse and 0.5 dB/cm/MHz of tissue attenuation; the raw echoes
-spread 36.2 dB; vctrl rises linearly over 100 us along the model's 5 MHz line. The spread of
-the compensated echo peaks by the model is 3.0 dB at tt, 3.1 ss_cold, 2.6 ss_hot, 2.8
-ff_cold, 2.2 ff_hot (the stretch row tgc_spread). Three echoes after 50 us also run on the
-transistors: they read 0.25 to 1.43 dB above the model (the project's row tgc_agree, at most
-0.5 dB: 0.55 tt, 1.30 ss_cold, 1.43 ff_cold missed, 0.28 ss_hot and 0.25 ff_hot met): the
-model is small-signal, and at 100 mVppd out the gain expands with level at mid gain (R10).
+spread 36.2 dB; vctrl rises linearly over 100 us along the model's 5 MHz small-signal line,
+and the first echo gives 100 mVppd out at the ramp's start by the small-signal gain. The
+replay now carries the model's level term: at each sample the echo's level (the input's
+analytic envelope) sets the fundamental's gain by the describing function, and the harmonics
+of the same solution up to 30 MHz ride on it (the 15 MHz third lies inside the 1 to 20 MHz
+envelope band). Three echoes after 50 us also run on the transistors: they read within 0.03
+to 0.10 dB of the model (the project's row tgc_agree, at most 0.5 dB: 0.052 dB at tt, 0.026
+ss_cold, 0.031 ff_cold, `signoff sim signoff/ocova.toml tgc --corner C` at commit be63a22;
+0.104 ss_hot, 0.099 ff_hot at 6436e87, which adds only a plot script; 2026-12-24). The
+small-signal model alone reads 0.55, 1.30, 1.43, 0.28 and 0.25 dB under the same transistor
+runs (the CI run at cbb9ae4 read the same): the level term gives +0.50 dB on the first of the
+three echoes at tt, +1.31 at ss_cold, +1.45 at ff_cold, +0.18 at ss_hot and +0.16 at ff_hot.
+
+The same term changes what the ramp does to the whole record. The spread of the compensated
+echo peaks by the model (the stretch row tgc_spread) is 23.5 dB at tt, 33.5 ss_cold, 12.4
+ss_hot, 34.4 ff_cold and 11.9 ff_hot with the level term, against 3.0, 3.1, 2.6, 2.8 and
+2.2 dB small-signal (same runs): the first echoes need 0.65 to 1.27 Vppd at the input at
+about −20 dB of gain, far past the largest input for −40 dBc there (about 60 mVppd at the
+cold corners to 100 mVppd at the hot ones, below): at tt the first echo comes out 20.5 dB
+above its small-signal level (the tgc run's log). A scratch run of the tgc
+bench with its transistor stretch moved to 5 us (echoes 2 to 4, tt, be63a22, not a sign-off
+row) reads the transistors within 0.26 to 0.46 dB of the model with its level term, where
+the level term is +12.0 to +15.8 dB. At 100 mVppd out, a ramp matched to the small-signal
+law therefore does not flatten the near field: the near-field echoes must stay small at the
+input, or the ramp must start higher.
 
 ## 6. Area
 
