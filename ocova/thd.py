@@ -6,7 +6,7 @@ whose fundamental is not 400 mVppd within 2 % gives no figure: the row is THD at
 
 In a run at a vctrl point (signoff's --at vctrl=..., as the rows thd_vctrl and thd_model run),
 the model's level term at that vctrl (ocova/model.py, thd_point: short block runs of ctrl,
-inpair, the TIA level and the degeneration's DC curve at this corner, about 10 s) gives its
+inpair, the TIA level and the degeneration's DC curve at this corner, 10 to 15 s) gives its
 THD at 400 mVppd out, 2 MHz, and thd_model_err_db = |max(model, -60) - max(transistors, -60)|:
 20 dB under the -40 dBc bound, where neither decides it, the two count as alike (at full gain
 the transistors' THD is the pair's and the TIA's, which the model does not hold).
