@@ -13,7 +13,8 @@ SystemVerilog (`rtl/tgc_ramp.sv`) through the kit's stock OpenROAD flow (`flow/`
 ## Block diagram
 
 ```
-             vdd ─┬──────────── tailmirror: ibias → NMOS diode; cascoded PMOS tails, vbp, vbpc
+   bias: ibias → NMOS diode; vbp, vbpc (one for every channel)    pd → every block off
+             vdd ─┬──────────── tailmirror: cascoded PMOS tails from vbp, vbpc
                   │ 90 uA               90 uA
  inp ─┤M1a  sa ───┴──[ MN ‖ MPa+MPb ]──┴─── sb  M1b├─ inn           inpair
           │              ▲vn    ▲vp               │
@@ -23,15 +24,21 @@ SystemVerilog (`rtl/tgc_ramp.sv`) through the kit's stock OpenROAD flow (`flow/`
    M3a  M4a ×8 ┴─ ya = outp          outn = yb ─┴ M4b ×8  M3b       tiamirror + tia
    fixed cascoded PMOS loads on ya, yb;  cmfb: DDA senses ya, yb against vcmref → vcmfb
 
+ vga2: bias + ctrl + channel A (replica on inp, inn) + channel B (inp2 inn2 → outp2 outn2),
+       both channels' MN, MP on one vn, vp
+
  TGC ramp (the control pin's source):
  fire, clk ─┐  tgc_ramp (1.2 V logic)  code[9:0]  lshift ×10     rampdac               vctrl
  reg write ─┴─► start code, 4 segments ──────────► 1.2 V → vdd ──► 32 × 32 two-step string ─► ctrl
                (length, slope), hold, return        (vddl → vdd)   from vref, RC 30 ns
+               line period P, wake lead W ──── pd ─► lshift ─────► pd of vga2 and rampdac
 ```
 
-`spice/` holds one block a file: the leaf cells `inpair`, `tailmirror`, `tiamirror`,
-`cmfb`, `ctrl`, the ramp's level shifter `lshift` and DAC `rampdac`, and the levels above, `tia` and `vga` (ports `inp inn outp outn vctrl
-ibias vdd vss`). `benches/` holds one plain ngspice deck a bench, with the shared fixture
+`spice/` holds one block a file: the leaf cells `bias`, `inpair`, `tailmirror`, `tiamirror`,
+`cmfb`, `ctrl`, the ramp's level shifter `lshift` and DAC `rampdac`, and the levels above, `tia`,
+`vga` (one channel; ports `inp inn outp outn vctrl ibias vdd vss pd`: the specification's eight,
+then the power-down input) and `vga2` (two channels on one bias cell and one ctrl; ports `inp inn
+outp outn inp2 inn2 outp2 outn2 vctrl ibias vdd vss pd`). `benches/` holds one plain ngspice deck a bench, with the shared fixture
 (10 uA into `ibias` through 1 Mohm ‖ 1 pF, `vctrl` through 10 kohm, inputs at 0.8 V common
 mode through 200 ohm per side, 1 pF between the outputs). `layout/core.py` (gdstk) draws
 the core, `inpair` and `tiamirror`. `ocova/` is the Python package: raw-file reader, gm/ID
@@ -190,9 +197,21 @@ that everything that failed is on `signoff/pending`, which CI prints.
 - `make ramp-plots RUN="..."` (after `make flow`; needs matplotlib and klayout):
   `doc/ramp_r26.png` and `doc/ramp_layout.png`.
 
+## Two channels and power-down
+
+`vga2` puts two channels on one bias cell (one reference diode on `ibias`, design review R22)
+and one `ctrl`, whose replica reads channel A's inputs. `pd` (0 V awake, vdd off) turns off
+the tails, loads, CMFB, ctrl, bias and the DAC; the ramp logic drives it through an eleventh
+level shifter, setting it after the return to the start code and releasing it W clocks before
+the line period P ends. The figures of the CI run are in the table above (rows vga2_tail_ratio,
+vga2_gain_max, ch_match_max, ch_match_span, xtalk, power2, pd_current, pd_current_all, wake,
+chain_fire2) and in the datasheet's section "Two channels and power-down". The wake from a
+long power-down misses its 2 us (ctrl's reference chain restarts from 0 V; see `signoff/pending`
+and the design failures).
+
 ## TGC ramp logic
 
-`tgc_ramp` (ports `clk rst_n fire wr_en wr_addr[3:0] wr_data[15:0] code[9:0] ramping`)
+`tgc_ramp` (ports `clk rst_n fire wr_en wr_addr[3:0] wr_data[15:0] code[9:0] ramping pd`)
 holds a start code, four segments (length, slope) and a hold in a staging bank that a
 commit copies into the active bank at the next fire (at once when idle); on each fire the
 code ramps from the start code and returns to it after the hold (design review R23, R26).
@@ -201,5 +220,7 @@ code[4:0] binary, so that a segment's clock turns one coarse bit of the two-step
 at most.
 `doc/ramp.md` gives the register map, the sequence clock by clock, the figures of its three
 command benches (ramp_tb, ramp_reset, ramp_flow, each `no_corners`) with their run, the
-routed block's area (28,764 um^2 of cells in a 289.1 um square die) and its layout. Its
-planted fault, the commit copied at once also in mid-ramp, is caught by ramp_tb.
+routed block's area (37,217 um^2 of cells in a 329.2 um square die, the ramp_flow run at
+7959875 on branch logic) and its layout. Its planted fault, the commit copied at once also in
+mid-ramp, is caught by ramp_tb. The power-down output `pd` follows rule 8 of its header
+(registers P and W at addresses 10 and 11).

@@ -4,7 +4,7 @@ An engineering note for a chip team that places OCOVA: what the circuit is, how 
 it, and what it does over corners, supply and mismatch, each figure with the run that made
 it. It is a design in IHP SG13G2 `sg13_hv` devices (3.3 V MOS, rsil, MIM); the input pair
 with its degeneration (`inpair`) and the TIA mirrors (`tiamirror`) are drawn and every figure
-below simulates their extracted netlists (capacitance only); `tailmirror`, `cmfb` and `ctrl`
+below simulates their extracted netlists (capacitance only); `bias`, `tailmirror`, `cmfb` and `ctrl`
 are schematics, as are the TGC ramp's level shifters (`lshift`) and DAC (`rampdac`); the
 ramp's logic (`tgc_ramp`) is routed by the kit's OpenROAD flow (section 9).
 
@@ -29,7 +29,8 @@ so that MN completes full drive. Every level of the law is referenced to replica
 input pair's source node and of MN and MP, fed from the same bias, so the law follows the
 input common mode, process and temperature ("ctrl: the gain-control conditioner").
 
-Blocks: `tailmirror` (bias chain, two cascoded 90 uA tails), `inpair` (M1a/M1b 320/0.5 um
+Blocks: `bias` (the reference diode on ibias and the vbp, vbpc diodes, one for every channel),
+`tailmirror` (two cascoded 90 uA tails), `inpair` (M1a/M1b 320/0.5 um
 in a 2x2 common centroid, MN 20/0.5 um, MP two 120/0.5 um halves in their own source-tied
 wells), `tiamirror` (M3 diode and eight M4 units a side, interdigitated with dummies), the
 level `tia` (Rf 29 kohm rsil with 80 fF across it, fixed 60 uA cascoded loads, NMOS bleeds
@@ -46,6 +47,10 @@ review table and the design failures record what was found and changed on the wa
 | vctrl | in | gain control, 0 to 3.3 V, gain rises with vctrl; a gate-only input (no DC current); characterised from a 10 kohm source |
 | ibias | in | 10 uA reference current into the pin (an NMOS diode to vss, about 0.85 V); characterised from a source of 1 Mohm ‖ 1 pF |
 | vdd, vss | supply | 3.0 to 3.6 V; vss is the substrate |
+| pd | in | power-down, vdd-level logic (0 V awake, vdd off), from the ramp logic through a level shifter; a gate-only input (section 10) |
+
+`vga2`, the two-channel top, has the same pins with channel B's inp2, inn2, outp2, outn2 beside
+channel A's (section 10).
 
 | condition | min | typ | max | note |
 |---|---|---|---|---|
@@ -359,7 +364,9 @@ input, or the ramp must start higher.
 | tia level (Rf, Cf, loads, bleeds) | about 5600 um^2 | estimate |
 | cmfb | about 1290 um^2 | estimate |
 | ctrl | about 91700 um^2, of which 86000 um^2 is its 126.5 mm of 0.5 um rsil | estimate |
+| bias | about 200 um^2 | estimate |
 | **whole VGA** | **about 102700 um^2 (0.103 mm^2)** | estimate, wiring between blocks, pads and guard rings not counted |
+| **vga2 (two channels, one bias and one ctrl)** | **about 113500 um^2 (0.113 mm^2)** | estimate, as above: the second channel adds about 10800 um^2 |
 | rampdac | about 5550 um^2 (470 devices; its resistors 4510 um^2) | estimate |
 | lshift | about 41 um^2 each, ten of them | estimate |
 | tgc_ramp (routed) | 28,764 um^2 of cells, a die of 289.1 x 289.1 um | the ramp_flow run of the CI run at cbb9ae4 |
@@ -438,7 +445,9 @@ half old and half new (design review R26).
 | 1, 3, 5, 7 | length of segment 0, 1, 2, 3 (0: skipped) | [11:0] | clocks (up to 205 us) |
 | 2, 4, 6, 8 | slope of segment 0, 1, 2, 3 (unsigned) | [11:0] | 1/256 code a clock (up to 16 codes a clock) |
 | 9 | hold after the last segment | [15:0] | clocks (up to 3.3 ms) |
-| 10 to 14 | reserved; writes ignored | | |
+| 10 | line period P (0: power-down off) | [15:0] | clocks (up to 3.3 ms) |
+| 11 | wake lead W | [15:0] | clocks |
+| 12 to 14 | reserved; writes ignored | | |
 | 15 | commit: arms the copy staging -> active (data ignored) | | |
 
 **From fire to the return.** With the fire sampled at edge 0: the code is the start code
@@ -526,18 +535,74 @@ The median step is 0.07 to 0.09 dB a code over the linear part of the law (2.6 m
 its 24 to 36 dB/V) and the largest 0.16 to 0.19 dB, near the top of the linear span where the
 push stage begins; the profile's four segments can slow the ramp there.
 
-## 10. What is not met
+## 10. Two channels and power-down
 
-Plainly, with the figures of the CI run at cbb9ae4 (every item is on `signoff/pending`):
+**The two-channel top.** `vga2` is two channels (each `tailmirror`, `inpair`, `tia`, `cmfb`) on
+one `bias` cell and one `ctrl`; ctrl's input-pair replica reads channel A's inputs, and vn and
+vp drive both channels' MN and MP gates, so the two channels always have the same gain. With
+one reference diode on `ibias` every current is what one channel has (design review R22).
+Figures of the CI run at RUNLABEL:
+
+| row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| vga2_tail_ratio: each channel's tail current over a one-channel vga's | 0.98 to 1.02 | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 |
+| vga2_gain_max: the weaker channel, 1 MHz, vctrl 3.3 V | >= 24 dB | 28.75 | 26.41 | 29.72 | 27.39 | 30.49 |
+| xtalk: victim over aggressor at 5 MHz, worse of vctrl 3.3 and 0 V | <= -60 dB | -141.1 | -140.6 | -141.2 | -141.2 | -141.3 |
+| ch_match_max: \|A - B\| at vctrl 3.3 V, worst of 30 samples | <= 0.5 dB | 0.139 | | | | |
+| ch_match_span: \|A - B\| over vctrl 0.8 to 2.2 V, worst of 30 samples | <= 1 dB | 0.364 | | | | |
+| power2: vga2 with the DAC and level shifters, worst of codes 0, 512, 1023 | <= 2.55 mW | 2.289 | | | | |
+
+Crosstalk: the aggressor (channel A) at 400 mVppd out at maximum gain and 5 MHz; the victim's
+input at 0.8 V through 200 ohm; the same input at vctrl = 0 for the victim at minimum gain (one
+ctrl sets both channels, so "aggressor at maximum, victim at minimum" cannot be set on one
+part: design review P2). vdd and vss reach both channels through a shared 1 ohm each. Without
+mismatch the channels are symmetric and the figure is the residue of ctrl's replica on channel
+A; the fresh review of phase 5 found -93 dB worst in a linear (.ac) run on 13 mismatch samples
+at tt, its own scratch run, and a real part adds substrate coupling, which no netlist here holds.
+The power budget of 2.55 mW is the architecture's one-channel budget with the second channel's
+tails, loads and CMFB (325 uA) and the DAC's 40 uA limit: 765 uA at 3.3 V. The second channel's
+MN and MP gates slow the law from vctrl into vp by 30 to 36 % where the push acts (137 to 170 kHz
+against 197 to 268 kHz at tt, the fresh review's .ac runs), so ctrl_bw, measured on one channel,
+reads high for vga2.
+
+**Power-down.** pd = vdd: the bias cell pulls ibias to vss and vbp, vbpc to vdd (every PMOS
+mirror off), cmfb holds the bleed gates at vss, ctrl cuts its control input's current and holds
+vn at vss, and rampdac cuts its string from vref (vout then falls to 0 V). The ramp logic sets
+pd after the return to the start code and releases it W clocks before the line period P ends
+(rule 8 of the logic, section 9). The bias source's 10 uA keeps flowing into the pin (held at a
+few mV) unless the system gates it too. Figures of the same run:
+
+| row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| pd_current (tt) and pd_current_all: vdd and vref together, pd set 40 to 50 us | <= 1 uA at tt | 0.0004 | 0.0107 | 0.0009 | 0.0065 | 0.0218 |
+| wake: from pd's release until both gains are within 1 dB and every output within 20 mV of final, worst of start codes 0 and 512 | <= 2 us | 4.75 (miss) | 4.28 (miss) | no figure (miss) | 3.40 (miss) | 4.77 (miss) |
+| chain_fire2 (on vga2, with 1.5 us of power-down between the lines) | <= 1 dB | 0.53 | 0.10 | 1.93 (miss) | 0.19 | 2.69 (miss) |
+
+The outputs are within 20 mV of their level 1.1 to 1.3 us after release at every corner; the
+gain is not: ctrl's reference chain restarts from 0 V (the averaging rsil's own capacitance,
+then B1 and B2 slewing at about 0.7 V/us, then vp through R_P into both channels' MP gates),
+and until vp is back MP conducts and the gain at the start code reads several dB high. At
+ss_hot the gain at code 512 was still 0.18 dB from its final value 10 us after release, so the
+bench gave no figure. A line must therefore leave about 5 us between pd's release and its fire
+(W of 100 clocks at 20 MHz) until ctrl is reworked; the chain bench's W of 40 clocks is too
+short at the hot corners. The design failures record four attempts and a fifth design (on a
+branch, not landed: rppd law resistors, slew boosts and class-AB pull-ups in B1 and B2, 1.44 to
+1.86 us at the corners in its own runs, which changes the brief's rsil loads of ctrl and
+awaits its review).
+
+## 11. What is not met
+
+Plainly, with the figures of the CI run at RUNLABEL (every item is on `signoff/pending`):
 - **lin_full** (stretch, at most 1 dB from +24 to -12 dB): 1.6 to 2.7 dB (ss_hot, 3.0 V worst).
   The law is dB-linear over 34.9 to 36.9 dB (lin_span, met) but its top lies above that span,
   where the push stage completes MN's drive.
 - **thd_vctrl** (project stretch row, R10): -26.0 dBc at vctrl 1.5 V at 400 mVppd out (tt);
   met at 2.2 V (-76.8 dBc) and 2.9 V (-76.5 dBc). At mid gain MP works in weak inversion with
   a large swing across it: keep the signal small there.
-- **tgc_agree** (project row, at most 0.5 dB): 0.25 to 1.43 dB, missed at tt (0.55),
-  ss_cold (1.30) and ff_cold (1.43); the transistors read above the small-signal model on the
-  TGC stretch at 100 mVppd out (section 5); the next issue gives the model its level term.
+- **wake** (project row, at most 2 us from pd's release): 3.40 to 4.77 us, no figure at
+  ss_hot (section 10).
+- **chain_fire2** (project row, design review R23, at most 1 dB): 1.93 dB at ss_hot and 2.69 dB
+  at ff_hot on vga2 with the logic's power-down between the lines; the wake's cause (section 10).
 - **ctrl_bw** (stretch, the architecture's 1 MHz budget): 0.16 to 0.39 MHz at every corner
   where the push takes over (vctrl about 2.4 V at tt; section 3).
 - tailmirror, cmfb, ctrl, lshift and rampdac are not drawn: their figures are schematic, with

@@ -532,3 +532,15 @@ Scratch decks at the named corner unless an entry names a `signoff sim` run.
 - **Fix:** the post script takes the header from run.sp (its lines before
   `.include cells.spice`) where the named file is not there (ocova/thd.py, run_header); the
   next run gave thd_model_err_db = 1.04 at vctrl 1.5 V.
+
+## Two channels with power-down in CI: three items failed (CI run at d556da3, 2026-12-24)
+- **What failed:** pd_current was refused ("it seems not to be printed in uA") at 0.00044 uA;
+  wake gave no figure at ss_hot; chain_fire2 missed at ss_hot (1.93 dB) and ff_hot (2.69 dB).
+- **Cause:** the power-down current is leakage, a few hundred pA at tt, far below what signoff
+  expects of a row in uA; at ss_hot the gain at code 512 was still 0.18 dB from final 10 us after
+  pd's release (the wake bench prints no figure unless the last 2.6 us are steady within
+  0.1 dB); the chain on vga2 now has 1.5 us of power-down between its lines, and ctrl's wake
+  (section above) is longer than the 2 us of lead that W = 40 clocks gives it at the hot corners.
+- **Fix:** the pd bench's figure is taken as printed (`as_printed`), the value is real; wake and
+  chain_fire2 stay pending with these figures until ctrl's wake is reworked (branch ctrlwake,
+  under review).
