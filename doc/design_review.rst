@@ -248,14 +248,14 @@ layouts; the same holds for the other commits named.
      - high
      - A shared bias cell (reference diode, vbp and vbpc diodes; pd devices); tailmirror keeps the two tails; vga is bias, one channel and ctrl; vga2 two channels on one bias and one ctrl
      - op2 bench: each vga2 channel's tail current against a one-channel vga's in the same deck (row vga2_tail_ratio, 0.98 to 1.02) and the weaker channel's gain_max (row vga2_gain_max), every corner
-     - held: vga2_tail_ratio 1.000 at every corner; vga2_gain_max 26.41 dB worst (ss_cold, 3.0 V), CI at RUNLABEL
+     - held: vga2_tail_ratio 1.000 at every corner; vga2_gain_max 26.41 dB worst (ss_cold, 3.0 V), CI at a121e1e
    * - R23
      - Every line starts at maximum gain
      - the top code held until the next fire: step_down 0.57 to 1.06 us (CI at fdf9fc4)
      - high
      - tgc_ramp returns to the start code a programmable hold after the last segment ("TGC ramp: the logic")
      - chain bench, project row chain_fire2 (gain 0.2 us after a second fire within 1 dB of the start code's), every corner; ramp_tb compares the return clock by clock
-     - missed on vga2 with power-down: chain_fire2 0.10 to 0.53 dB at tt and the cold corners, 1.93 dB (ss_hot) and 2.69 dB (ff_hot), CI at RUNLABEL; the chain now runs vga2 and sets pd from the return until 2 us before the second fire, and ctrl's wake (P1) takes longer at the hot corners; pending. On one channel without power-down it held (0.011 to 0.198 dB, CI at cbb9ae4)
+     - missed on vga2 with power-down: chain_fire2 0.10 to 0.53 dB at tt and the cold corners, 1.93 dB (ss_hot) and 2.69 dB (ff_hot), CI at a121e1e; the chain now runs vga2 and sets pd from the return until 2 us before the second fire, and ctrl's wake (P1) takes longer at the hot corners; pending. On one channel without power-down it held (0.011 to 0.198 dB, CI at cbb9ae4)
    * - R24
      - The DAC's full-scale tolerance eats the top of the law
      - top code 2.670 V at the budget's 1 % low: 23.0 to 23.3 dB
@@ -339,21 +339,21 @@ layouts; the same holds for the other commits named.
      - high
      - Not fixed on main: four attempts (a timed boost and node shorts, best 2.65 us at tt) are in the design failures; a fifth design on branch ctrlwake (rppd law resistors, slew boosts on the error, class-AB pull-ups) gives 1.44 to 1.86 us in its own runs but replaces the brief's rsil loads of ctrl and moved lin_span_5m and ctrl_bw at ss_cold the wrong way; it is under its own fresh review
      - wake bench (row wake, at most 2 us, start codes 0 and 512, every corner) and chain_fire2
-     - missed: wake 3.40 to 4.77 us, no figure at ss_hot; outputs within 20 mV in 1.1 to 1.3 us, CI at RUNLABEL; pending
+     - missed: wake 3.40 to 4.77 us, no figure at ss_hot; outputs within 20 mV in 1.1 to 1.3 us, CI at a121e1e; pending
    * - P2
      - The crosstalk row's "victim at minimum gain" cannot be set on vga2
      - one ctrl drives both channels' gates: only both-maximum and both-minimum exist; 400 mVppd out at minimum gain needs about 1.6 Vppd in
      - low
      - The bench drives the aggressor at 400 mVppd out at maximum gain and keeps that input at vctrl 0 (victim and aggressor at minimum gain); stated in the row and the datasheet
      - xtalk bench, every corner (1 ohm of shared supply and ground)
-     - held: xtalk -140.6 dB worst, CI at RUNLABEL; the reviewer's linear run on 13 mismatch samples found -93 dB worst (tt, its scratch run; not a CI row)
+     - held: xtalk -140.6 dB worst, CI at a121e1e; the reviewer's linear run on 13 mismatch samples found -93 dB worst (tt, its scratch run; not a CI row)
    * - P3
      - Nodes float in power-down
      - vp and prb 0.04 to 0.14 V, vsb 0.06 to 0.45 V, sa and sb 0.6 to 0.7 V, the cascode nodes between two off PMOS near vdd: set by leakage only (the reviewer's power-down DC solutions)
      - medium
      - Not fixed on main: the pd bench prints every node's power-down level (all within about 0.1 V of vss or vdd at tt, 50 us after pd); vp's own pull-down is part of the ctrlwake design (with vsb and prb); the wake bench starts from the power-down operating point, so its figure includes these levels
      - pd bench (levels in its log), wake bench (loop states at the end: B1, B2, both CMFBs)
-     - no loop came back in a wrong state at any corner (wake logs, CI at RUNLABEL); the levels are printed, not judged
+     - no loop came back in a wrong state at any corner (wake logs, CI at a121e1e); the levels are printed, not judged
    * - P4
      - The second channel's gates slow the law by 30 to 36 %
      - tt, vctrl 2.3 to 2.6 V: 137 to 170 kHz (vga2) against 197 to 268 kHz (vga), vctrl into vp
@@ -367,4 +367,4 @@ layouts; the same holds for the other commits named.
      - low
      - The datasheet says the system gates the bias source; the switch's comment gives the measured drop
      - dac_sweep: dac_fs at every corner and supply
-     - held: dac_fs -0.28 % worst (ss_cold, 3.6 V; signoff sim dac_sweep --at vdd=3.6, 2026-12-24); chain_gain_high 26.07 dB worst (ss_cold), CI at RUNLABEL
+     - held: dac_fs -0.28 % worst (ss_cold, 3.6 V; signoff sim dac_sweep --at vdd=3.6, 2026-12-24); chain_gain_high 26.07 dB worst (ss_cold), CI at a121e1e

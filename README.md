@@ -53,10 +53,12 @@ failures (`failures.md`) and the plots with their generators.
 ## Results
 
 <!-- results:begin -->
-Values from .ci/run (make check) in a fresh clone of main at cbb9ae4 with an empty HOME, 2026-12-24. inpair and tiamirror are simulated as their extracted layouts (capacitance only); tailmirror, cmfb, ctrl, lshift and rampdac as schematics, since they are not drawn (signoff labels every figure "schematic" while any block is undrawn).
+CI run (.ci/run, fresh clone, empty HOME) at a121e1e, 2026-12-24
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | status |
 |---|---|---|---|---|---|---|---|
+| chain_gain_low | <= -12 dB | -20.5 | -23 | -18.1 | -23 | -18.2 | met |
+| chain_gain_high | >= 24 dB | 28.3 | 26.1 | 28.5 | 27.2 | 29.6 | met |
 | gain_max (worst of vdd = 3.0, 3.3, 3.6) | >= 24 dB | 28.6 | 26.4 | 29.7 | 27.1 | 30.3 | met |
 | gain_min (worst of vdd = 3.0, 3.3, 3.6) | <= -12 dB | -25.7 | -28.2 | -23.9 | -27.6 | -23.5 | met |
 | gain_range (worst of vdd = 3.0, 3.3, 3.6) | >= 36 dB | 54.3 | 54.7 | 53.7 | 54.8 | 53.8 | met |
@@ -64,64 +66,72 @@ Values from .ci/run (make check) in a fresh clone of main at cbb9ae4 with an emp
 | lin_full (worst of vdd = 3.0, 3.3, 3.6) | <= 1 dB | 1.99 (miss) | 1.76 (miss) | 2.68 (miss) | 2.1 (miss) | 1.98 (miss) | stretch: missed |
 | gain_range_tt | >= 36 dB | 54.5 | n/a | n/a | n/a | n/a | met |
 | gain_max_mm (worst of 30 mismatch samples) | >= 24 dB | 28.4 | n/a | n/a | n/a | n/a | met |
-| gain_min_mm (worst of 30 mismatch samples) | <= -12 dB | -24.5 | n/a | n/a | n/a | n/a | met |
-| lin_span_mm (worst of 30 mismatch samples) | >= 30 dB | 34.5 | n/a | n/a | n/a | n/a | met |
+| gain_min_mm (worst of 30 mismatch samples) | <= -12 dB | -24.4 | n/a | n/a | n/a | n/a | met |
+| lin_span_mm (worst of 30 mismatch samples) | >= 30 dB | 34.8 | n/a | n/a | n/a | n/a | met |
 | model_gain | <= 0.5 dB | 0.0583 | 0.0504 | 0.0636 | 0.0541 | 0.0677 | met |
 | bw | >= 10 MHz | 16.8 | 21.7 | 12.5 | 22.8 | 12.9 | met |
 | noise | <= 15 nV/rtHz | 5.99 | 5.57 | 7.16 | 5.13 | 6.68 | met |
 | thd | <= -40 dBc | -76.5 | -72.7 | -80.1 | -72.1 | -76.6 | met |
-| thd_mm (worst of 30 mismatch samples) | <= -40 dBc | -72 | n/a | n/a | n/a | n/a | met |
-| psrr (worst of 30 mismatch samples) | >= 40 dB | 79.9 | n/a | n/a | n/a | n/a | stretch: met |
+| thd_mm (worst of 30 mismatch samples) | <= -40 dBc | -73.9 | n/a | n/a | n/a | n/a | met |
+| psrr (worst of 30 mismatch samples) | >= 40 dB | 82.8 | n/a | n/a | n/a | n/a | stretch: met |
 | pm_tia | >= 45 deg | 102 | 100 | 105 | 99.3 | 104 | met |
 | pm_cmfb | >= 45 deg | 84 | 85.6 | 83.3 | 84.9 | 82.5 | met |
-| startup | <= 5 us | 0.138 | 0.261 | 0.332 | 0.00579 | 0.108 | met |
+| startup | <= 5 us | 0.138 | 0.261 | 0.332 | 0.0058 | 0.108 | met |
 | power | <= 1.5 mW | 1.21 | n/a | n/a | n/a | n/a | met |
 | ramp_bench | <= 0 clocks | 0 | n/a | n/a | n/a | n/a | met |
-| ramp_bench_cycles | >= 50000 clocks | 1.5e+05 | n/a | n/a | n/a | n/a | met |
+| ramp_bench_cycles | >= 50000 clocks | 3.02e+05 | n/a | n/a | n/a | n/a | met |
 | ramp_reset | <= 0 bits | 0 | n/a | n/a | n/a | n/a | met |
-| ramp_setup_slow | >= 0 ns | 35.5 | n/a | n/a | n/a | n/a | met |
-| ramp_hold_slow | >= 0 ns | 0.391 | n/a | n/a | n/a | n/a | met |
-| ramp_setup_fast | >= 0 ns | 38.1 | n/a | n/a | n/a | n/a | met |
-| ramp_hold_fast | >= 0 ns | 0.131 | n/a | n/a | n/a | n/a | met |
+| ramp_setup_slow | >= 0 ns | 34.7 | n/a | n/a | n/a | n/a | met |
+| ramp_hold_slow | >= 0 ns | 0.346 | n/a | n/a | n/a | n/a | met |
+| ramp_setup_fast | >= 0 ns | 37.8 | n/a | n/a | n/a | n/a | met |
+| ramp_hold_fast | >= 0 ns | 0.112 | n/a | n/a | n/a | n/a | met |
 | ramp_drc | <= 0 violations | 0 | n/a | n/a | n/a | n/a | met |
 | ramp_antenna | <= 0 violations | 0 | n/a | n/a | n/a | n/a | met |
-| chain_gain_low | <= -12 dB | -20.5 | -23 | -18.1 | -23 | -18.2 | met |
-| chain_gain_high | >= 24 dB | 28.3 | 26.1 | 28.7 | 27.2 | 29.7 | met |
+| wake (project's own row) | <= 2 us | - | - | - | - | - | pending: project row (architecture, phase 5: within 2 us of pd's release), missed at every corner: 4.77 us at ff_hot, 4.75 tt, 4.28 ss_cold, 3.40 ff_cold (worst of start codes 0 and 512), no figure at ss_hot (code 512 still 0.18 dB from final after 10 us; outside 1 dB until 5.67 us) (CI run (.ci/run, fresh clone, empty HOME) at d556da3, 2026-12-24); the outputs are within 20 mV in 1.1 to 1.3 us, the gain waits on ctrl's reference chain (the averaging rsil's own capacitance, B1 and B2 slewing at 0.7 V/us, vp through R_P); four attempts in the design failures; a fifth design (rppd law resistors, slew boosts, class-AB pull-ups: 1.52 to 1.86 us at every corner in its own runs) is on branch ctrlwake, not landed: it replaces the brief's rsil loads of ctrl by rppd and moves lin_span_5m (29.9 dB at ss_cold) and ctrl_bw the wrong way; it waits for the architecture's fresh review and the specification's owner |
 | dda_sat (project's own row) | >= 0 mV | 367 | 402 | 293 | 401 | 154 | met |
 | ycm_err (project's own row) | <= 10 mV | 4.63 | 3.51 | 5.85 | 3.78 | 6.67 | met |
 | gain_2v6 (project's own row) (worst of vdd = 3.0, 3.3, 3.6) | >= 24 dB | 28.4 | 26.2 | 28.4 | 27 | 29.9 | met |
-| gain_2v6_mm (project's own row) (worst of 30 mismatch samples) | >= 24 dB | 28.2 | n/a | n/a | n/a | n/a | met |
+| gain_2v6_mm (project's own row) (worst of 30 mismatch samples) | >= 24 dB | 27.8 | n/a | n/a | n/a | n/a | met |
 | law_slope (project's own row) | <= 2 x | 1.07 | 1.07 | 1.07 | 1.07 | 1.07 | met |
 | ctrl_current (project's own row) | <= 40 uA | 34.2 | 35.2 | 30.3 | 38 | 33.2 | met |
 | vs_rectify (project's own row) | -2 to 2 mV | -1.41 | -1.53 | -1.53 | -1.4 | -1.42 | met |
 | lin_span_5m (project's own row) (worst of freq = 5000000.0) | >= 30 dB | 30.8 | 30.9 | 31.1 | 31.9 | 33.1 | stretch: met |
 | gain_min_5m (project's own row) (worst of freq = 5000000.0) | <= -12 dB | -20.6 | -23.1 | -18.2 | -23 | -18.3 | stretch: met |
-| vos_out (project's own row) | -10 to 10 mV | -3.52e-10 | 7.41e-10 | -1.42e-09 | 7.48e-10 | -4.44e-11 | met |
-| vos_out_sigma (project's own row) (sigma of 30 mismatch samples) | no limit (sigma, mV) | 22.4 | n/a | n/a | n/a | n/a | measured (stretch) |
+| vos_out (project's own row) | -10 to 10 mV | 3.3e-09 | -5.46e-10 | -1.37e-09 | -1.88e-10 | -7.03e-10 | met |
+| vos_out_sigma (project's own row) (sigma of 30 mismatch samples) | no limit (sigma, mV) | 19.7 | n/a | n/a | n/a | n/a | measured (stretch) |
 | thd_vctrl (project's own row) (worst of vctrl = 1.5, 2.2, 2.9) | <= -40 dBc | -26 (miss) | n/a | n/a | n/a | n/a | stretch: missed |
+| thd_model (project's own row) (worst of vctrl = 1.5, 2.2, 2.9) | <= 2 dB | 1.04 | n/a | n/a | n/a | n/a | stretch: met |
 | pm_ctrl_b1 (project's own row) | >= 45 deg | 65.5 | 64.8 | 66.9 | 63.6 | 65.9 | met |
 | pm_ctrl_b2 (project's own row) | >= 45 deg | 84.2 | 77.2 | 92.2 | 75.1 | 89.8 | met |
 | model_lin_span (project's own row) | >= 30 dB | 36.5 | 36 | 36.9 | 35.8 | 37 | met |
 | model_gain_5m (project's own row) | <= 0.5 dB | 0.0632 | 0.0603 | 0.0672 | 0.0612 | 0.0741 | stretch: met |
-| step_up (project's own row) | no limit (value, us) | 0.087 | 0.085 | 0.135 | 0.079 | 0.093 | measured (stretch) |
+| step_up (project's own row) | no limit (value, us) | 0.095 | 0.135 | 0.155 | 0.081 | 0.095 | measured (stretch) |
 | step_down (project's own row) | no limit (value, us) | 2.17 | 1.56 | 2.73 | 1.74 | 2.85 | measured (stretch) |
-| step_glitch (project's own row) | no limit (value, mV) | 85.1 | 64.9 | 61.2 | 105 | 99.4 | measured (stretch) |
+| step_glitch (project's own row) | no limit (value, mV) | 57.8 | 23.6 | 33 | 84.1 | 86.8 | measured (stretch) |
 | overload_recovery (project's own row) | no limit (value, us) | 0.131 | 0.185 | 0.147 | 0.135 | 0.143 | measured (stretch) |
 | ctrl_bw (project's own row) | >= 1 MHz | 0.232 (miss) | 0.391 (miss) | 0.18 (miss) | 0.314 (miss) | 0.155 (miss) | stretch: missed |
-| tgc_agree (project's own row) | <= 0.5 dB | 0.555 (miss) | 1.3 (miss) | 0.277 | 1.43 (miss) | 0.254 | pending: project row, missed at three corners: 1.43 dB at ff_cold, 1.30 ss_cold, 0.55 tt (met at ss_hot 0.28 and ff_hot 0.25), transistors above the model (CI run (.ci/run, fresh clone, empty HOME) at cbb9ae4, 2026-12-24); the model is small-signal: at 100 mVppd compensated output the gain expands with level at mid gain (design review R10; +0.23 dB at 20 mVppd against +0.73 dB at 100 mVppd at tt, scratch runs of the tgc stretch before ctrl's rework for R21); the model's level term is the next issue's work (two channels, power-down, the model's level term) |
-| tgc_spread (project's own row) | no limit (value, dB) | 3 | 3.05 | 2.58 | 2.77 | 2.23 | measured (stretch) |
+| tgc_agree (project's own row) | <= 0.5 dB | 0.052 | 0.0258 | 0.104 | 0.031 | 0.0993 | met |
+| tgc_spread (project's own row) | no limit (value, dB) | 23.5 | 33.5 | 12.4 | 34.4 | 11.9 | measured (stretch) |
 | lshift_delay (project's own row) | <= 10 ns | 0.875 | 1.33 | 1.29 | 0.641 | 0.828 | met |
 | lshift_static (project's own row) | <= 10 nA | 0.102 | 0.0916 | 0.099 | 0.116 | 0.308 | met |
-| dac_settle (project's own row) | <= 200 ns | 110 | 101 | 132 | 91 | 117 | met |
+| dac_settle (project's own row) | <= 200 ns | 110 | 101 | 132 | 90.9 | 117 | met |
 | dac_tau (project's own row) | <= 43 ns | 30.4 | n/a | n/a | n/a | n/a | met |
-| dac_dnl (project's own row) | >= -1 LSB | -0.0244 | -0.0273 | -0.0244 | -0.0258 | -0.0233 | met |
-| dac_inl (project's own row) | <= 2 LSB | 0.465 | 0.536 | 0.47 | 0.5 | 0.443 | met |
-| dac_fs (project's own row) | -1 to 1 % | -0.0918 | -0.104 | -0.0851 | -0.101 | -0.0826 | met |
+| dac_dnl (project's own row) | >= -1 LSB | -0.0242 | -0.0273 | -0.0245 | -0.0262 | -0.0233 | met |
+| dac_inl (project's own row) | <= 2 LSB | 0.466 | 0.538 | 0.472 | 0.501 | 0.444 | met |
+| dac_fs (project's own row) | -1 to 1 % | -0.221 | -0.261 | -0.235 | -0.219 | -0.197 | met |
 | dac_current (project's own row) | <= 40 uA | 22.6 | 25.2 | 20.3 | 25.2 | 20.3 | met |
 | dac_path (project's own row) | <= 0.05 LSB | 0.000759 | 0.000759 | 0.00114 | 0.000759 | 0.000759 | met |
-| dac_dnl_mm (project's own row) (worst of 30 mismatch samples) | >= -1 LSB | -0.128 | n/a | n/a | n/a | n/a | met |
-| dac_inl_mm (project's own row) (worst of 30 mismatch samples) | <= 2 LSB | 0.918 | n/a | n/a | n/a | n/a | met |
-| chain_fire2 (project's own row) | <= 1 dB | 0.0468 | 0.0108 | 0.119 | 0.0226 | 0.198 | met |
+| dac_dnl_mm (project's own row) (worst of 30 mismatch samples) | >= -1 LSB | -0.135 | n/a | n/a | n/a | n/a | met |
+| dac_inl_mm (project's own row) (worst of 30 mismatch samples) | <= 2 LSB | 0.891 | n/a | n/a | n/a | n/a | met |
+| chain_fire2 (project's own row) | <= 1 dB | 0.526 | 0.0957 | 1.93 (miss) | 0.186 | 2.69 (miss) | pending: project row (design review R23), missed at the hot corners on vga2 with the logic's power-down between the lines: 2.69 dB at ff_hot, 1.93 ss_hot (met at tt 0.53, ss_cold 0.10, ff_cold 0.19) (CI run (.ci/run, fresh clone, empty HOME) at d556da3, 2026-12-24); the chain's 1.5 us of power-down ends 2 us (W = 40 clocks) before the second fire, and ctrl's wake takes longer than that (the wake row above): the same cause, the same pending fix |
+| vga2_tail_ratio (project's own row) | 0.98 to 1.02 x | 1 | 1 | 1 | 1 | 1 | met |
+| vga2_gain_max (project's own row) | >= 24 dB | 28.7 | 26.4 | 29.7 | 27.4 | 30.5 | met |
+| ch_match_max (project's own row) (worst of 30 mismatch samples) | <= 0.5 dB | 0.139 | n/a | n/a | n/a | n/a | met |
+| ch_match_span (project's own row) (worst of 30 mismatch samples) | <= 1 dB | 0.364 | n/a | n/a | n/a | n/a | met |
+| xtalk (project's own row) | <= -60 dB | -141 | -141 | -141 | -141 | -141 | met |
+| power2 (project's own row) | <= 2.55 mW | 2.29 | n/a | n/a | n/a | n/a | met |
+| pd_current (project's own row) | <= 1 uA | 0.000436 | n/a | n/a | n/a | n/a | met |
+| pd_current_all (project's own row) | no limit (value, uA) | 0.000436 | 0.0107 | 0.000945 | 0.00653 | 0.0218 | measured (stretch) |
 <!-- results:end -->
 
 The table is written by `doc/results_table.py` (`make readme`) from the run's
@@ -148,10 +158,13 @@ From the same run:
   law holds 34.9 to 36.6 dB within 1 dB of its line (model_lin_span). The two planted
   circuit faults are caught: R_P with a dropped zero by model_lin_span (model_gain holds),
   a bleed resistor with transposed digits by vos_out.
-- Not met: tgc_agree (the TGC stretch on the transistors reads 0.51 to 1.53 dB above the
-  small-signal model at 100 mVppd out) and the stretch rows above; THD at mid gain is the
-  architecture's weak point (-15.3 dBc at vctrl 1.5 V, 400 mVppd out, tt), since MP then
-  works in weak inversion with about +-190 mV across it.
+- Not met (CI run at a121e1e; every item on `signoff/pending`): wake (3.40 to 4.77 us from
+  pd's release against 2 us, no figure at ss_hot: ctrl's reference chain restarts from 0 V),
+  chain_fire2 on vga2 with power-down between the lines (1.93 dB at ss_hot, 2.69 dB at ff_hot,
+  the same cause), and the stretch rows above; THD at mid gain is the architecture's weak point
+  (-26.0 dBc at vctrl 1.5 V, 400 mVppd out, tt), since MP then works in weak inversion. The
+  model's level term (a describing function of the degeneration from a DC sweep of inpair)
+  brings tgc_agree to 0.026 to 0.104 dB at every corner.
 
 ![gain law](doc/gain_law.png)
 
