@@ -496,6 +496,50 @@ Scratch decks at the named corner unless an entry names a `signoff sim` run.
   with a slew boost that ends only when their input error is small (not on a timer), and the
   averaging pair's resistance or capacitance lowered; a change of ctrl's topology for the
   architecture's reviewer (phase 6b draws ctrl).
+- **Second round (2026-12-24): the cause was mostly rsil's own capacitance.** The r3_cmc model
+  puts half of a resistor's area and edge capacitance at each end: R_P (25 mm of rsil) held
+  about 1.2 pF on vp besides both channels' MP gates, the averaging pair 1.3 pF on vsm. Scratch
+  copies of ctrl in signoff's wake deck (tt, one code, 6 us; the gain's last exit from 1 dB after
+  release): (5) R_S1, R_P, R_D, R_S2 and the averaging pair in rppd, same values (260 ohm/sq,
+  0.5 um wide): code 0 2.24 us, code 512 2.48 us (from 3.72 and 4.68 in the same scratch deck);
+  B1 then slewed vsb at 0.7 V/us and was the limit. (6) with a slew boost in B1 and B2 (a
+  detector pair on each buffer's inputs; past ~40 mV of error its excess, mirrored, adds to the
+  buffer's tail and to its output's pull-up): 1.74 / 2.19 us; pr rose above vsb (B2's input
+  device and the boosted tail kicked it; only 0.275 uA pulls pr down) and the sprint fired on a
+  kicked pt, pushing vn to 2.2 V. (7) pr and pt with 1 pF and 0.5 pF to vss, so that they come
+  up from below through their diodes: 1.53 / 1.77 us. (8) 0.5 pF on vsm, fixed pull-up boost
+  6x to 10x, weaker idle pull-ups on the boost mirror: 1.75 / 2.04 us: with a fixed ratio of
+  pull-up to tail boost, b1o either collapsed (vsb overshot 130 mV, B1's first stage then took
+  0.3 us to bring b1o back) or XB1O took the excess and vsb sagged 140 mV when the boost ended.
+  (9) the fixed pull-up boost replaced by a class-AB pull-up (a follower whose gate rises only
+  when b1o falls below XB1O's keep-alive level), 0.2 pF on vsm, pt's marker to the sprint through
+  500 kohm and 0.5 pF: code 512 1.64 us; (10) B2's follower 2 um instead of 8: 1.75 us (worse,
+  reverted); (11) the detectors' dead zone at 2x instead of 3x (~25 mV): code 512 1.57 us at tt,
+  1.86 us at ss_hot. This is the design kept.
+- **A failure on the way:** with the boost, the power-down operating point of the wake deck did
+  not converge at ff_cold (`signoff sim signoff/ocova.toml wake --corner ff_cold` at acc75d4:
+  "Transient op failed, timestep too small", no figure), while tt, ss_cold, ss_hot and ff_hot
+  measured 1.567, 1.673, 1.857 and 1.525 us. Bisected in the scratch deck (op with pd set): the
+  rppd change alone converged, each later step failed to, and which capacitor was present
+  decided it (no reason found in the devices: the capacitors are open at DC). **Fix:** ctrl
+  holds b1h and b2h (the class-AB followers' gates) and vsb and prb (the replica hub and R_P's
+  top) at vss while pd is set, as it already held vn: the scratch op then converges at all five
+  corners without gmin or source stepping.
+- **Still open:** the wake is met at every corner measured, with less margin than the 1.5 us
+  aimed at. What remains is vp's own settling through R_P (350 k) into both channels' MP gates,
+  about 0.2 us of time constant that no change inside ctrl reaches without more law current,
+  and the bias chain, which takes about 0.5 us after release before ctrl has its currents.
+- **Two stretch rows moved the wrong way with rppd (not fixed):** at ss_cold, lin_span_5m 29.91 dB
+  (was 30.9, limit 30) and ctrl_bw 0.058 MHz (was 0.391; 0.43 to 0.53 MHz at the other corners,
+  better than before): `signoff sim signoff/ocova.toml gain --corner ss_cold` and `ctrl_ac
+  --corner ss_cold` at acc75d4, 2026-12-24. Likely cause, not yet checked: rsil's bcs spread and
+  -20 C drop no longer scale the law's rsil-times-bias products (the sprint's knee, the push's
+  threshold) the way they did; every locked gain row still holds at every corner.
+- **Figures with the power-down holds** (`signoff sim signoff/ocova.toml wake --corner C` at
+  ef61ca1, 2026-12-24): 1.557 us at tt, 1.851 at ss_hot, 1.439 at ff_cold (ss_cold and ff_hot
+  not rerun: 1.673 and 1.525 us at acc75d4); pd_current 0.0069 uA at tt.
+- **Where it is:** not landed; the netlist change is doc/proposals/ctrl_wake.patch (branch
+  ctrlwake at ef61ca1), under its own fresh review.
 ## TGC replay: the small-signal model read under the transistors at mid gain (CI run at cbb9ae4; model's level term, 2026-12-24)
 - **What failed:** the project's row tgc_agree (three echoes after 50 us, transistors against
   the model, at most 0.5 dB) was missed at three corners of the CI run at cbb9ae4: 1.43 dB at
