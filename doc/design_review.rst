@@ -368,3 +368,38 @@ layouts; the same holds for the other commits named.
      - The datasheet says the system gates the bias source; the switch's comment gives the measured drop
      - dac_sweep: dac_fs at every corner and supply
      - held: dac_fs -0.28 % worst (ss_cold, 3.6 V; signoff sim dac_sweep --at vdd=3.6, 2026-12-24); chain_gain_high 26.07 dB worst (ss_cold), CI at a121e1e
+   * - W1
+     - B2's class-AB pull-up fires and chatters on an ordinary vctrl step down (fresh review of the ctrlwake proposal, doc/proposals/ctrl_wake.patch; not landed)
+     - ff_cold, vctrl 2.6 to 0 V in 20 ns through 10 kohm: b2h to 2.0 V, four crossings of 1 V, up to 10.8 uA; prb -72 then +173 mV about pr (the reviewer's scratch runs)
+     - medium
+     - Proposed: b2h biased in its active region with a dominant pole or source degeneration on XB2U, or a lower trip point so it acts only from pd
+     - a vctrl step at ff_cold on the proposal (no CI row)
+     - open: the proposal is not on main
+   * - W2
+     - rppd moves the law's products of resistance and bias current
+     - ss_cold vctrl 2.6 to 3.2 V: vp -66 to -81 mV; ss_hot +28 to +54 mV; gain proxy up to +0.34 dB at ss_cold 2.0 to 2.1 V (fits lin_span_5m 30.9 to 29.9 dB); rsil cannot reach rppd's capacitance (same aF/um^2, 37x the length)
+     - medium
+     - Proposed: the sprint's offset and the push's caps as V/R currents in rppd, or R_D and R_S2 re-centred; the specification's owner decides rsil against rppd (the brief says rsil loads)
+     - gain at every corner on the proposal
+     - open
+   * - W3
+     - vctrl to vp is slower in the linear part of the law
+     - tt vctrl 1.0 to 2.1 V: 0.50 to 0.78 MHz against 2.0 to 3.8 MHz; vn's onset moves to 2.1 V at ss_cold (35 kHz there), likely the ctrl_bw 0.058 MHz
+     - low
+     - None proposed beyond W2; about 0.1 dB of lag on a 36 dB per 100 us ramp
+     - ctrl_ac on the proposal
+     - open
+   * - W4
+     - vp carries three times more of the input's second harmonic (rsil's capacitance no longer holds it)
+     - tt, 5 MHz, 400 mVppd in: 5.5 mV at 10 MHz on vp (vctrl 1.2 V) against 1.9 mV
+     - low
+     - Proposed: crosstalk with channel A as aggressor at low gain; a small MIM on vp if it fails
+     - xtalk on the proposal
+     - open
+   * - W5
+     - vsm and the detector nodes are left to leakage in power-down
+     - vsm 0.72 V at tt, 0.08 V at ss_cold; b1eg, b2eg 2.5 to 3.5 V
+     - low
+     - Proposed: a pd switch on vsm; the wake bench at ss_cold and at vctrl 2.4 to 2.6 V (2.6 to 3.5 us there to 4 mV of vp)
+     - wake on the proposal
+     - open. Held in the same review: no misfire of the detectors at rest over 30 samples (ss_cold, ff_hot), none from a 1.6 Vppd input, vs rectification -8 mV against -142 mV, no added noise at rest
