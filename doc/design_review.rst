@@ -368,6 +368,13 @@ layouts; the same holds for the other commits named.
      - The datasheet says the system gates the bias source; the switch's comment gives the measured drop
      - dac_sweep: dac_fs at every corner and supply
      - held: dac_fs -0.28 % worst (ss_cold, 3.6 V; signoff sim dac_sweep --at vdd=3.6, 2026-12-24); chain_gain_high 26.07 dB worst (ss_cold), CI at a121e1e
+   * - L1
+     - A large input on channel A moves channel B's gain
+     - tt, 0.6 Vppd on A: B +1.4 to +2.9 dB (scratch runs on vga2 outside the repository)
+     - medium
+     - None: ctrl's replica reads A alone; datasheet, section 10
+     - no CI row
+     - stated
    * - W1
      - B2's class-AB pull-up fires and chatters on an ordinary vctrl step down (fresh review of the ctrlwake proposal, doc/proposals/ctrl_wake.patch; not landed)
      - ff_cold, vctrl 2.6 to 0 V in 20 ns through 10 kohm: b2h to 2.0 V, four crossings of 1 V, up to 10.8 uA; prb -72 then +173 mV about pr (the reviewer's scratch runs)

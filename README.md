@@ -213,14 +213,14 @@ that everything that failed is on `signoff/pending`, which CI prints.
 ## Two channels and power-down
 
 `vga2` puts two channels on one bias cell (one reference diode on `ibias`, design review R22)
-and one `ctrl`, whose replica reads channel A's inputs. `pd` (0 V awake, vdd off) turns off
-the tails, loads, CMFB, ctrl, bias and the DAC; the ramp logic drives it through an eleventh
-level shifter, setting it after the return to the start code and releasing it W clocks before
-the line period P ends. The figures of the CI run are in the table above (rows vga2_tail_ratio,
-vga2_gain_max, ch_match_max, ch_match_span, xtalk, power2, pd_current, pd_current_all, wake,
-chain_fire2) and in the datasheet's section "Two channels and power-down". The wake from a
-long power-down misses its 2 us (ctrl's reference chain restarts from 0 V; see `signoff/pending`
-and the design failures).
+and one `ctrl`, whose replica reads channel A's inputs, so a large input on channel A moves
+both channels' gain. `pd` (0 V awake, vdd off) turns off the tails, loads, CMFB, ctrl, bias and
+the DAC; the ramp logic drives it through an eleventh level shifter, setting it after the
+return to the start code and releasing it W clocks before the line period P ends. The figures
+of the CI run are in the table above (rows vga2_tail_ratio, vga2_gain_max, ch_match_max,
+ch_match_span, xtalk, power2, pd_current, pd_current_all, wake, chain_fire2) and in the
+datasheet's section "Two channels and power-down". The wake from a long power-down misses its
+2 us (ctrl's reference chain restarts from 0 V; see `signoff/pending` and the design failures).
 
 ## TGC ramp logic
 

@@ -549,9 +549,11 @@ push stage begins; the profile's four segments can slow the ramp there.
 
 **The two-channel top.** `vga2` is two channels (each `tailmirror`, `inpair`, `tia`, `cmfb`) on
 one `bias` cell and one `ctrl`; ctrl's input-pair replica reads channel A's inputs, and vn and
-vp drive both channels' MN and MP gates, so the two channels always have the same gain. With
-one reference diode on `ibias` every current is what one channel has (design review R22).
-Figures of the CI run at a121e1e:
+vp drive both channels' MN and MP gates, so the two channels have the same small-signal gain.
+The replica reads channel A alone, so a large input on channel A (the level term) also moves
+channel B's gain, and channel B's own input does not reach ctrl. With one reference diode on
+`ibias` every current is what one channel has (design review R22). Figures of the CI run at
+a121e1e:
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
@@ -562,18 +564,19 @@ Figures of the CI run at a121e1e:
 | ch_match_span: \|A - B\| over vctrl 0.8 to 2.2 V, worst of 30 samples | <= 1 dB | 0.364 | | | | |
 | power2: vga2 with the DAC and level shifters, worst of codes 0, 512, 1023 | <= 2.55 mW | 2.289 | | | | |
 
-Crosstalk: the aggressor (channel A) at 400 mVppd out at maximum gain and 5 MHz; the victim's
-input at 0.8 V through 200 ohm; the same input at vctrl = 0 for the victim at minimum gain (one
-ctrl sets both channels, so "aggressor at maximum, victim at minimum" cannot be set on one
-part: design review P2). vdd and vss reach both channels through a shared 1 ohm each. Without
-mismatch the channels are symmetric and the figure is the residue of ctrl's replica on channel
-A; the fresh review of phase 5 found -93 dB worst in a linear (.ac) run on 13 mismatch samples
-at tt, its own scratch run, and a real part adds substrate coupling, which no netlist here holds.
-The power budget of 2.55 mW is the architecture's one-channel budget with the second channel's
-tails, loads and CMFB (325 uA) and the DAC's 40 uA limit: 765 uA at 3.3 V. The second channel's
-MN and MP gates slow the law from vctrl into vp by 30 to 36 % where the push acts (137 to 170 kHz
-against 197 to 268 kHz at tt, the fresh review's .ac runs), so ctrl_bw, measured on one channel,
-reads high for vga2.
+Crosstalk: xtalk is linear crosstalk with a small aggressor input; a large input on channel A
+moves channel B's gain through ctrl, as above. The aggressor (channel A) at 400 mVppd out at
+maximum gain and 5 MHz; the victim's input at 0.8 V through 200 ohm; the same input at
+vctrl = 0 for the victim at minimum gain (one ctrl sets both channels, so "aggressor at
+maximum, victim at minimum" cannot be set on one part: design review P2). vdd and vss reach
+both channels through a shared 1 ohm each. Without mismatch the channels are symmetric and the
+figure is the residue of ctrl's replica on channel A; the fresh review of phase 5 found -93 dB
+worst in a linear (.ac) run on 13 mismatch samples at tt, its own scratch run, and a real part
+adds substrate coupling, which no netlist here holds. The power budget of 2.55 mW is the
+architecture's one-channel budget with the second channel's tails, loads and CMFB (325 uA) and
+the DAC's 40 uA limit: 765 uA at 3.3 V. The second channel's MN and MP gates slow the law from
+vctrl into vp by 30 to 36 % where the push acts (137 to 170 kHz against 197 to 268 kHz at tt,
+the fresh review's .ac runs), so ctrl_bw, measured on one channel, reads high for vga2.
 
 **Power-down.** pd = vdd: the bias cell pulls ibias to vss and vbp, vbpc to vdd (every PMOS
 mirror off), cmfb holds the bleed gates at vss, ctrl cuts its control input's current and holds
