@@ -10,7 +10,8 @@ shared bias, vga2 and power-down, by a reviewer given only the specification, th
 and the change, with scratch ngspice runs of its own outside the repository), the fresh review of ctrl's change for R21 (T1
 to T3) and the fresh review of the two-step ramp DAC (D1 to D5; a reviewer given only the
 specification, the architecture and the change, with ngspice runs of its own outside the
-repository). Results name their run: "CI at 3800a0c" is ``.ci/run`` in a fresh clone of main
+repository), and L1 (a session's scratch runs on vga2 at tt, outside the repository). Results
+name their run: "CI at 3800a0c" is ``.ci/run`` in a fresh clone of main
 at 3800a0c with an empty HOME on 2026-12-23, with inpair and tiamirror extracted from their
 layouts; the same holds for the other commits named.
 
@@ -370,7 +371,7 @@ layouts; the same holds for the other commits named.
      - held: dac_fs -0.28 % worst (ss_cold, 3.6 V; signoff sim dac_sweep --at vdd=3.6, 2026-12-24); chain_gain_high 26.07 dB worst (ss_cold), CI at a121e1e
    * - L1
      - A large input on channel A moves channel B's gain
-     - tt, 0.6 Vppd on A: B +1.4 to +2.9 dB (scratch runs on vga2 outside the repository)
+     - tt, 0.6 Vppd on A, vctrl 0.9 to 2.2 V: B +2.9 to +1.4 dB
      - medium
      - None: ctrl's replica reads A alone; datasheet, section 10
      - no CI row
